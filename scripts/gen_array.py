@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the regular xschem cells of catchzero: the mirror, the current-cell array and the steering switches."""
+"""Type out the regular xschem cells of catchzero: the mirror, the current-cell field and the steering switches."""
 
 import argparse
 from pathlib import Path
@@ -15,9 +15,10 @@ CASCODE_FINGER_W = 4
 UNARY_CELLS = 15
 UNARY_UNITS = 16
 BINARY_UNITS = [8, 4, 2, 1]
-MIRROR_GROUPS = 8
-RING_DUMMIES = 68
-FILLER_DUMMIES = 1
+REFERENCE_UNITS = 128
+REFERENCE_CASCODES = 8
+RING_DUMMIES = 84
+SPARE_UNITS = 1
 SWITCH_W = 3
 SWITCH_L = 0.5
 
@@ -147,35 +148,37 @@ def cascode(sheet, name, x, y, units, source, drain):
 def array(folder):
     cells = cell_units()
     sheet = Schematic()
-    pins = [("vdd", "inout"), ("pbias", "in"), ("pcas", "in")] + [(f"c{i}", "out") for i in range(len(cells))]
+    pins = ([("vdd", "inout"), ("pbias", "in"), ("pcas", "in"), ("in", "out")]
+            + [(f"c{i}", "out") for i in range(len(cells))])
     sheet.pins(pins)
 
     sheet.text("2/16 unit, 32 um^2, keeps the fine-range current sigma near 2 %", 0, -200)
-    sheet.text("0.5 um of cascode width per unit holds the mirror's current density", 2700, -200)
+    sheet.text("0.5 um of cascode width per unit holds the current density of the reference", 600, -200)
 
     # current cells
     for index, units in enumerate(cells):
         y = 200 * index
         drain = f"drain{index}"
+        name = f"Munit{index}" if units == 1 else f"Munit{index}[{units - 1}:0]"
         sheet.text(f"cell {index}, {units} units", -300, y - 10)
-        for unit in range(units):
-            sheet.mos("pfet_01v8", f"Munit{index}_{unit}", 160 * unit, y, UNIT_W, UNIT_L, 1,
-                      drain, "pbias", "vdd", "vdd")
-        cascode(sheet, f"Mcas{index}", 2800, y, units, drain, f"c{index}")
-        sheet.capacitor(f"C_wire_drain{index}", 2640, y, "10f", drain, "vdd")
-        sheet.capacitor(f"C_wire_c{index}", 3000, y, "50f", f"c{index}", "vdd")
+        sheet.mos("pfet_01v8", name, 0, y, UNIT_W, UNIT_L, 1, drain, "pbias", "vdd", "vdd")
+        cascode(sheet, f"Mcas{index}", 400, y, units, drain, f"c{index}")
 
-    # dummy ring
+    # reference units, the mirror input
     y = 200 * len(cells) + 200
-    sheet.text("68 dummies ring the 16 x 16 unit field and one fills its empty slot", -300, y - 80)
-    for index in range(RING_DUMMIES + FILLER_DUMMIES):
-        sheet.mos("pfet_01v8", f"Mdummy{index}", 160 * (index % 16), y + 200 * (index // 16),
-                  UNIT_W, UNIT_L, 1, "vdd", "vdd", "vdd", "vdd")
+    sheet.text("reference, 128 units into the mirror input", -300, y - 10)
+    sheet.mos("pfet_01v8", f"Mref[{REFERENCE_UNITS - 1}:0]", 0, y, UNIT_W, UNIT_L, 1, "dref", "pbias", "vdd", "vdd")
+    per_cascode = REFERENCE_UNITS // REFERENCE_CASCODES
+    width = CASCODE_W_PER_UNIT * per_cascode
+    fingers = max(1, round(width / CASCODE_FINGER_W))
+    sheet.mos("pfet_01v8", f"Mcasref[{REFERENCE_CASCODES - 1}:0]", 400, y, width, CASCODE_L, fingers,
+              "in", "pcas", "dref", "vdd")
 
-    # line loads
-    sheet.capacitor("C_wire_pbias", 3300, 0, "0.5p", "pbias", "vdd")
-    sheet.capacitor("C_wire_pcas", 3300, 200, "0.3p", "pcas", "vdd")
-    sheet.text("estimated wire loads", 3250, -80)
+    # dummies
+    y += 300
+    sheet.text("84 ring dummies around the 16 x 24 core and the spare site", -300, y - 10)
+    sheet.mos("pfet_01v8", f"Mdummy[{RING_DUMMIES + SPARE_UNITS - 1}:0]", 0, y, UNIT_W, UNIT_L, 1,
+              "vdd", "vdd", "vdd", "vdd")
 
     sheet.write(folder / "cz_array.sch")
     write_symbol(folder / "cz_array.sym", pins)
@@ -187,27 +190,15 @@ def mirror(folder):
             ("pbias", "out"), ("pcas", "out")]
     sheet.pins(pins)
 
-    # input units and cascodes
-    sheet.text("128 array units in 8 groups, each with a unary cell's cascode, so the ratio does not depend on gm/ID", 0, -200)
-    for group in range(MIRROR_GROUPS):
-        y = 200 * group
-        drain = f"drain{group}"
-        for unit in range(UNARY_UNITS):
-            sheet.mos("pfet_01v8", f"Munit{group}_{unit}", 160 * unit, y, UNIT_W, UNIT_L, 1,
-                      drain, "pbias", "vdd", "vdd")
-        cascode(sheet, f"Mcas{group}", 2800, y, UNARY_UNITS, drain, "in")
-        sheet.capacitor(f"C_wire_drain{group}", 2640, y, "10f", drain, "vdd")
-
     # gate line buffer
-    x = 3400
+    x = 0
     sheet.mos("nfet_03v3_nvt", "Mfollower", x, 0, 0.42, 0.8, 1, "vdd", "inbuf", "pbias", "vss")
-    sheet.text("native follower with about 0.4 V Vgs keeps in low enough for the input cascodes", x + 60, -40)
-    sheet.text("an nfet_01v8 here leaves the fine-range input cascodes in triode at ff_hot", x + 60, -10)
+    sheet.text("native, about 0.4 V Vgs keeps the input cascodes saturated", x + 60, -40)
     sheet.mos("nfet_01v8", "Msink", x, 200, 6, 4, 3, "pbias", "nbias", "vss", "vss")
     sheet.text("three fingers of the 2/4 nbias diode sink 3 uA to slew the gate line in the fine range", x + 60, 190)
 
     # cascode bias
-    x = 4600
+    x = 1200
     sheet.resistor("Rcas", x, -200, 0.35, 190, "vdd", "pcas_source", "vss")
     sheet.text("190 kOhm at 1 uA sets about 0.2 V across every unit", x + 40, -210)
     sheet.mos("pfet_01v8", "Mcas_bias", x - 20, 0, 24, CASCODE_L, 3, "pcas", "pcas", "pcas_source", "vdd")
@@ -216,17 +207,17 @@ def mirror(folder):
     sheet.text("copy of the 2/4 nbias diode", x + 40, 190)
 
     # compensation of the active input
-    x = 5800
+    x = 2400
     sheet.resistor("Rcomp", x, -200, 0.35, 100, "in", "comp", "vss")
     for plate in range(9):
         sheet.mim(f"Ccomp{plate}", x + 120 * plate, 100, 30, 1, "comp", "vdd")
     sheet.text("100 kOhm and 16 pF put a zero on the gate line pole near 90 kHz", x + 40, -210)
 
     # wire loads
-    sheet.capacitor("C_wire_pbias", 7000, 0, "0.2p", "pbias", "vss")
-    sheet.capacitor("C_wire_pcas", 7000, 200, "0.2p", "pcas", "vss")
-    sheet.capacitor("C_wire_in", 7000, 400, "0.1p", "in", "vss")
-    sheet.text("estimated wire loads", 6950, -80)
+    sheet.capacitor("C_wire_pbias", 3600, 0, "0.2p", "pbias", "vss")
+    sheet.capacitor("C_wire_pcas", 3600, 200, "0.2p", "pcas", "vss")
+    sheet.capacitor("C_wire_in", 3600, 400, "0.1p", "in", "vss")
+    sheet.text("estimated wire loads", 3550, -80)
 
     sheet.write(folder / "cz_mirror.sch")
     write_symbol(folder / "cz_mirror.sym", pins)
@@ -242,12 +233,12 @@ def steer(folder):
     sheet.pins(pins)
 
     sheet.text("lvt 3/0.5 drops about 15 mV at 320 nA at ss_cold and leaks pA when off at 85 C", 0, -200)
-    for index in range(count):
-        y = 200 * index
-        sheet.mos("pfet_01v8_lvt", f"Mpos{index}", 0, y, SWITCH_W, SWITCH_L, 1,
-                  "outp", f"gp{index}", f"c{index}", "vdd")
-        sheet.mos("pfet_01v8_lvt", f"Mneg{index}", 200, y, SWITCH_W, SWITCH_L, 1,
-                  "outn", f"gn{index}", f"c{index}", "vdd")
+    order = range(count - 1, -1, -1)
+    cells = ",".join(f"c{index}" for index in order)
+    sheet.mos("pfet_01v8_lvt", f"Mpos[{count - 1}:0]", 0, 0, SWITCH_W, SWITCH_L, 1,
+              "outp", ",".join(f"gp{index}" for index in order), cells, "vdd")
+    sheet.mos("pfet_01v8_lvt", f"Mneg[{count - 1}:0]", 200, 0, SWITCH_W, SWITCH_L, 1,
+              "outn", ",".join(f"gn{index}" for index in order), cells, "vdd")
 
     sheet.capacitor("C_wire_outp", 600, 0, "0.3p", "outp", "vdd")
     sheet.capacitor("C_wire_outn", 600, 200, "0.3p", "outn", "vdd")
