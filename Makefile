@@ -3,7 +3,8 @@
 PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 ANALOG_CELLS := cz_ota cz_vi cz_mirror cz_array cz_steer
-NETLISTS := $(patsubst %,build/spice/%.spice,$(ANALOG_CELLS)) build/spice/cz_decoder.spice
+NETLISTS := $(patsubst %,build/spice/%.spice,$(ANALOG_CELLS)) build/spice/cz_decoder.spice \
+  build/spice/catchzero_loops.spice
 
 .PHONY: all netlists decoder main test signoff clean
 
@@ -33,6 +34,10 @@ build/synth/cz_decoder.json: rtl/cz_decoder.sv scripts/synth_decoder.tcl
 build/spice/cz_decoder.spice: build/synth/cz_decoder.json scripts/decoder_spice.py
 	@mkdir -p build/spice
 	$(PYTHON) scripts/decoder_spice.py
+
+# the top level with both loops opened, for the loop bench
+build/spice/catchzero_loops.spice: catchzero.spice scripts/probe_loops.py build/spice/cz_ota.spice build/spice/cz_mirror.spice
+	$(PYTHON) scripts/probe_loops.py
 
 # the whole circuit at tt, printing its figures
 main: netlists

@@ -1,11 +1,12 @@
 * catchzero correct: coarse code 0, 255 and back to 0 in transient
 .include $ROOT/catchzero.spice
 
-* supplies and reference
+* supplies, and the reference through its 1 kOhm output
 Vbridge vbridge 0 {vdd}
 Vsupply vsupply 0 {vdd}
 Vidd vsupply vdd_dac 0
-Vref vref 0 {vref}
+Vref vref_source 0 {vref}
+Rvref vref_source vref 1k
 
 * bridge, four 5 kOhm arms and the PGA input load
 Rbridge_pt vbridge outp 5k
@@ -15,8 +16,8 @@ Rbridge_nb outn 0 5k
 Cpga_p outp 0 5p
 Cpga_n outn 0 5p
 
-* code 0 until 40 us, 255 until 80 us, 0 until 120 us
-Vcode code_drive 0 PWL(0 0 40u 0 40.001u {vdd} 80u {vdd} 80.001u 0)
+* code 0 until 20 us, 255 until 40 us, 0 until 60 us
+Vcode code_drive 0 PWL(0 0 20u 0 20.001u {vdd} 40u {vdd} 40.001u 0)
 Rcode0 code_drive code0 1k
 Rcode1 code_drive code1 1k
 Rcode2 code_drive code2 1k
@@ -31,15 +32,16 @@ Rrange range_drive range 1k
 xdut vdd_dac 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range outp outn catchzero
 
 .control
-tran 20n 120u
+save outp outn xdut.in xdut.xvi.t4
+tran 0.2u 60u
 let vdiff = v(outp) - v(outn)
 let follower_vds = v(xdut.in) - v(xdut.xvi.t4)
 
-meas tran v_zero_before avg vdiff from=36u to=40u
-meas tran v_full avg vdiff from=76u to=80u
-meas tran v_zero_after avg vdiff from=116u to=120u
-meas tran vds_follower avg follower_vds from=76u to=80u
-meas tran vds_follower_low avg follower_vds from=36u to=40u
+meas tran v_zero_before avg vdiff from=16u to=20u
+meas tran v_full avg vdiff from=36u to=40u
+meas tran v_zero_after avg vdiff from=56u to=60u
+meas tran vds_follower avg follower_vds from=36u to=40u
+meas tran vds_follower_low avg follower_vds from=16u to=20u
 
 let negative = -v_zero_before
 if -v_zero_after < negative

@@ -1,11 +1,12 @@
 * catchzero noise: DAC noise at the bridge, codes 0 and 255 in both ranges
 .include $ROOT/catchzero.spice
 
-* supplies and reference
+* supplies, and the reference through its 1 kOhm output
 Vbridge vbridge 0 {vdd}
 Vsupply vsupply 0 {vdd}
 Vidd vsupply vdd_dac 0
-Vref vref 0 {vref} ac 1
+Vref vref_source 0 {vref} ac 1
+Rvref vref_source vref 1k noisy=0
 
 * bridge arms noiseless, so only the DAC is counted
 Rbridge_pt vbridge outp 5k noisy=0

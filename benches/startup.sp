@@ -5,7 +5,8 @@
 Vbridge vbridge 0 PWL(0 0 1u 0 11u {vdd})
 Vsupply vsupply 0 PWL(0 0 1u 0 11u {vdd})
 Vidd vsupply vdd_dac 0
-Vref vref 0 {vref}
+Vref vref_source 0 {vref}
+Rvref vref_source vref 1k
 
 * bridge, four 5 kOhm arms and the PGA input load
 Rbridge_pt vbridge outp 5k
@@ -32,9 +33,10 @@ Rrange range_drive range 1k
 xdut vdd_dac 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range outp outn catchzero
 
 .control
+save outp outn
 
 * coarse
-tran 50n 200u 0 100n
+tran 0.2u 200u 0 0.5u
 let vdiff = v(outp) - v(outn)
 meas tran v_final avg vdiff from=190u to=200u
 let half_lsb = v_final / 255
@@ -49,7 +51,7 @@ set coarse_final_mv = "$&coarse_final_mv"
 
 * fine
 alter Vrange dc = 1
-tran 50n 200u 0 100n
+tran 0.2u 200u 0 0.5u
 let vdiff = v(outp) - v(outn)
 meas tran v_final avg vdiff from=190u to=200u
 let half_lsb = v_final / 255

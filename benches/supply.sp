@@ -1,11 +1,13 @@
 * catchzero supply: current of the DAC's own vdd pin, coarse range
 .include $ROOT/catchzero.spice
 
-* supplies and reference; only Vidd carries the DAC's current
+* supplies, and the reference through its 1 kOhm output
+* Vidd carries the DAC's current alone, the bridge has its own source.
 Vbridge vbridge 0 {vdd}
 Vsupply vsupply 0 {vdd}
 Vidd vsupply vdd_dac 0
-Vref vref 0 {vref}
+Vref vref_source 0 {vref}
+Rvref vref_source vref 1k
 
 * bridge, four 5 kOhm arms and the PGA input load
 Rbridge_pt vbridge outp 5k
@@ -32,7 +34,8 @@ Rrange range_drive range 1k
 xdut vdd_dac 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range outp outn catchzero
 
 .control
-tran 20n 40u
+save vidd#branch vref#branch
+tran 0.1u 40u
 meas tran idd_static avg i(Vidd) from=10u to=20u
 meas tran idd_window avg i(Vidd) from=10u to=40u
 meas tran vref_load avg i(Vref) from=10u to=20u

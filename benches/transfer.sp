@@ -4,11 +4,12 @@
 * DNL needs microvolts on nodes near 0.9 V
 .options reltol=1e-4 vntol=1e-9 abstol=1e-14
 
-* supplies and reference
+* supplies, and the reference through its 1 kOhm output
 Vbridge vbridge 0 {vdd}
 Vsupply vsupply 0 {vdd}
 Vidd vsupply vdd_dac 0
-Vref vref 0 {vref}
+Vref vref_source 0 {vref}
+Rvref vref_source vref 1k
 
 * bridge, four 5 kOhm arms and the PGA input load
 Rbridge_pt vbridge outp 5k
@@ -18,8 +19,8 @@ Rbridge_nb outn 0 5k
 Cpga_p outp 0 5p
 Cpga_n outn 0 5p
 
-* code counts up every 0.5 us, each code held from 0.05 us before its
-* sample time to 0.45 us after it; bit k is a clock of period 2^k us
+* The code counts up every 0.5 us. Each code is applied 0.45 us before its
+* sample time and held 0.05 us past it, and bit k is a clock of period 2^k us.
 Vcode0 bit0 0 PULSE(0 {vdd} 0.05u 1n 1n 0.5u 1u)
 Vcode1 bit1 0 PULSE(0 {vdd} 0.55u 1n 1n 1u 2u)
 Vcode2 bit2 0 PULSE(0 {vdd} 1.55u 1n 1n 2u 4u)
@@ -47,6 +48,14 @@ set cascode_min = 10
 set unit_min = 10
 set wr_singlescale
 set wr_vecnames
+save outp outn xdut.vset xdut.vsense vdd_dac
+save xdut.c0 xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.c6 xdut.c7 xdut.c8 xdut.c9
+save xdut.c10 xdut.c11 xdut.c12 xdut.c13 xdut.c14 xdut.c15 xdut.c16 xdut.c17 xdut.c18
+save xdut.xarray.drain0 xdut.xarray.drain1 xdut.xarray.drain2 xdut.xarray.drain3
+save xdut.xarray.drain4 xdut.xarray.drain5 xdut.xarray.drain6 xdut.xarray.drain7
+save xdut.xarray.drain8 xdut.xarray.drain9 xdut.xarray.drain10 xdut.xarray.drain11
+save xdut.xarray.drain12 xdut.xarray.drain13 xdut.xarray.drain14 xdut.xarray.drain15
+save xdut.xarray.drain16 xdut.xarray.drain17 xdut.xarray.drain18
 
 * coarse, then fine
 foreach rangebit 0 1
@@ -57,6 +66,8 @@ foreach rangebit 0 1
   end
 
   tran 0.5u 127.5u 0 0.1u
+  let steps = length(time)
+  echo "time_steps_{$rangename} = $&steps"
   linearize
   let code = time * 1e6 / 0.5
   setscale code
