@@ -58,8 +58,9 @@ gate-line follower's gate-source voltage. With an nfet_01v8 follower that was
 input cascodes 3 mV to 14 mV and gave a 1.8% mirror error at ff_hot. A native
 nfet_03v3_nvt follower (W 0.42 um, L 0.8 um) with a gate-source voltage of
 0.33 V to 0.43 V keeps the node between 0.86 V and 1.47 V, so every cascode
-keeps 0.15 V or more and the V-to-I follower keeps 0.46 V or more above the
-0.4 V string top.
+keeps 0.15 V or more. The V-to-I follower keeps 0.46 V or more above the
+0.4 V string top at the signed corners, but only 256 mV at sf and -40 C, which
+the crossings run holds.
 
 Cascode bias resistor too short
 -------------------------------

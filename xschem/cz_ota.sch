@@ -83,6 +83,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l13 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 230 0 1 {name=l14 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 200 0 1 {name=l15 sig_type=std_logic lab=vdd}
 T {960 um^2 against flicker, W/L of 60 for weak inversion at 5 uA} 90 180 0 0 0.2 0.2 {}
+T {not lvt, which leaves 0.15 V of headroom at ff_hot} 90 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M2
 W=240
 L=4
@@ -218,6 +219,7 @@ C {lab_pin.sym} 2400 120 0 0 {name=l48 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2400 180 0 0 {name=l49 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 2380 150 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {80 kOhm, above 1/gm of the degenerated M6} 2490 130 0 0 0.2 0.2 {}
+T {zero near the fine crossover, tracks R5 and R6} 2490 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=C1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 270 0 0 {name=l51 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 2400 330 0 0 {name=l52 sig_type=std_logic lab=out}
@@ -240,7 +242,3 @@ C {lab_pin.sym} 2900 330 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {capa.sym} 2900 450 0 0 {name=C_wire_tail m=1 value=10f}
 C {lab_pin.sym} 2900 420 0 0 {name=l63 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2900 480 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {The pair is pfet_01v8 rather than lvt. With its gates at 0.1 V an lvt pair sits only about
-0.15 V above the degenerated load at ff_hot, and the gain falls to about 62 dB.} 0 780 0 0 0.2 0.2 {}
-T {R1 is set above 1/gm of the degenerated M6, so its zero falls near the fine-range crossover
-and adds phase there. R1, R5 and R6 are the same poly, so the zero tracks over corners.} 0 830 0 0 0.2 0.2 {}

@@ -42,6 +42,7 @@ C {lab_pin.sym} 0 120 0 0 {name=l4 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 0 180 0 0 {name=l5 sig_type=std_logic lab=t3}
 C {lab_pin.sym} -20 150 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {39.8 kOhm with its ends, 242 um^2 for matching} 90 130 0 0 0.2 0.2 {}
+T {19.6 nA unit at tt (98 uV, 12.50 mV), centred between the full-scale margins} 90 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 250 0 0 {name=R2
 L=171.8
 model=res_high_po_1p41
@@ -207,7 +208,7 @@ mult=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l60 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 900 30 0 0 {name=l61 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 880 0 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {about 540 kOhm, 1 uA into M4} 990 -20 0 0 0.2 0.2 {}
+T {488.5 kOhm, 1 uA into M4} 990 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=M4
 W=2
 L=4
