@@ -150,3 +150,16 @@ voltage. Its bulk is on vdd and it runs in weak to moderate inversion (W/L of
 60, gm/ID of 15 to 22), so it needs a source-gate voltage just below its
 threshold, the tail source stays near 1.32 V at ss_cold and the tail device
 keeps 0.30 V there against a saturation voltage of 0.10 V.
+
+Cascode bias in the array bench
+-------------------------------
+
+The first ``array`` bench fed the cascode bias branch from an ideal 1 uA sink.
+In the DAC that sink copies the nbias diode, whose current follows the poly
+resistor corner, so the bench put pcas up to 48 mV away from the whole circuit
+(ff_cold) and the units' headroom with it. The field's DNL depends strongly on
+that headroom. At ff_cold, 0.5 uA of cascode bias current leaves the units
+about 60 mV and gives 0.79 LSB in the coarse range, against 0.012 LSB as built.
+The bench now copies the nbias resistor and diode with the mirror's bias, and
+pbias, pcas and the mirror input agree with the whole DAC within 1 mV at every
+corner. Its ``unit_vsd_min_mv`` figure (183 mV at ss_cold) shows that margin.

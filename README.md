@@ -80,7 +80,8 @@ a unit current I_u of 20.0 nA (coarse) or 5.0 nA (fine).
 | `scripts/decoder_spice.py` | turns the gate netlist into a SPICE subcircuit of the kit's cells |
 | `benches/` | ngspice testbenches, one a figure group |
 | `measure/transfer.py` | DNL, INL, full scale and range ratio from the code sweeps |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `measure/array.py` | DNL of the current-cell field alone, from its cell currents (`array` bench) |
+| `signoff/` | sign-off configurations (`catchzero.toml`, and `cz_array.toml` for the field alone), the locked limits and the pending list |
 | `doc/` | design review table and design notes |
 
 ## Running it
