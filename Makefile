@@ -1,4 +1,10 @@
-# catchzero build: netlists, decoder synthesis and the main job
+# catchzero build
+#   netlists    schematics and the decoder's gates as SPICE subcircuits
+#   layout      the current-cell field drawn by Magic
+#   main        the whole circuit in transient at tt
+#   test        pytest on the measurement scripts and the placement table
+#   crossings   short benches and the transfer sweep at the crossings, doc/crossings.rst
+#   results     README and review tables from the last sign-off run
 
 PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -6,11 +12,11 @@ ANALOG_CELLS := cz_ota cz_vi cz_mirror cz_array cz_steer
 NETLISTS := $(patsubst %,build/spice/%.spice,$(ANALOG_CELLS)) build/spice/cz_decoder.spice \
   build/spice/catchzero_loops.spice
 
-.PHONY: all netlists decoder main test signoff clean
+.PHONY: all netlists decoder main test signoff crossings results clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/cz_array.sch
 
 decoder: build/spice/cz_decoder.spice
 
@@ -26,6 +32,10 @@ GENERATED_SCH := xschem/cz_mirror.sch xschem/cz_array.sch xschem/cz_steer.sch
 
 $(GENERATED_SCH) &: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py
+
+# the same sheets written afresh, which sign-off compares with the committed ones
+build/xschem/cz_array.sch: scripts/gen_array.py
+	$(PYTHON) scripts/gen_array.py --folder build/xschem
 
 build/synth/cz_decoder.json: rtl/cz_decoder.sv scripts/synth_decoder.tcl
 	@mkdir -p build/synth
@@ -46,8 +56,15 @@ main: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/catchzero.toml
+	signoff run signoff/cz_array.toml
+
+crossings: netlists
+	$(PYTHON) scripts/crossings.py --cores $(shell nproc)
+
+results:
+	$(PYTHON) scripts/results.py
 
 clean:
 	rm -rf build

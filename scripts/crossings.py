@@ -5,6 +5,7 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 CROSSINGS = [
@@ -42,7 +43,7 @@ COLUMNS = [
 ]
 
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
-ROW = re.compile(r"^row (\w+), (.*?): (.*) at (\w+)")
+ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
 
 class CrossingError(Exception):
@@ -89,6 +90,16 @@ def cell(figures, bench, corner, figure, form):
         return value
 
 
+def typical_rows():
+    """Rows that the specification holds at tt alone, which a crossing does not judge."""
+    rows = set()
+    for path in ("signoff/catchzero.limits.toml", "signoff/cz_array.limits.toml"):
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+        rows |= {spec["name"] for spec in limits.get("spec", []) if spec.get("corners") == ["tt"]}
+    return rows
+
+
 def table(figures, rows, commit, command):
     lines = [
         "Crossings",
@@ -114,16 +125,22 @@ def table(figures, rows, commit, command):
         lines += [f"     - {cell(figures, bench, corner, figure, form)}"
                   for _, bench, figure, form in COLUMNS]
 
-    missed = [(row, verdict, text, corner) for row, verdict, text, corner in rows
-              if not verdict.startswith("met")]
-    lines += ["", "Rows of the specification that a crossing misses", "-" * 48, ""]
+    typical_only = typical_rows()
+    missed = [(row, verdict, text) for row, verdict, text in rows
+              if not verdict.startswith("met") and row not in typical_only]
+    lines += ["", "Rows missed at a crossing", "-------------------------", ""]
     if missed:
         lines += [".. list-table::", "   :header-rows: 1", "",
-                  "   * - Row", "     - Crossing", "     - Verdict"]
-        for row, verdict, text, corner in missed:
-            lines += [f"   * - {row}", f"     - {corner}", f"     - {verdict}: {text}"]
+                  "   * - Row", "     - Verdict", "     - Worst"]
+        for row, verdict, text in missed:
+            lines += [f"   * - {row}", f"     - {verdict}", f"     - {text}"]
     else:
-        lines.append(f"Every row that these benches print was met at every crossing ({len(rows)} verdicts).")
+        lines.append(f"No row that these benches print was missed at a crossing ({len(rows)} rows).")
+    skipped = sorted({row for row, _, _ in rows if row in typical_only})
+    if skipped:
+        lines += ["", "The specification holds " + ", ".join(f"``{row}``" for row in skipped)
+                  + " at tt with vref at 1.2 V only, so the table leaves "
+                  + ("it" if len(skipped) == 1 else "them") + " out."]
     return "\n".join(lines) + "\n"
 
 

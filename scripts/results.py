@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Write the README's results table and the design review's results from the last sign-off run."""
+
+import argparse
+import csv
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIGS = ("catchzero", "cz_array")
+NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+PLACEHOLDER = re.compile(r"\{(\w+):([^{}]+)\}")
+
+
+class ResultsError(Exception):
+    pass
+
+
+class Run:
+    """What one sign-off run of each configuration left in its build folder."""
+
+    def __init__(self, build, ci_log):
+        self.reports = {}
+        self.values = {}
+        self.figures = {}
+        for config in CONFIGS:
+            folder = build / "signoff" / config
+            report = folder / "report.json"
+            if not report.exists():
+                raise ResultsError(f"{report} is missing: run signoff run signoff/{config}.toml first")
+            self.reports[config] = json.loads(report.read_text())
+            if "spec" not in self.reports[config]["checks"]:
+                raise ResultsError(f"{report} has no spec check: the run was partial")
+            with open(folder / "spec" / "values.csv") as handle:
+                for line in csv.DictReader(handle):
+                    self.values.setdefault(line["row"], []).append(line)
+            for log in sorted((folder / "spec").glob("*/*/*.log")):
+                bench, where = log.parent.parent.name, log.parent.name.replace("_sample_", " sample ")
+                for text in log.read_text(errors="replace").splitlines():
+                    match = NUMBER.match(text)
+                    if match:
+                        self.figures.setdefault((bench, match.group(1)), {})[where] = float(match.group(2))
+        self.ci_log = ci_log.read_text(errors="replace") if ci_log else ""
+
+    def item(self, config, name):
+        for entry in self.reports[config]["checks"]["spec"]["items"]:
+            if entry["name"] == name:
+                return entry
+        return None
+
+    def row_items(self, config):
+        """Each row's verdict, with the text of its worst value."""
+        items = self.reports[config]["checks"]["spec"]["items"]
+        rows = []
+        for entry in items:
+            name = entry["name"]
+            if "/" in name or name == "corners":
+                continue
+            detail = next((other for other in items if other["name"].startswith(name + "/")), None)
+            rows.append((name, entry, detail))
+        return rows
+
+    def figure(self, key, scope):
+        bench, _, name = key.partition(".")
+        runs = self.figures.get((bench, name))
+        if not runs:
+            raise ResultsError(f"no figure {key} in the run logs")
+        if scope == "samples":
+            runs = {where: value for where, value in runs.items() if "sample" in where}
+        elif scope == "corners":
+            runs = {where: value for where, value in runs.items() if "sample" not in where}
+        elif scope:
+            if scope not in runs:
+                raise ResultsError(f"no figure {key} at {scope}")
+            runs = {scope: runs[scope]}
+        if not runs:
+            raise ResultsError(f"no figure {key} over {scope}")
+        return runs
+
+    def row(self, name):
+        values = self.values.get(name)
+        if not values:
+            raise ResultsError(f"no value of row {name} in values.csv")
+        return values
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def fill(template, run):
+    """Replace each {kind:argument} with a value of the run."""
+
+    def replace(match):
+        kind, argument = match.groups()
+        key, _, scope = argument.partition("@")
+        if kind in ("min", "max", "absmax", "at"):
+            runs = run.figure(key, scope or ("" if kind == "at" else "corners"))
+            if kind == "at":
+                return number(next(iter(runs.values())))
+            if kind == "min":
+                where = min(runs, key=runs.get)
+            elif kind == "max":
+                where = max(runs, key=runs.get)
+            else:
+                where = max(runs, key=lambda place: abs(runs[place]))
+            return f"{number(runs[where])} ({where})"
+        if kind == "range":
+            runs = run.figure(key, scope or "corners")
+            return f"{number(min(runs.values()))} to {number(max(runs.values()))}"
+        if kind == "row":
+            values = run.row(key)
+            numbers = [float(line["value"]) for line in values]
+            unit = values[0]["unit"]
+            low, high = min(numbers), max(numbers)
+            text = number(low) if low == high else f"{number(low)} to {number(high)}"
+            return f"{text} {unit}".strip()
+        if kind == "fault":
+            config, _, name = key.partition(".")
+            checks = run.reports[config]["checks"].get("faults")
+            entry = next((item for item in (checks or {}).get("items", []) if item["name"] == name), None)
+            if entry is None:
+                raise ResultsError(f"no fault {name} in the {config} report")
+            return "caught" if entry["status"] == "pass" else f"not caught ({entry['text']})"
+        if kind == "check":
+            config, _, name = key.partition(".")
+            entry = run.reports[config]["checks"].get(name)
+            if entry is None:
+                raise ResultsError(f"no check {name} in the {config} report")
+            return entry["status"]
+        if kind == "ci":
+            found = re.search(r"CI took (\d+) minutes", run.ci_log)
+            if key == "minutes":
+                if not found:
+                    raise ResultsError("the CI log gives no time")
+                return found.group(1)
+            found = re.search(r"^(\d+ passed.*?) in ", run.ci_log, re.M)
+            if not found:
+                raise ResultsError("the CI log gives no pytest summary")
+            return found.group(1).strip("= ")
+        raise ResultsError(f"unknown placeholder {match.group(0)}")
+
+    return PLACEHOLDER.sub(replace, template)
+
+
+def readme_table(run, stamp):
+    lines = [stamp, "", "| Configuration | Row | Verdict | Worst, limit and where |", "|---|---|---|---|"]
+    for config in CONFIGS:
+        for name, entry, detail in run.row_items(config):
+            verdict = entry["status"]
+            if entry.get("pending"):
+                verdict += " (pending)"
+            text = (detail or entry)["text"].replace("|", "/")
+            lines.append(f"| {config} | {name} | {verdict} | {text} |")
+    return "\n".join(lines)
+
+
+def indent(text, first, rest):
+    words = text.split()
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) + 1 > 78 and line.strip() not in ("*", "-", "* -"):
+            lines.append(line)
+            line = rest
+        line += ("" if line.endswith(" ") else " ") + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def review_table(findings, run):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 4 8 30 26 22 20", "",
+             "   * - #", "     - Severity", "     - Failing case", "     - Fix", "     - Covered by", "     - Result"]
+    for finding in findings:
+        lines.append(f"   * - {finding['number']}")
+        for key in ("severity", "case", "fix", "covered"):
+            lines.append(indent(finding[key], "     - ", "       "))
+        lines.append(indent(fill(finding["result"], run), "     - ", "       "))
+    return "\n".join(lines)
+
+
+def splice(path, name, block):
+    text = path.read_text()
+    begin = f"generated: {name} begin"
+    end = f"generated: {name} end"
+    pattern = re.compile(rf"(^.*{re.escape(begin)}.*\n)(.*?)(^.*{re.escape(end)}.*$)", re.S | re.M)
+    if not pattern.search(text):
+        raise ResultsError(f"{path} has no '{begin}' and '{end}' markers")
+    path.write_text(pattern.sub(lambda match: match.group(1) + block + "\n" + match.group(3), text, count=1))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", type=Path, default=Path("build"), help="build folder of the run")
+    parser.add_argument("--ci-log", type=Path, help="the output of .ci/run, for its time and tests")
+    parser.add_argument("--command", default="signoff run", help="the command that made the run")
+    args = parser.parse_args(argv)
+
+    checkout = args.build.resolve().parent
+    commit = subprocess.run(["git", "-C", str(checkout), "rev-parse", "--short=12", "HEAD"],
+                            capture_output=True, text=True).stdout.strip()
+    if not commit:
+        print(f"results: {checkout} is not a git checkout", file=sys.stderr)
+        return 1
+
+    try:
+        run = Run(args.build, args.ci_log)
+        with open("doc/findings.toml", "rb") as handle:
+            findings = tomllib.load(handle)["finding"]
+        version = run.reports["catchzero"].get("version", "")
+        stamp = (f"Written by `make results` (scripts/results.py) from the run of `{args.command}` "
+                 f"at commit {commit}, signoff {version}.")
+        splice(Path("README.md"), "results", readme_table(run, stamp))
+        for table in ("first", "second"):
+            rows = [finding for finding in findings if finding["table"] == table]
+            block = stamp.replace("`", "``") + "\n\n" + review_table(rows, run)
+            splice(Path("doc/design_review.rst"), f"{table} table", block)
+    except (ResultsError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    print(f"results: README.md and doc/design_review.rst written from commit {commit}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
