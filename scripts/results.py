@@ -147,7 +147,10 @@ def fill(template, run):
 
 
 def readme_table(run, stamp):
-    lines = [stamp, "", "| Configuration | Row | Verdict | Worst, limit and where |", "|---|---|---|---|"]
+    lines = [stamp]
+    if run.ci_log:
+        lines[0] += f" `.ci/run` took {fill('{ci:minutes}', run)} minutes on a clean clone."
+    lines += ["", "| Configuration | Row | Verdict | Worst, limit and where |", "|---|---|---|---|"]
     for config in CONFIGS:
         for name, entry, detail in run.row_items(config):
             verdict = entry["status"]
