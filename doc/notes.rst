@@ -164,3 +164,31 @@ about 60 mV and gives 0.79 LSB in the coarse range, against 0.012 LSB as built.
 The bench now copies the nbias resistor and diode with the mirror's bias, and
 pbias, pcas and the mirror input agree with the whole DAC within 1 mV at every
 corner. Its ``unit_vsd_min_mv`` figure (183 mV at ss_cold) shows that margin.
+
+Loop bench on a typed copy of the top level
+-------------------------------------------
+
+The first ``loop`` bench typed out its own copy of the top level with the
+loops opened, so a wrong connection in ``catchzero.spice`` never reached it.
+It also read the margin at the first 0 dB crossing without the sign of the DC
+loop gain, so a loop with positive feedback would have read about 270 degrees
+and passed. The probed netlist is now written from ``catchzero.spice`` at
+build time by ``scripts/probe_loops.py``, which cuts only the OTA output and
+the mirror input. The bench prints each loop's DC gain and phase, and prints
+no margin when the DC gain is below 40 dB or the phase is more than 20
+degrees from negative feedback. With the OTA inputs swapped the V-to-I loop
+gain is -121 dB at 180 degrees and no margin is printed (a copy of commit
+3c9f132 with the fault's patch applied, ``signoff sim signoff/catchzero.toml
+loop --corner tt``). The fault ``swapped_ota_inputs`` keeps checking it.
+
+Transfer sweep time steps
+-------------------------
+
+The transfer sweep takes 12,567 time steps in the coarse range and 12,629 in
+the fine range at tt, nearly 50 a code (``signoff sim signoff/catchzero.toml
+transfer --corner tt --samples 0`` at commit 3c9f132). Saving only the nodes
+that its figures read does not change the count. Most steps sit at the code
+edges, where the decoder's gates switch. On the first 32 codes of that run's
+deck, a 0.25 us step limit in place of 0.1 us saved 3% of the steps and
+10 ns code edges in place of 1 ns added 12%, so the sweep keeps its 0.1 us
+limit and 1 ns edges.
