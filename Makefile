@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ANALOG_CELLS := cz_ota cz_vi cz_mirror cz_array cz_steer
 NETLISTS := $(patsubst %,build/spice/%.spice,$(ANALOG_CELLS)) build/spice/cz_decoder.spice
 
-.PHONY: all netlists decoder main test signoff clean
+.PHONY: all netlists decoder layout picture main test signoff clean
 
 all: netlists
 
@@ -25,6 +26,22 @@ GENERATED_SCH := xschem/cz_mirror.sch xschem/cz_array.sch xschem/cz_steer.sch
 
 $(GENERATED_SCH) &: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py
+
+# current-cell field layout
+# Magic saves only at the end of the script, so the test catches a script that stopped early.
+layout: build/layout/cz_array.mag
+
+build/layout/cz_array.mag: layout/cz_array.tcl layout/placement.tcl layout/cz_array.placement
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cz_array.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# picture of the field for doc/
+picture: doc/cz_array_layout.png
+
+doc/cz_array_layout.png: build/layout/cz_array.mag scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/cz_array.gds $@
 
 build/synth/cz_decoder.json: rtl/cz_decoder.sv scripts/synth_decoder.tcl
 	@mkdir -p build/synth

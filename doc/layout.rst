@@ -1,0 +1,163 @@
+Current-cell field layout
+=========================
+
+The current-cell field (``cz_array``) is drawn in Magic by
+``layout/cz_array.tcl``, which reads the owner of every unit site from
+``layout/cz_array.placement``. The core holds 384 pfet_01v8 units (W 2 um,
+L 16 um) in 16 rows and 24 columns: 255 cell units, the 128 reference units of
+the mirror input and one spare. A ring of 84 dummies surrounds the core, and the
+19 cell cascodes and 8 reference cascodes sit at the right edge. The kit's
+device generator draws every transistor, and the script draws the wiring.
+
+.. image:: cz_array_layout.png
+   :alt: cz_array layout, core with dummy ring at left, collectors and cascodes at right
+
+Placement
+---------
+
+The core is cut into 16 tiles of 4 rows by 6 columns. Every tile holds one unit
+of each of the 15 unary cells (0 to 14), 8 reference units and one site for a
+binary cell or the spare. The upper eight tiles repeat one pattern, and the
+lower eight repeat it turned by 180 degrees. A site at (row, column) therefore
+has the same owner as its mirror site at (15 - row, 23 - column), and the
+centroid of every unary cell and of the reference falls on the core centre, so
+linear gradients cancel in every cell current and in the ratio to the
+reference.
+
+The binary cells sit in mirrored tile pairs. Cell 15 (8 units) takes the eight
+tiles of the top and bottom tile rows, cell 16 (4 units) the four side tiles of
+the middle tile rows, and cell 17 (2 units) one pair of centre tiles. Cell 18
+has a single unit, so it faces the spare across the core centre in the other
+pair of centre tiles. In those tiles the binary site is the corner that faces
+the core centre, which keeps cell 18 half a pitch off centre in each direction.
+
+Extraction is capacitance only and SPICE mismatch has no position, so no
+simulation sees the placement. ``tests/test_placement.py`` checks the table
+instead: the counts, one unit of each unary cell and 8 reference units in every
+tile, the point symmetry and the centroids. Run it with ``-s`` to print the
+binary offsets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Owner
+     - Centroid offset from the core centre (row, column pitches)
+   * - cells 0 to 14, reference
+     - 0, 0 (the test allows 0.01)
+   * - cells 15, 16, 17
+     - 0, 0
+   * - cell 18
+     - +0.5, -0.5
+
+Units are turned so that L runs up the rows, which makes a row 17.4 um tall and
+a column 3.0 um wide. Source and drain alternate from row to row, and a site
+and its mirror site sit in rows of opposite direction, so every unary cell has
+8 units conducting up and 8 conducting down.
+
+Wiring
+------
+
+Each unit has a source strip at one end and a drain strip at the other. We put
+the sources of rows 0 and 1 (counting the bottom ring row as 0), 2 and 3, and
+so on, face to face, and a metal1 vdd rail between them joins both rows. The
+drains of the other row pairs face each other with nothing between them.
+
+Every core row carries 21 metal2 lines over the unit gates at a 0.6 um pitch:
+one drain track for each of the 19 cells and one for dref, with pbias in the
+middle. A unit reaches its own drain track through a metal1 stub from its drain
+strip and one via, and its gate reaches the pbias line through a via on its gate
+strip. Every track runs over the whole row, so each drain net picks up the same
+wiring in every row. At the right edge, one vertical metal3 collector for each
+drain net picks up its 16 tracks and feeds its cascodes through a metal4 link.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layer and route
+   * - vdd
+     - metal1 rails between source-facing rows, metal1 over six n-tap columns
+   * - pbias
+     - metal2 line along each core row, metal3 spine at the left edge
+   * - drain0 to drain18, dref
+     - metal2 tracks along each core row, metal3 collectors at the right
+   * - cascode sources
+     - metal4 links from the collectors
+   * - pcas, in
+     - metal3 spines right of the cascodes
+   * - c0 to c18
+     - metal2 lines ending at the right edge
+
+No poly or metal runs from one site to the next, apart from vdd and the metal2
+lines that pass over without a via. A dummy therefore never picks up pbias or a
+drain (finding 18 of the design review). Each dummy and the spare have their
+drain strapped to their source and their gate tied to both, all on vdd, which
+LVS drops as shorted dummies.
+
+The n-tap columns sit outside each ring column and in a gap widened by 1.2 um
+between tile columns, because Magic's full rules require every p-diffusion to
+lie within 15 um of a tap (LU.3). The widened gaps are placed symmetrically, so
+they keep the point symmetry of the core. One more tap column sits between the
+collectors and the cascodes.
+
+Ports
+-----
+
+Every port is labelled on metal in the top cell, in the schematic's order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - vdd
+     - metal1
+     - left edge
+   * - pbias
+     - metal3
+     - left edge
+   * - pcas
+     - metal3
+     - right of the cascodes
+   * - in
+     - metal3
+     - right of the reference cascodes
+   * - c0 to c18
+     - metal2
+     - right edge
+
+The inner nets drain0 to drain18 and dref are labelled on their collectors,
+because benches probe them and only nets labelled in the top cell can be
+probed under a layout fault.
+
+Building and checking
+---------------------
+
+``make layout`` writes ``build/layout/cz_array.mag``, its generated device cells
+and ``cz_array.gds`` in about a second. ``make picture`` renders the GDS into
+``doc/cz_array_layout.png`` with KLayout. ``signoff run signoff/cz_array.toml
+--only drc,lvs,pex,faults`` checks the layout, and ``signoff extract
+signoff/cz_array.toml cz_array`` writes ``build/extracted/cz_array.spice``.
+
+The fault ``tests/faults/unit_on_neighbour_track.patch`` moves the drain via of
+one unit of cell 5 onto the drain4 track, and LVS reports cell 4 with 34 um and
+cell 5 with 30 um of unit width against 32 um each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Size
+     - 119.25 um by 315.2 um, 37,588 um^2 (core 75.1 um by 277.6 um)
+   * - DRC, KLayout deck and Magic full rules
+     - no violation
+   * - LVS
+     - 495 devices and 23 ports match
+   * - Wiring capacitance, all nets
+     - 10,607 fF
+   * - Wiring capacitance, one drain net
+     - 308 fF (drain0) to 423 fF (drain14), 595 fF for dref
+   * - Wiring capacitance, pbias
+     - 2,762 fF

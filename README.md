@@ -80,8 +80,9 @@ a unit current I_u of 20.0 nA (coarse) or 5.0 nA (fine).
 | `scripts/decoder_spice.py` | turns the gate netlist into a SPICE subcircuit of the kit's cells |
 | `benches/` | ngspice testbenches, one a figure group |
 | `measure/transfer.py` | DNL, INL, full scale and range ratio from the code sweeps |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `layout/` | the current-cell field's placement table and the Magic script that draws it |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review table, design notes and the field's layout (`doc/layout.rst`) |
 
 ## Running it
 
@@ -96,6 +97,9 @@ its figures) and the tests are:
 
     make main
     make test
+
+`make layout` draws the current-cell field, and `signoff run
+signoff/cz_array.toml` checks it on its own.
 
 `.ci/run` builds everything from source, runs `signoff run
 signoff/catchzero.toml` whole and the tests, and prints `signoff/pending`.
