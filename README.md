@@ -74,7 +74,7 @@ results include.
 | `measure/transfer.py` | DNL, INL, full scale and range ratio from the code sweeps |
 | `measure/array.py` | DNL of the current-cell field alone, from its cell currents (`array` bench) |
 | `signoff/` | sign-off configurations (`catchzero.toml`, and `cz_array.toml` for the field alone), the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | design review, design notes, the crossings and the field's layout |
 
 ## Running it
 
@@ -91,6 +91,9 @@ its figures) and the tests are:
 
     make main
     make test
+
+`make layout` draws the current-cell field, and `signoff run
+signoff/cz_array.toml` checks it on its own.
 
 `.ci/run` builds everything from source, runs `signoff run` whole on both
 configurations side by side and the tests, and prints `signoff/pending`. Its
