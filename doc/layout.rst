@@ -141,23 +141,7 @@ and ``cz_array.gds`` in about a second. ``make picture`` renders the GDS into
 signoff/cz_array.toml cz_array`` writes ``build/extracted/cz_array.spice``.
 
 The fault ``tests/faults/unit_on_neighbour_track.patch`` moves the drain via of
-one unit of cell 5 onto the drain4 track, and LVS reports cell 4 with 34 um and
-cell 5 with 30 um of unit width against 32 um each.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - Result
-   * - Size
-     - 119.25 um by 315.2 um, 37,588 um^2 (core 75.1 um by 277.6 um)
-   * - DRC, KLayout deck and Magic full rules
-     - no violation
-   * - LVS
-     - 495 devices and 23 ports match
-   * - Wiring capacitance, all nets
-     - 10,607 fF
-   * - Wiring capacitance, one drain net
-     - 308 fF (drain0) to 423 fF (drain14), 595 fF for dref
-   * - Wiring capacitance, pbias
-     - 2,762 fF
+one unit of cell 5 onto the drain4 track, which LVS must catch as cell 4 one
+unit wide and cell 5 one unit short. The last run's DRC, LVS and fault
+verdicts, the area and the wiring capacitance are in the README's results,
+which ``make results`` writes.

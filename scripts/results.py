@@ -158,6 +158,24 @@ def readme_table(run, stamp):
                 verdict += " (pending)"
             text = (detail or entry)["text"].replace("|", "/")
             lines.append(f"| {config} | {name} | {verdict} | {text} |")
+
+    lines += ["", "| Configuration | Check | Verdict | Items |", "|---|---|---|---|"]
+    for config in CONFIGS:
+        for name, check in run.reports[config]["checks"].items():
+            if name == "spec":
+                continue
+            items = "; ".join(f"{item['name']}: {item['status']}" for item in check.get("items", []))
+            lines.append(f"| {config} | {name} | {check['status']} | {items.replace('|', '/')} |")
+
+    figures = [(config, name, entry) for config in CONFIGS
+               for name, entry in run.reports[config].get("figures", {}).items()
+               if not name.startswith("spec.")]
+    if figures:
+        lines += ["", "| Configuration | Figure | Value |", "|---|---|---|"]
+        for config, name, entry in figures:
+            value = entry["value"] if isinstance(entry, dict) else entry
+            text = f"{value:.6g}" if isinstance(value, (int, float)) else str(value)
+            lines.append(f"| {config} | {name} | {text} |")
     return "\n".join(lines)
 
 
