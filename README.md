@@ -24,6 +24,17 @@ both ranges. The range bit only moves the sense tap (one segment in coarse, all
 four in fine), and the sense switches carry no current, so the OTA offset
 cancels in the coarse-to-fine ratio, which then rests on resistor matching.
 
+## Current-cell field
+
+The 255 cell units, the 128 reference units and one spare share a point-symmetric
+core of 16 by 24 pfet units (W 2 um, L 16 um), ringed by dummies, with the
+cascodes at the right edge. It is drawn by `layout/cz_array.tcl` from the
+placement table `layout/cz_array.placement`, and every bench of the whole DAC
+simulates it extracted (capacitance only). The design notes on the layout
+explain the placement and the wiring.
+
+![cz_array layout](doc/cz_array_layout.png)
+
 ## Results
 
 The table below is the last sign-off run of both configurations: the whole DAC
