@@ -192,3 +192,55 @@ edges, where the decoder's gates switch. On the first 32 codes of that run's
 deck, a 0.25 us step limit in place of 0.1 us saved 3% of the steps and
 10 ns code edges in place of 1 ns added 12%, so the sweep keeps its 0.1 us
 limit and 1 ns edges.
+
+Range change
+------------
+
+A range change at code 200 throws the bridge voltage the wrong way by 2 mV to
+3 mV and settles in 8 us to 18 us (``range_change`` bench). The mirror input
+dropping to about 0.25 V after the toggle is a symptom, not the cause. Fitting
+the bridge voltage against the gate line pbias at tt leaves, after its static
+part, a remainder that follows the slope of pbias at 15 mV to 20 mV per V/us in
+both directions. Each 2/16 unit has about 32 um^2 of gate. When pbias moves,
+part of that channel charge leaves through the drain and reaches the bridge
+through the cascodes. It scales with the code as the signal does, so outp and
+outn do not cancel it. To stay within one coarse LSB (0.1 mV), pbias may slew
+about 5 mV/us at first. A range change moves it by about 83 mV at tt at up to
+0.17 V/us. Three things set that slope. The OTA slews after a step of up to
+0.3 V at its input when the sensed tap changes, and in fine to coarse its
+output is first pulled the wrong way, since its 2.5 uA second-stage pull-up is
+less than its 10 uA tail. Rcomp steps the mirror input by about 100 kOhm
+times the change of the reference current. The gate-line buffer pulls pbias
+up hard and down at about 45 mV/us.
+
+Three attempts were run on copies of the netlists at commit 247d370, before
+the field was drawn, with the bench's earlier 40 us and 60 us windows (the
+committed design read within 2% of today's bench there). Each was taken back.
+
+1. Sense switch gates driven through about 2 us (res_xhigh_po_0p35 L 175 um
+   with a 30 um by 30 um cap_mim_m3_1). The mirror input no longer drops
+   (0.96 V least), but the excursion barely moves: 2.16 mV at tt and
+   3.69 mV at ff_cold, against 2.33 mV and 3.48 mV without. This pointed to
+   the gate line's slope.
+2. Three times the mirror compensation (27 plates in place of 9). The
+   excursion grows (2.45 mV at tt, 3.83 mV at ff_cold) because the first
+   slope comes from the Rcomp step, and start-up at tt takes 91 us in place
+   of 24 us (six times: 173 us, over the 100 us row).
+3. Sense switch gates driven through about 24 us (res_xhigh_po_0p35
+   L 1750 um, 12.9 MOhm at tt, with the same capacitor). Both switches
+   conduct for a while, the sensed tap moves gradually and pbias slews about
+   7 mV/us. The excursion is 0.31 mV (tt), 0.049 mV (ss_cold), 0.050 mV
+   (ss_hot), 0.84 mV (ff_cold) and 0.70 mV (ff_hot), all coarse to fine,
+   where the overlap bridges t4 to t1 and the reference current first rises
+   by about 4 %. Settling grows to 19 us to 55 us and start-up at tt from
+   24 us to 44 us, because the selected switch turns on through its RC after
+   the supply ramp. Start-up at the other corners was not run. A
+   break-before-make form (an nfet on each gate driven by the other range)
+   gave 1.20 mV at tt, and a plain 9 us RC 0.92 mV.
+
+The best figure, 0.84 mV, still misses one coarse LSB and costs start-up time,
+so the design keeps the direct drive. The rows ``range_change`` and
+``range_change_settling`` hold what it reaches and the aim stays in
+``signoff/pending``. Not tried yet: slowing only the outgoing switch's turn-off
+from coarse to fine, with the selected switch turned on at once at power-up,
+and an OTA second-stage pull-up at least as large as its tail current.
