@@ -3,6 +3,8 @@
 
 * DNL needs microvolts on nodes near 0.9 V
 .options reltol=1e-4 vntol=1e-9 abstol=1e-14
+* the sparse KLU solver takes the same time steps about 30% faster
+.options klu
 
 * supplies, and the reference through its 1 kOhm output
 Vbridge vbridge 0 {vdd}

@@ -193,6 +193,17 @@ deck, a 0.25 us step limit in place of 0.1 us saved 3% of the steps and
 10 ns code edges in place of 1 ns added 12%, so the sweep keeps its 0.1 us
 limit and 1 ns edges.
 
+With the field extracted, the 25 sweeps set ``.ci/run`` at 30.5 minutes on
+8 cores (a clean clone at commit bcfc723), and giving the whole DAC all 8
+cores in place of 6 made each sweep slower (460 s to 590 s in place of
+360 s to 450 s), so it took 31 minutes. The sweep now uses ngspice's KLU
+solver. On the first 32 codes at tt it took 24 s in place of 35 s with the
+same 1,587 time steps, and the two outputs agreed within 2.1e-11 V. The
+whole sweep at tt (``signoff sim signoff/catchzero.toml transfer --corner tt
+--samples 0``) took 246 s alone with the same step counts (12,570 and
+12,632) and the same figures to the printed digit, but for 0.0275156 LSB
+in place of 0.0275154 LSB of fine INL.
+
 Range change
 ------------
 
