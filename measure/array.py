@@ -2,9 +2,10 @@
 """DNL and INL of the current-cell field over the 256 codes, from each cell's current."""
 
 import argparse
-import math
 import os
 import sys
+
+from wrdata import endpoint_linearity, read_indexed
 
 CODES = 256
 UNARY_CELLS = 15
@@ -16,49 +17,9 @@ class ArrayError(Exception):
     pass
 
 
-def is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
 def read_currents(path):
     """Return the 19 cell currents, in A, from an ngspice wrdata file of cell and current."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise ArrayError(f"cannot read {path}: {error.strerror}")
-
-    rows = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
-    if not rows:
-        raise ArrayError(f"{path}: file is empty")
-
-    # vector names come first when wr_vecnames is set
-    if not all(is_number(field) for field in rows[0][1]):
-        rows = rows[1:]
-
-    currents = []
-    for number, fields in rows:
-        if len(fields) != 2:
-            raise ArrayError(f"{path}:{number}: expected 2 columns, found {len(fields)}")
-        try:
-            cell, current = (float(field) for field in fields)
-        except ValueError:
-            raise ArrayError(f"{path}:{number}: not a number in {' '.join(fields)!r}")
-        if not (math.isfinite(cell) and math.isfinite(current)):
-            raise ArrayError(f"{path}:{number}: non-finite value")
-        if len(currents) >= len(CELL_UNITS):
-            raise ArrayError(f"{path}:{number}: more than {len(CELL_UNITS)} cells")
-        if cell != len(currents):
-            raise ArrayError(f"{path}:{number}: cell {cell:g} where {len(currents)} was expected")
-        currents.append(current)
-
-    if len(currents) != len(CELL_UNITS):
-        raise ArrayError(f"{path}: {len(currents)} cells, expected {len(CELL_UNITS)}")
-    return currents
+    return read_indexed(path, len(CELL_UNITS), "cells", ArrayError)
 
 
 def on_current(currents, code):
@@ -82,10 +43,7 @@ def linearity(currents):
     span = voltages[-1] - voltages[0]
     if not span > 0:
         raise ArrayError(f"full scale is not above zero scale (cell total {sum(currents):g} A)")
-    lsb = span / (CODES - 1)
-
-    dnl = [(voltages[code] - voltages[code - 1]) / lsb - 1 for code in range(1, CODES)]
-    inl = [(voltages[code] - voltages[0]) / lsb - code for code in range(CODES)]
+    _, dnl, inl = endpoint_linearity(voltages)
     return {
         "dnl": dnl,
         "inl": inl,

@@ -2,9 +2,10 @@
 """DNL, INL, full scale and range ratio from the coarse and fine code sweeps."""
 
 import argparse
-import math
 import os
 import sys
+
+from wrdata import endpoint_linearity, read_indexed
 
 CODES = 256
 
@@ -13,50 +14,9 @@ class TransferError(Exception):
     pass
 
 
-def is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
 def read_sweep(path):
     """Return the bridge voltage of every code, read from an ngspice wrdata file."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise TransferError(f"cannot read {path}: {error.strerror}")
-
-    rows = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
-    if not rows:
-        raise TransferError(f"{path}: file is empty")
-
-    # Vector names come first when wr_vecnames is set
-    if not all(is_number(field) for field in rows[0][1]):
-        rows = rows[1:]
-
-    voltages = []
-    for number, fields in rows:
-        if len(fields) != 2:
-            raise TransferError(f"{path}:{number}: expected 2 columns, found {len(fields)}")
-        try:
-            code, value = (float(field) for field in fields)
-        except ValueError:
-            raise TransferError(f"{path}:{number}: not a number in {' '.join(fields)!r}")
-        if not (math.isfinite(code) and math.isfinite(value)):
-            raise TransferError(f"{path}:{number}: non-finite value")
-        expected = len(voltages)
-        if expected >= CODES:
-            raise TransferError(f"{path}:{number}: more than {CODES} codes")
-        if abs(code - expected) > 1e-6:
-            raise TransferError(f"{path}:{number}: code {code:g} where {expected} was expected")
-        voltages.append(value)
-
-    if len(voltages) != CODES:
-        raise TransferError(f"{path}: {len(voltages)} codes, expected {CODES}")
-    return voltages
+    return read_indexed(path, CODES, "codes", TransferError)
 
 
 def linearity(voltages):
@@ -64,12 +24,8 @@ def linearity(voltages):
     span = voltages[-1] - voltages[0]
     if span == 0:
         raise TransferError("zero span, the sweep did not move")
-    lsb = span / (CODES - 1)
-
-    steps = [voltages[k] - voltages[k - 1] for k in range(1, CODES)]
-    dnl = [step / lsb - 1 for step in steps]
-    inl = [(voltages[k] - (voltages[0] + k * lsb)) / lsb for k in range(CODES)]
-    missing = sum(1 for step in steps if step <= 0)
+    lsb, dnl, inl = endpoint_linearity(voltages)
+    missing = sum(1 for k in range(1, CODES) if voltages[k] <= voltages[k - 1])
 
     return {
         "span": span,

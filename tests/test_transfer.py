@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "measure" / "transfer.py"
 CASES = Path(__file__).resolve().parent / "cases"
 
+# the scripts import their shared reader from beside them, as they do when run
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("transfer", SCRIPT)
 transfer = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(transfer)

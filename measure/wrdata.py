@@ -1,0 +1,62 @@
+"""Reading ngspice wrdata files of an index and a value, and end-point linearity."""
+
+import math
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_indexed(path, count, noun, error):
+    """Return the values of indices 0 to count - 1, in order, from a two-column wrdata file.
+
+    noun names an index in messages ("codes", "cells"); error is the exception class raised.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure.strerror}")
+
+    rows = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not rows:
+        raise error(f"{path}: file is empty")
+
+    # vector names come first when wr_vecnames is set
+    if not all(is_number(field) for field in rows[0][1]):
+        rows = rows[1:]
+
+    singular = noun[:-1]
+    values = []
+    for number, fields in rows:
+        if len(fields) != 2:
+            raise error(f"{path}:{number}: expected 2 columns, found {len(fields)}")
+        try:
+            index, value = (float(field) for field in fields)
+        except ValueError:
+            raise error(f"{path}:{number}: not a number in {' '.join(fields)!r}")
+        if not (math.isfinite(index) and math.isfinite(value)):
+            raise error(f"{path}:{number}: non-finite value")
+        expected = len(values)
+        if expected >= count:
+            raise error(f"{path}:{number}: more than {count} {noun}")
+        if abs(index - expected) > 1e-6:
+            raise error(f"{path}:{number}: {singular} {index:g} where {expected} was expected")
+        values.append(value)
+
+    if len(values) != count:
+        raise error(f"{path}: {len(values)} {noun}, expected {count}")
+    return values
+
+
+def endpoint_linearity(values):
+    """LSB, DNL of every step and INL of every level, in LSB, against the end-point line."""
+    codes = len(values)
+    lsb = (values[-1] - values[0]) / (codes - 1)
+    dnl = [(values[k] - values[k - 1]) / lsb - 1 for k in range(1, codes)]
+    inl = [(values[k] - values[0]) / lsb - k for k in range(codes)]
+    return lsb, dnl, inl
