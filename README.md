@@ -175,6 +175,70 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 |---|---|---|
 | cz_array | cz_array.area_um2 | 37587.6 |
 | cz_array | cz_array.wiring_fF | 10607.1 |
+Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit 54def9c9b640, signoff 1.6c. `.ci/run` took 28 minutes on a clean clone.
+
+| Configuration | Row | Verdict | Worst, limit and where |
+|---|---|---|---|
+| catchzero | correction_typical | pass | 12.4621 mV (at least 12.2, at most 13.3) at tt |
+| catchzero | correction | pass | 10.5155 mV (at least 10) at ff_hot; 5 values from 10.515 to 15.154 |
+| catchzero | no_missing_codes | pass | 0 codes (at most 0) at tt sample 1; 20 values from 0 to 0 |
+| catchzero | dnl_coarse | pass | 0.30617 LSB (at most 0.5) at tt sample 18; 20 values from 0.098514 to 0.30617 |
+| catchzero | dnl_fine | pass | 0.326247 LSB (at most 0.5) at tt sample 18; 20 values from 0.08662 to 0.32625 |
+| catchzero | inl_coarse | pass | 0.38341 LSB (at most 1) at tt sample 20; 20 values from 0.15867 to 0.38341 |
+| catchzero | inl_fine | pass | 0.410322 LSB (at most 1) at tt sample 6; 20 values from 0.1703 to 0.41032 |
+| catchzero | full_scale_positive | pass | 12.3583 mV (at least 10, at most 16) at tt sample 18; 20 values from 12.358 to 12.572 |
+| catchzero | full_scale_negative | pass | -12.3583 mV (at least -16, at most -10) at tt sample 18; 20 values from -12.571 to -12.358 |
+| catchzero | range_ratio | pass | 3.9892 (at least 3.96, at most 4.04) at tt sample 6; 20 values from 3.9892 to 4.0049 |
+| catchzero | settling | pass | 0.1359 us (at most 5) at tt sample 13; 20 values from 0.0938 to 0.1359 |
+| catchzero | noise | pass | 0.76387 uV rms (at most 1) at ss_cold; 5 values from 0.72897 to 0.76387 |
+| catchzero | supply_current | pass | 26.0637 uA (at most 40) at tt |
+| catchzero | loop_stability | pass | 74.184 deg (at least 60) at ff_cold; 5 values from 74.184 to 90.784 |
+| catchzero | mirror_stability | pass | 64.7301 deg (at least 60) at ss_cold; 5 values from 64.73 to 74.136 |
+| catchzero | startup | pass | 33.3041 us (at most 100) at ff_hot; 5 values from 22.363 to 33.304 |
+| catchzero | model_agreement | fail (pending) | there is no [[bench]] named model yet |
+| catchzero | decoder_bench | fail (pending) | there is no [[bench]] named logic yet |
+| catchzero | decoder_reset | fail (pending) | there is no [[bench]] named logic yet |
+| catchzero | decoder_routing | fail (pending) | there is no [[bench]] named flow yet |
+| catchzero | decoder_setup | fail (pending) | there is no [[bench]] named flow yet |
+| catchzero | decoder_hold | fail (pending) | there is no [[bench]] named flow yet |
+| catchzero | no_missing_codes_corners | pass | 0 codes (at most 0) at tt; 5 values from 0 to 0 |
+| catchzero | dnl_coarse_corners | pass | 0.0291202 LSB (at most 0.5) at ff_hot; 5 values from 0.019285 to 0.02912 |
+| catchzero | dnl_fine_corners | pass | 0.0613267 LSB (at most 0.5) at ff_hot; 5 values from 0.015511 to 0.061327 |
+| catchzero | inl_coarse_corners | pass | 0.0241784 LSB (at most 1) at ff_hot; 5 values from 0.0121 to 0.024178 |
+| catchzero | inl_fine_corners | pass | 0.0557001 LSB (at most 1) at ff_hot; 5 values from 0.016261 to 0.0557 |
+| catchzero | full_scale_positive_corners | pass | 10.5155 mV (at least 10, at most 16) at ff_hot; 5 values from 10.515 to 15.155 |
+| catchzero | full_scale_negative_corners | pass | -10.5155 mV (at least -16, at most -10) at ff_hot; 5 values from -15.154 to -10.515 |
+| catchzero | range_ratio_corners | pass | 3.99902 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.999 to 3.9993 |
+| catchzero | settling_corners | pass | 0.14881 us (at most 5) at ff_hot; 5 values from 0.12244 to 0.14881 |
+| catchzero | noise_temperature_ends | pass | 0.86703 uV rms (at most 1) at ss_cold temp=85; 10 values from 0.64805 to 0.86703 |
+| catchzero | range_change | pass | 3.29866 mV (at most 3.5) at ff_cold; 5 values from 1.4821 to 3.2987 |
+| catchzero | range_change_settling | pass | 17.8561 us (at most 20) at ff_hot; 5 values from 8.0063 to 17.856 |
+| cz_array | array_dnl | pass | 0.336641 LSB (at most 0.5) at tt sample 11; 20 values from 0.10782 to 0.33664 |
+| cz_array | array_dnl_corners | pass | 0.01613 LSB (at most 0.5) at ss_cold; 5 values from 0.0079973 to 0.01613 |
+
+| Configuration | Check | Verdict | Items |
+|---|---|---|---|
+| catchzero | lock | pass | files: pass; limits: pass |
+| catchzero | logic | n/a |  |
+| catchzero | liberty | n/a |  |
+| catchzero | arcs | n/a |  |
+| catchzero | reference | n/a |  |
+| catchzero | rebuilt | pass | xschem/cz_mirror.sch: pass; xschem/cz_mirror.sym: pass; xschem/cz_array.sch: pass; xschem/cz_array.sym: pass; xschem/cz_steer.sch: pass; xschem/cz_steer.sym: pass |
+| catchzero | goals | n/a |  |
+| catchzero | faults | pass | swapped_sense_taps: pass; swapped_ota_inputs: pass |
+| cz_array | lock | pass | files: pass; limits: pass |
+| cz_array | drc | pass | cz_array: pass |
+| cz_array | lvs | pass | cz_array: pass |
+| cz_array | pex | pass | cz_array: pass |
+| cz_array | lef | n/a |  |
+| cz_array | rebuilt | n/a |  |
+| cz_array | goals | n/a |  |
+| cz_array | faults | pass | unit_on_neighbour_track: pass |
+
+| Configuration | Figure | Value |
+|---|---|---|
+| cz_array | cz_array.area_um2 | 37587.6 |
+| cz_array | cz_array.wiring_fF | 10607.1 |
 <!-- generated: results end -->
 
 ## Pins
