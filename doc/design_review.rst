@@ -11,216 +11,6 @@ Review of the plan
 ------------------
 
 .. generated: first table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 16d3503c8206, signoff 1.6c.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 8 30 26 22 20
-
-   * - #
-     - Severity
-     - Failing case
-     - Fix
-     - Covered by
-     - Result
-   * - 1
-     - high
-     - A diode-connected mirror input sits at 0.47 V at ss_cold, only 70 mV
-       above the coarse string top, so the follower leaves saturation and the
-       coarse full scale and range ratio collapse.
-     - Active mirror input (nfet source follower from the input node to
-       pbias), which lifts the input node to about 1.2 V.
-     - ``correct`` and ``transfer`` at every corner. ``correct`` prints the
-       follower's drain-source voltage (``vds_follower_mv``).
-     - The follower keeps at least 467.8 (ss_cold) mV drain-source. Coarse
-       full scale is 10.52 to 15.15 mV at the corners.
-   * - 2
-     - medium
-     - A pfet_01v8 steering switch holds its source at 1.14 V at ss_cold,
-       which leaves the unit and cascode 0.48 V at 1.62 V.
-     - pfet_01v8_lvt switches.
-     - ``transfer`` at every corner prints the smallest cascode and unit
-       source-drain voltages (``cascode_vsd_min_mv``, ``unit_vsd_min_mv``).
-     - The smallest cascode source-drain voltage is 432.8 (ss_hot) mV and the
-       smallest unit source-drain voltage is 181.6 (ss_cold) mV.
-   * - 3
-     - high
-     - The 40 pF pbias line moved by 0.3 mV is 0.5 LSB at code 255, and the
-       planned recovery was too slow for a few millivolts of kick.
-     - Kick budget of 0.3 mV, cascodes shielding the unit drains, the active
-       input driving the line.
-     - ``settling`` in both directions at every corner and with 20 samples. It
-       prints ``pbias_kick_mv``.
-     - The largest pbias kick is 0.006055 (ff_cold) mV. Settling takes 0.1224
-       to 0.1488 us at the corners and 0.0938 to 0.1359 us over 20 samples.
-   * - 4
-     - medium
-     - In the fine range a plain follower slews the gate line with 0.64 uA and
-       starts up in about 120 us.
-     - The buffer's 3 uA sink slews the line.
-     - ``startup`` in both ranges at every corner, the figure being the worse.
-     - The worse range settles in 22.36 to 33.3 us (longest 33.3 (ff_hot) us).
-   * - 5
-     - medium
-     - A 12.75 mV design reaches 15.4 mV at ff_cold, and OTA offset pushes the
-       worst sample past 16 mV.
-     - tt centred at about 12.5 mV, OTA pair of 100 um^2 a side or more.
-     - ``full_scale_positive`` and ``full_scale_negative`` at every corner and
-       with 20 samples. ``transfer`` prints the OTA offset
-       (``ota_offset_mv``).
-     - Coarse full scale is 10.52 to 15.15 mV at the corners and 12.36 to
-       12.57 mV over 20 samples. The largest OTA offset of the samples is
-       -0.5962 (tt sample 8) mV.
-   * - 6
-     - medium
-     - The supply row read the source that also feeds the bridge (360 uA).
-     - The bridge has its own source, and the DAC's vdd pin goes through its
-       own 0 V source.
-     - ``supply`` reads ``i(Vidd)`` only.
-     - The DAC's own pin draws 26.06 uA at tt.
-   * - 7
-     - medium
-     - At gm/ID of 16 to 22 a 16 um^2 unit gives a worst fine DNL of about
-       0.48 LSB.
-     - Unit of 32 um^2 (W 2 um, L 16 um).
-     - ``dnl_fine`` and ``dnl_coarse`` with 20 samples, with the field
-       extracted. ``array_dnl`` on the field alone.
-     - DNL over 20 samples is 0.09851 to 0.3062 LSB (coarse) and 0.08662 to
-       0.3262 LSB (fine). The stretch rows of 0.25 LSB stay pending. The field
-       alone gives 0.1078 to 0.3366 LSB.
-   * - 8
-     - medium
-     - The range ratio budget used 0.9% of its 1%.
-     - Segments of 200 um^2 or more, OTA gain of 76 dB or more, mirror input
-       built of the array's own unit.
-     - ``range_ratio`` at every corner and with 20 samples. ``loop`` prints
-       the OTA gain (``ota_gain_db``).
-     - The ratio is 3.989 to 4.005 over 20 samples and 3.999 to 3.999 at the
-       corners. The OTA gain is at least 85.79 (ss_hot) dB.
-   * - 9
-     - medium
-     - A fault reruns its row at every corner, and the transfer and settling
-       rows cost 25 runs each.
-     - Each sweep and transient kept short, faults aimed at short benches.
-     - The CI run time, recorded in the README.
-     - ``.ci/run`` took 27 minutes on a clean clone.
-   * - 10
-     - low
-     - A pfet_01v8 input pair at a 0.1 V common mode leaves the OTA tail about
-       0.15 V at ss_cold.
-     - The plan's fix was a pfet_01v8_lvt pair. As built, the pair is a wide
-       pfet_01v8 (W/L 60, bulk on vdd) in weak to moderate inversion, because
-       the degenerated load added for noise leaves an lvt pair too little
-       source-drain voltage (see the design notes).
-     - ``loop`` and ``correct`` at every corner. ``loop`` prints
-       ``ota_gain_db``.
-     - The OTA gain is at least 85.79 (ss_hot) dB, and the correction is 10.52
-       to 15.15 mV over the corners.
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 16d3503c8206, signoff 1.6c.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 8 30 26 22 20
-
-   * - #
-     - Severity
-     - Failing case
-     - Fix
-     - Covered by
-     - Result
-   * - 1
-     - high
-     - A diode-connected mirror input sits at 0.47 V at ss_cold, only 70 mV
-       above the coarse string top, so the follower leaves saturation and the
-       coarse full scale and range ratio collapse.
-     - Active mirror input (nfet source follower from the input node to
-       pbias), which lifts the input node to about 1.2 V.
-     - ``correct`` and ``transfer`` at every corner. ``correct`` prints the
-       follower's drain-source voltage (``vds_follower_mv``).
-     - The follower keeps at least 467.8 (ss_cold) mV drain-source. Coarse
-       full scale is 10.52 to 15.15 mV at the corners.
-   * - 2
-     - medium
-     - A pfet_01v8 steering switch holds its source at 1.14 V at ss_cold,
-       which leaves the unit and cascode 0.48 V at 1.62 V.
-     - pfet_01v8_lvt switches.
-     - ``transfer`` at every corner prints the smallest cascode and unit
-       source-drain voltages (``cascode_vsd_min_mv``, ``unit_vsd_min_mv``).
-     - The smallest cascode source-drain voltage is 432.8 (ss_hot) mV and the
-       smallest unit source-drain voltage is 181.6 (ss_cold) mV.
-   * - 3
-     - high
-     - The 40 pF pbias line moved by 0.3 mV is 0.5 LSB at code 255, and the
-       planned recovery was too slow for a few millivolts of kick.
-     - Kick budget of 0.3 mV, cascodes shielding the unit drains, the active
-       input driving the line.
-     - ``settling`` in both directions at every corner and with 20 samples. It
-       prints ``pbias_kick_mv``.
-     - The largest pbias kick is 0.006055 (ff_cold) mV. Settling takes 0.1224
-       to 0.1488 us at the corners and 0.0938 to 0.1359 us over 20 samples.
-   * - 4
-     - medium
-     - In the fine range a plain follower slews the gate line with 0.64 uA and
-       starts up in about 120 us.
-     - The buffer's 3 uA sink slews the line.
-     - ``startup`` in both ranges at every corner, the figure being the worse.
-     - The worse range settles in 22.36 to 33.3 us (longest 33.3 (ff_hot) us).
-   * - 5
-     - medium
-     - A 12.75 mV design reaches 15.4 mV at ff_cold, and OTA offset pushes the
-       worst sample past 16 mV.
-     - tt centred at about 12.5 mV, OTA pair of 100 um^2 a side or more.
-     - ``full_scale_positive`` and ``full_scale_negative`` at every corner and
-       with 20 samples. ``transfer`` prints the OTA offset
-       (``ota_offset_mv``).
-     - Coarse full scale is 10.52 to 15.15 mV at the corners and 12.36 to
-       12.57 mV over 20 samples. The largest OTA offset of the samples is
-       -0.5962 (tt sample 8) mV.
-   * - 6
-     - medium
-     - The supply row read the source that also feeds the bridge (360 uA).
-     - The bridge has its own source, and the DAC's vdd pin goes through its
-       own 0 V source.
-     - ``supply`` reads ``i(Vidd)`` only.
-     - The DAC's own pin draws 26.06 uA at tt.
-   * - 7
-     - medium
-     - At gm/ID of 16 to 22 a 16 um^2 unit gives a worst fine DNL of about
-       0.48 LSB.
-     - Unit of 32 um^2 (W 2 um, L 16 um).
-     - ``dnl_fine`` and ``dnl_coarse`` with 20 samples, with the field
-       extracted. ``array_dnl`` on the field alone.
-     - DNL over 20 samples is 0.09851 to 0.3062 LSB (coarse) and 0.08662 to
-       0.3262 LSB (fine). The stretch rows of 0.25 LSB stay pending. The field
-       alone gives 0.1078 to 0.3366 LSB.
-   * - 8
-     - medium
-     - The range ratio budget used 0.9% of its 1%.
-     - Segments of 200 um^2 or more, OTA gain of 76 dB or more, mirror input
-       built of the array's own unit.
-     - ``range_ratio`` at every corner and with 20 samples. ``loop`` prints
-       the OTA gain (``ota_gain_db``).
-     - The ratio is 3.989 to 4.005 over 20 samples and 3.999 to 3.999 at the
-       corners. The OTA gain is at least 85.79 (ss_hot) dB.
-   * - 9
-     - medium
-     - A fault reruns its row at every corner, and the transfer and settling
-       rows cost 25 runs each.
-     - Each sweep and transient kept short, faults aimed at short benches.
-     - The CI run time, recorded in the README.
-     - ``.ci/run`` took 27 minutes on a clean clone.
-   * - 10
-     - low
-     - A pfet_01v8 input pair at a 0.1 V common mode leaves the OTA tail about
-       0.15 V at ss_cold.
-     - The plan's fix was a pfet_01v8_lvt pair. As built, the pair is a wide
-       pfet_01v8 (W/L 60, bulk on vdd) in weak to moderate inversion, because
-       the degenerated load added for noise leaves an lvt pair too little
-       source-drain voltage (see the design notes).
-     - ``loop`` and ``correct`` at every corner. ``loop`` prints
-       ``ota_gain_db``.
-     - The OTA gain is at least 85.79 (ss_hot) dB, and the correction is 10.52
-       to 15.15 mV over the corners.
 Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 54def9c9b640, signoff 1.6c.
 
 .. list-table::
@@ -332,253 +122,6 @@ Review after the first build
 ----------------------------
 
 .. generated: second table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 16d3503c8206, signoff 1.6c.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 8 30 26 22 20
-
-   * - #
-     - Severity
-     - Failing case
-     - Fix
-     - Covered by
-     - Result
-   * - 11
-     - high
-     - The loop bench typed out its own copy of the top level and read the
-       margin without the sign of the DC loop gain.
-     - The loop bench's netlist is derived from ``catchzero.spice`` at build
-       time (scripts/probe_loops.py). The bench prints each loop's DC gain and
-       phase, and no margin when the DC gain is below 40 dB or the phase is
-       more than 20 degrees from negative feedback.
-     - The fault ``swapped_ota_inputs`` (OTA inputs swapped in a copy) must
-       leave ``loop_stability`` without a value. ``loop`` at every corner.
-     - The swapped-input fault is caught. The DC phase of the V-to-I loop
-       stays within -0.0185 (ff_hot) degrees of negative feedback.
-   * - 12
-     - medium
-     - The mirror's gate-line follower loop was held by no row, and the drawn
-       field changes its load.
-     - Locked row ``mirror_stability`` (60 degrees, every corner).
-     - ``loop`` at every corner with the field extracted.
-     - The mirror loop's margin is 64.73 to 74.14 deg.
-   * - 13
-     - medium
-     - A range change at code 200 threw the bridge voltage the wrong way by
-       2.3 mV (tt) to 2.6 mV (ss_cold) and settled in 11 to 13 us.
-     - Not repaired. Three recorded attempts (a 2 us and a 24 us sense-switch
-       drive, three times the mirror compensation) are in the design notes.
-       The best, 0.84 mV at ff_cold with the 24 us drive, still missed one
-       coarse LSB and doubled the start-up time, so it was taken back. Project
-       rows ``range_change`` and ``range_change_settling`` hold what the
-       design reaches, and the aim of one coarse LSB stays pending.
-     - ``range_change`` at every corner, both directions.
-     - The excursion is 1.482 to 3.299 mV (aim 0.1 mV, missed and pending) and
-       settling takes 8.006 to 17.86 us.
-   * - 14
-     - medium
-     - The first corner pairing did not bound full scale (15.21 mV at ss with
-       low resistance at -40 C, 10.54 mV at ff with high resistance at 85 C).
-     - ss_cold pairs with low resistance and capacitance and ff_hot with high,
-       in the lock.
-     - Every row at the new corners.
-     - Coarse full scale is 10.52 to 15.15 mV at the new corners.
-   * - 15
-     - low
-     - The new pairing dropped the worst cases of start-up (ss, high
-       resistance, -40 C) and noise (ff, low resistance, 85 C).
-     - A project noise row at -40 C and 85 C at every corner, and start-up at
-       ss with high resistance and -40 C in the crossings.
-     - ``noise_temperature_ends``. ``make crossings`` (the Crossings
-       document).
-     - Noise at both temperature ends is 0.6481 to 0.867 uV rms. The start-up
-       figure at the crossing is in the Crossings document.
-   * - 16
-     - medium
-     - The 128 reference units sat in cz_mirror apart from the cells, so a
-       gradient between them moved full scale directly.
-     - The reference units are part of the drawn field and spread like the
-       unary cells.
-     - The placement test. Full scale at every corner with the field
-       extracted.
-     - Full scale with the field extracted is 10.52 to 15.15 mV. Tests: 87
-       passed.
-   * - 17
-     - medium
-     - The first tile rule left unary cells 0.4 to 0.6 unit rows off centre
-       and the 8-unit binary cell 68 um off centre.
-     - Point symmetry about the core centre, with binary cells in mirrored
-       tile pairs.
-     - tests/test_placement.py: every unary cell's and the reference's
-       centroid within 0.01 pitch of the core centre, binary offsets printed.
-     - Tests: 87 passed.
-   * - 18
-     - low
-     - Gate poly along the columns would turn ring dummies and the spare into
-       (vdd, pbias, vdd) devices that the schematic lacks.
-     - Every dummy has gate, source and drain on vdd, and the column poly is
-       cut at the core edge and at the spare.
-     - LVS of the field.
-     - LVS pass, DRC pass.
-   * - 19
-     - medium
-     - CI took 29 minutes on 8 cores, 122 core-minutes of them in the 25
-       transfer sweeps, with more to come.
-     - Fewer time steps in correct, settling and start-up, only the nodes that
-       figures read saved, the configurations run side by side.
-     - The CI time in the README. ``transfer`` prints its time steps.
-     - ``.ci/run`` took 27 minutes. The transfer sweep takes 1.257e+04 time
-       steps (coarse) at tt.
-   * - 20
-     - medium
-     - No figure in the README or the review table named the commit of its
-       run.
-     - The tables are written by ``make results`` from the run's values,
-       naming the commit and the command.
-     - ``make results`` after the last CI run.
-     - These tables.
-   * - 21
-     - low
-     - vref was an ideal source in every bench, while the DAC loads it with
-       3.6 uA.
-     - Every bench feeds vref through 1 kOhm, standing for the reference's
-       output.
-     - Every bench. ``supply`` prints the vref load (``vref_load_ua``).
-     - The vref load is 3.566 uA at tt.
-   * - 22
-     - low
-     - At sf and -40 C the V-to-I follower keeps 256 mV, not the 456 mV that
-       the notes gave as the least.
-     - The notes give the sf figure, and sf is in the crossings.
-     - ``make crossings`` (the Crossings document). ``correct`` prints
-       ``vds_follower_mv``.
-     - At the signed corners the follower keeps at least 467.8 (ss_cold) mV.
-       The sf figure is in the Crossings document.
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 16d3503c8206, signoff 1.6c.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 8 30 26 22 20
-
-   * - #
-     - Severity
-     - Failing case
-     - Fix
-     - Covered by
-     - Result
-   * - 11
-     - high
-     - The loop bench typed out its own copy of the top level and read the
-       margin without the sign of the DC loop gain.
-     - The loop bench's netlist is derived from ``catchzero.spice`` at build
-       time (scripts/probe_loops.py). The bench prints each loop's DC gain and
-       phase, and no margin when the DC gain is below 40 dB or the phase is
-       more than 20 degrees from negative feedback.
-     - The fault ``swapped_ota_inputs`` (OTA inputs swapped in a copy) must
-       leave ``loop_stability`` without a value. ``loop`` at every corner.
-     - The swapped-input fault is caught. The DC phase of the V-to-I loop
-       stays within -0.0185 (ff_hot) degrees of negative feedback.
-   * - 12
-     - medium
-     - The mirror's gate-line follower loop was held by no row, and the drawn
-       field changes its load.
-     - Locked row ``mirror_stability`` (60 degrees, every corner).
-     - ``loop`` at every corner with the field extracted.
-     - The mirror loop's margin is 64.73 to 74.14 deg.
-   * - 13
-     - medium
-     - A range change at code 200 threw the bridge voltage the wrong way by
-       2.3 mV (tt) to 2.6 mV (ss_cold) and settled in 11 to 13 us.
-     - Not repaired. Three recorded attempts (a 2 us and a 24 us sense-switch
-       drive, three times the mirror compensation) are in the design notes.
-       The best, 0.84 mV at ff_cold with the 24 us drive, still missed one
-       coarse LSB and doubled the start-up time, so it was taken back. Project
-       rows ``range_change`` and ``range_change_settling`` hold what the
-       design reaches, and the aim of one coarse LSB stays pending.
-     - ``range_change`` at every corner, both directions.
-     - The excursion is 1.482 to 3.299 mV (aim 0.1 mV, missed and pending) and
-       settling takes 8.006 to 17.86 us.
-   * - 14
-     - medium
-     - The first corner pairing did not bound full scale (15.21 mV at ss with
-       low resistance at -40 C, 10.54 mV at ff with high resistance at 85 C).
-     - ss_cold pairs with low resistance and capacitance and ff_hot with high,
-       in the lock.
-     - Every row at the new corners.
-     - Coarse full scale is 10.52 to 15.15 mV at the new corners.
-   * - 15
-     - low
-     - The new pairing dropped the worst cases of start-up (ss, high
-       resistance, -40 C) and noise (ff, low resistance, 85 C).
-     - A project noise row at -40 C and 85 C at every corner, and start-up at
-       ss with high resistance and -40 C in the crossings.
-     - ``noise_temperature_ends``. ``make crossings`` (the Crossings
-       document).
-     - Noise at both temperature ends is 0.6481 to 0.867 uV rms. The start-up
-       figure at the crossing is in the Crossings document.
-   * - 16
-     - medium
-     - The 128 reference units sat in cz_mirror apart from the cells, so a
-       gradient between them moved full scale directly.
-     - The reference units are part of the drawn field and spread like the
-       unary cells.
-     - The placement test. Full scale at every corner with the field
-       extracted.
-     - Full scale with the field extracted is 10.52 to 15.15 mV. Tests: 87
-       passed.
-   * - 17
-     - medium
-     - The first tile rule left unary cells 0.4 to 0.6 unit rows off centre
-       and the 8-unit binary cell 68 um off centre.
-     - Point symmetry about the core centre, with binary cells in mirrored
-       tile pairs.
-     - tests/test_placement.py: every unary cell's and the reference's
-       centroid within 0.01 pitch of the core centre, binary offsets printed.
-     - Tests: 87 passed.
-   * - 18
-     - low
-     - Gate poly along the columns would turn ring dummies and the spare into
-       (vdd, pbias, vdd) devices that the schematic lacks.
-     - Every dummy has gate, source and drain on vdd, and the column poly is
-       cut at the core edge and at the spare.
-     - LVS of the field.
-     - LVS pass, DRC pass.
-   * - 19
-     - medium
-     - CI took 29 minutes on 8 cores, 122 core-minutes of them in the 25
-       transfer sweeps, with more to come.
-     - Fewer time steps in correct, settling and start-up, only the nodes that
-       figures read saved, the transfer sweep on the KLU solver, and the
-       configurations run side by side.
-     - The CI time in the README. ``transfer`` prints its time steps.
-     - ``.ci/run`` took 27 minutes. The transfer sweep takes 1.257e+04 time
-       steps (coarse) at tt.
-   * - 20
-     - medium
-     - No figure in the README or the review table named the commit of its
-       run.
-     - The tables are written by ``make results`` from the run's values,
-       naming the commit and the command.
-     - ``make results`` after the last CI run.
-     - These tables.
-   * - 21
-     - low
-     - vref was an ideal source in every bench, while the DAC loads it with
-       3.6 uA.
-     - Every bench feeds vref through 1 kOhm, standing for the reference's
-       output.
-     - Every bench. ``supply`` prints the vref load (``vref_load_ua``).
-     - The vref load is 3.566 uA at tt.
-   * - 22
-     - low
-     - At sf and -40 C the V-to-I follower keeps 256 mV, not the 456 mV that
-       the notes gave as the least.
-     - The notes give the sf figure, and sf is in the crossings.
-     - ``make crossings`` (the Crossings document). ``correct`` prints
-       ``vds_follower_mv``.
-     - At the signed corners the follower keeps at least 467.8 (ss_cold) mV.
-       The sf figure is in the Crossings document.
 Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 54def9c9b640, signoff 1.6c.
 
 .. list-table::

@@ -255,3 +255,11 @@ so the design keeps the direct drive. The rows ``range_change`` and
 ``signoff/pending``. Not tried yet: slowing only the outgoing switch's turn-off
 from coarse to fine, with the selected switch turned on at once at power-up,
 and an OTA second-stage pull-up at least as large as its tail current.
+
+Results tables written twice
+----------------------------
+
+``make results`` matched its begin marker with a pattern that could run over
+line ends, so a second run kept the old table and added the new one below it
+(the README held two tables after two runs). The markers are now matched
+within their own line, and a test splices twice and expects one block.

@@ -206,7 +206,8 @@ def splice(path, name, block):
     text = path.read_text()
     begin = f"generated: {name} begin"
     end = f"generated: {name} end"
-    pattern = re.compile(rf"(^.*{re.escape(begin)}.*\n)(.*?)(^.*{re.escape(end)}.*$)", re.S | re.M)
+    # the marker lines are matched within their line, so a rerun replaces the old block
+    pattern = re.compile(rf"(^[^\n]*{re.escape(begin)}[^\n]*\n)(.*?)(^[^\n]*{re.escape(end)}[^\n]*$)", re.S | re.M)
     if not pattern.search(text):
         raise ResultsError(f"{path} has no '{begin}' and '{end}' markers")
     path.write_text(pattern.sub(lambda match: match.group(1) + block + "\n" + match.group(3), text, count=1))

@@ -83,3 +83,12 @@ def test_results_missing_figure_fails(tmp_path):
 def test_results_missing_report_fails(tmp_path):
     with pytest.raises(results.ResultsError):
         results.Run(tmp_path, None)
+
+
+def test_results_splice_replaces_the_old_block(tmp_path):
+    page = tmp_path / "page.md"
+    page.write_text("head\n<!-- generated: results begin -->\n<!-- generated: results end -->\ntail\n")
+    results.splice(page, "results", "first run")
+    results.splice(page, "results", "second run")
+    assert page.read_text() == (
+        "head\n<!-- generated: results begin -->\nsecond run\n<!-- generated: results end -->\ntail\n")
