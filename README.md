@@ -47,7 +47,7 @@ not measured. They stand in `signoff/pending` with every other part that is not
 built yet.
 
 <!-- generated: results begin -->
-Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit 54def9c9b640, signoff 1.6c. `.ci/run` took 28 minutes on a clean clone.
+Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit 1141d2c78625, signoff 1.6c. `.ci/run` took 22 minutes on a clean clone.
 
 | Configuration | Row | Verdict | Worst, limit and where |
 |---|---|---|---|
