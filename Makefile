@@ -1,6 +1,7 @@
 # catchzero build
 #   netlists    schematics and the decoder's gates as SPICE subcircuits
 #   layout      the current-cell field drawn by Magic
+#   model       the Verilog-A model, compiled by OpenVAF
 #   main        the whole circuit in transient at tt
 #   test        pytest on the measurement scripts and the placement table
 #   crossings   short benches and the transfer sweep at the crossings, doc/crossings.rst
@@ -13,7 +14,7 @@ ANALOG_CELLS := cz_ota cz_vi cz_mirror cz_array cz_steer
 NETLISTS := $(patsubst %,build/spice/%.spice,$(ANALOG_CELLS)) build/spice/cz_decoder.spice \
   build/spice/catchzero_loops.spice
 
-.PHONY: all netlists decoder layout picture main test signoff crossings results clean
+.PHONY: all netlists decoder layout model picture main test signoff crossings results clean
 
 all: netlists
 
@@ -37,6 +38,13 @@ $(GENERATED_SCH) &: scripts/gen_array.py
 # the same sheets written afresh, which sign-off compares with the committed ones
 build/xschem/cz_array.sch: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py --folder build/xschem
+
+# behavioural model
+model: build/model/catchzero.osdi
+
+build/model/catchzero.osdi: model/catchzero.va
+	@mkdir -p build/model
+	openvaf -q -o $@ $<
 
 # current-cell field layout
 # Magic saves only at the end of the script, so the test catches a script that stopped early.
@@ -73,7 +81,7 @@ main: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run signoff/catchzero.toml
 	signoff run signoff/cz_array.toml
 

@@ -1,0 +1,464 @@
+#!/usr/bin/env python3
+"""Characterise the Verilog-A model from block simulations and compare it with the transistors."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+
+import transfer  # noqa: E402
+
+CELLS = 19
+RANGES = ("coarse", "fine")
+CODE_BITS = 8
+
+# output step for the cells' conductance, and the reference step's settled share
+CONDUCTANCE_STEP = 0.05
+RANGE_SETTLED = 0.05
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MEASURE = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
+
+OPTIONS = ".options reltol=1e-4 vntol=1e-9 abstol=1e-14 klu"
+
+
+class ModelError(Exception):
+    pass
+
+
+class Corner:
+    """Where the bench runs: the corner's header, netlist, supply and reference."""
+
+    def __init__(self, folder, header, netlist, vdd, vref):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.vref = vref
+
+    @classmethod
+    def from_environment(cls):
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise ModelError(f"not set: {', '.join(missing)}")
+        return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                   os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_VREF"]))
+
+    @property
+    def v_out(self):
+        return self.vdd / 2
+
+
+# decks
+
+def cells_subcircuit(top):
+    """The top level without its switches, each cell's output brought out as a pin."""
+    text = top.read_text()
+    match = re.search(r"^\.subckt catchzero (.*?)$(.*?)^\.ends", text, re.M | re.S)
+    if not match:
+        raise ModelError(f"{top}: no catchzero subcircuit")
+    pins, body = match.group(1).split(), match.group(2)
+
+    lines = []
+    skipping = False
+    for line in body.splitlines():
+        if line.startswith("+"):
+            if not skipping:
+                lines.append(line)
+            continue
+        skipping = line.split()[:1] == ["xsteer"]
+        if not skipping:
+            lines.append(line)
+    if not any(line.split()[:1] == ["xsteer"] for line in body.splitlines()):
+        raise ModelError(f"{top}: no xsteer instance in catchzero")
+
+    outputs = [pin for pin in pins if pin not in ("outp", "outn")]
+    cells = [f"c{index}" for index in range(CELLS)]
+    return "\n".join([f".subckt catchzero_cells {' '.join(outputs + cells)}", *lines, ".ends catchzero_cells"])
+
+
+def preamble(corner, title):
+    return "\n".join([
+        f"* {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        OPTIONS,
+    ])
+
+
+def pin_sources(range_bit_source):
+    """Code pins at 0, the range pin through 1 kOhm from a source scaled by vdd."""
+    lines = [f"Rcode{bit} code_low code{bit} 1k" for bit in range(CODE_BITS)]
+    lines.insert(0, "Vcode_low code_low 0 0")
+    lines += [range_bit_source, "Brange range_drive 0 V = {vdd} * v(range_select)",
+              "Rrange range_drive range 1k"]
+    return "\n".join(lines)
+
+
+def cells_deck(corner, top):
+    """Operating points of the cells held at v_out and one step above it, both ranges."""
+    cells = " ".join(f"c{index}" for index in range(CELLS))
+    holds = "\n".join(f"Vcell{index} c{index} 0 {corner.v_out:.6g}" for index in range(CELLS))
+    raise_outputs = "\n".join(f"    alter Vcell{index} dc = {corner.v_out + CONDUCTANCE_STEP:.6g}"
+                              for index in range(CELLS))
+    lower_outputs = "\n".join(f"    alter Vcell{index} dc = {corner.v_out:.6g}" for index in range(CELLS))
+    control = f"""
+.control
+foreach rangebit 0 1
+  alter Vrange dc = $rangebit
+  foreach step 0 1
+    if $step = 1
+{raise_outputs}
+    end
+    op
+    foreach cell {' '.join(str(index) for index in range(CELLS))}
+      let current = i(vcell$cell)
+      echo "cell $rangebit $step $cell $&current"
+    end
+    let supply = -i(Vsupply)
+    let reference = -i(Vref)
+    let reference_pin = v(vref)
+    echo "supply $rangebit $step $&supply"
+    echo "reference $rangebit $step $&reference $&reference_pin"
+  end
+{lower_outputs}
+end
+.endc
+.end
+"""
+    return "\n".join([
+        preamble(corner, "catchzero model: cell currents at the outputs' voltage"),
+        cells_subcircuit(top),
+        "Vsupply vdd 0 {vdd}",
+        "Vref vref_source 0 {vref}",
+        "Rvref vref_source vref 1k",
+        pin_sources("Vrange range_select 0 0"),
+        holds,
+        f"xcells vdd 0 vref {' '.join(f'code{bit}' for bit in range(CODE_BITS))} range {cells} catchzero_cells",
+    ]) + control
+
+
+def settling_deck(corner, top):
+    """Outputs held at v_out: a code step 0 to 255 at 1 us, then coarse to fine at 3 us."""
+    codes = "\n".join(f"Rcode{bit} code_drive code{bit} 1k" for bit in range(CODE_BITS))
+    return "\n".join([
+        preamble(corner, "catchzero model: code and range steps into held outputs"),
+        f".include {top}",
+        "Vsupply vdd 0 {vdd}",
+        "Vref vref_source 0 {vref}",
+        "Rvref vref_source vref 1k",
+        "Vcode code_drive 0 PWL(0 0 1u 0 1.001u {vdd})",
+        codes,
+        "Vrange range_drive 0 PWL(0 0 3u 0 3.001u {vdd})",
+        "Rrange range_drive range 1k",
+        f"Vhold_p outp 0 {corner.v_out:.6g}",
+        f"Vhold_n outn 0 {corner.v_out:.6g}",
+        "xdut vdd 0 vref " + " ".join(f"code{bit}" for bit in range(CODE_BITS)) + " range outp outn catchzero",
+        """
+.control
+set wr_singlescale
+save i(Vhold_p)
+tran 1n 2u 0 2n
+let current = i(Vhold_p)
+wrdata steer.dat current
+tran 10n 43u 0 20n
+let current = i(Vhold_p)
+wrdata range.dat current
+.endc
+.end
+""",
+    ])
+
+
+def sweep_deck(corner, title, device):
+    """Every code of both ranges, one every 0.5 us, into the bridge, as the transfer bench."""
+    codes = []
+    for bit in range(CODE_BITS):
+        delay = 0.05 if bit == 0 else 2 ** (bit - 1) - 0.45
+        codes.append(f"Vcode{bit} bit{bit} 0 PULSE(0 {{vdd}} {delay:g}u 1n 1n {2 ** bit / 2:g}u {2 ** bit:g}u)")
+        codes.append(f"Rcode{bit} bit{bit} code{bit} 1k")
+    return "\n".join([
+        f"* {title}",
+        device,
+        OPTIONS,
+        "Vbridge vbridge 0 {vdd}",
+        "Vsupply vdd_dac 0 {vdd}",
+        "Vref vref_source 0 {vref}",
+        "Rvref vref_source vref 1k",
+        "Rbridge_pt vbridge outp 5k",
+        "Rbridge_pb outp 0 5k",
+        "Rbridge_nt vbridge outn 5k",
+        "Rbridge_nb outn 0 5k",
+        "Cpga_p outp 0 5p",
+        "Cpga_n outn 0 5p",
+        *codes,
+        "Vrange range_select 0 0",
+        "Brange range_drive 0 V = {vdd} * v(range_select)",
+        "Rrange range_drive range 1k",
+        """
+.control
+set wr_singlescale
+save outp outn
+foreach rangebit 0 1
+  alter Vrange dc = $rangebit
+  set rangename = coarse
+  if $rangebit = 1
+    set rangename = fine
+  end
+  tran 0.5u 127.5u 0 0.1u
+  linearize
+  let code = time * 1e6 / 0.5
+  setscale code
+  let vdiff = v(outp) - v(outn)
+  wrdata {$rangename}.dat vdiff
+end
+.endc
+.end
+""",
+    ])
+
+
+def transistor_device(corner, top):
+    pins = " ".join(f"code{bit}" for bit in range(CODE_BITS))
+    return "\n".join([
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {top}",
+        f"xdut vdd_dac 0 vref {pins} range outp outn catchzero",
+    ])
+
+
+def model_device(corner, osdi, parameters):
+    pins = " ".join(f"code{bit}" for bit in range(CODE_BITS))
+    return "\n".join([
+        ".control",
+        f"pre_osdi {osdi}",
+        ".endc",
+        f".param vdd={corner.vdd:g} vref={corner.vref:g}",
+        f".temp {os.environ.get('SIGNOFF_TEMP', '27')}",
+        f".include {parameters}",
+        f"Ndut vdd_dac 0 vref {pins} range outp outn catchzero_model",
+    ])
+
+
+# running
+
+def run(folder, name, deck):
+    """Run one deck in its own folder and return its log; a failed run raises."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0:
+        raise ModelError(f"ngspice failed on {folder / name}.sp, exit {result.returncode}")
+    for line in text.splitlines():
+        if re.search(r"\berror\b", line, re.I) and "no error" not in line.lower():
+            raise ModelError(f"{folder / name}.log: {line.strip()}")
+    return text
+
+
+def read_waveform(path):
+    """Time and value columns of a wrdata file."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as failure:
+        raise ModelError(f"cannot read {path}: {failure.strerror}")
+    times, values = [], []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ModelError(f"{path}:{number}: expected 2 columns")
+        try:
+            time, value = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a number")
+        times.append(time)
+        values.append(value)
+    if len(times) < 10:
+        raise ModelError(f"{path}: only {len(times)} points")
+    return times, values
+
+
+# characterisation
+
+def parse_cells(log):
+    """Cell currents and conductances, supply and reference loads, from the cells deck's log."""
+    cells, supply, reference = {}, {}, {}
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] == "cell" and len(fields) == 5:
+                cells[int(fields[1]), int(fields[2]), int(fields[3])] = float(fields[4])
+            elif fields[0] == "supply" and len(fields) == 4:
+                supply[int(fields[1]), int(fields[2])] = float(fields[3])
+            elif fields[0] == "reference" and len(fields) == 5:
+                reference[int(fields[1]), int(fields[2])] = (float(fields[3]), float(fields[4]))
+        except ValueError:
+            raise ModelError(f"cells deck: garbled line {line.strip()!r}")
+
+    expected = {(rangebit, step, cell) for rangebit in (0, 1) for step in (0, 1) for cell in range(CELLS)}
+    if set(cells) != expected or len(supply) != 4 or len(reference) != 4:
+        raise ModelError("cells deck: some operating points are missing from the log")
+
+    parameters = {}
+    for rangebit, name in enumerate(RANGES):
+        total = 0
+        for cell in range(CELLS):
+            current = cells[rangebit, 0, cell]
+            raised = cells[rangebit, 1, cell]
+            if not current > 0:
+                raise ModelError(f"cells deck: cell {cell} carries {current:g} A in the {name} range")
+            parameters[f"i_{name}_{cell}"] = current
+            parameters[f"g_{name}_{cell}"] = max(0.0, (current - raised) / CONDUCTANCE_STEP)
+            total += current
+        parameters[f"i_supply_{name}"] = supply[rangebit, 0] - total
+    load, pin = reference[0, 0]
+    parameters["vref_char"] = pin
+    parameters["g_vref"] = load / pin
+    return parameters
+
+
+def steer_time_constant(times, values):
+    """One pole from the 10% to 90% rise of the output current after the code step."""
+    final = values[-1]
+    if not final > 0:
+        raise ModelError("settling deck: no current after the code step")
+    start = next((time for time, value in zip(times, values) if time > 1e-6), None)
+    crossings = []
+    for share in (0.1, 0.9):
+        crossing = next((time for time, value in zip(times, values)
+                         if time > 1e-6 and value >= share * final), None)
+        if crossing is None:
+            raise ModelError("settling deck: the code step never reaches 90%")
+        crossings.append(crossing)
+    if start is None or crossings[1] <= crossings[0]:
+        raise ModelError("settling deck: no rise after the code step")
+    return (crossings[1] - crossings[0]) / math.log(9)
+
+
+def range_time_constant(times, values):
+    """One pole from the last time the output current is 5% of the range step away from its end."""
+    before = [value for time, value in zip(times, values) if 2.5e-6 < time < 3e-6]
+    if not before:
+        raise ModelError("settling deck: no samples before the range step")
+    initial, final = sum(before) / len(before), values[-1]
+    step = initial - final
+    if not step > 0:
+        raise ModelError("settling deck: the range step does not lower the current")
+    outside = [time for time, value in zip(times, values) if abs(value - final) > RANGE_SETTLED * step]
+    settled = outside[-1] - 3e-6
+    if settled <= 0 or outside[-1] > times[-1] - 5e-6:
+        raise ModelError("settling deck: the range step has not settled by the end")
+    return settled / math.log(1 / RANGE_SETTLED)
+
+
+def characterise(corner):
+    top = ROOT / "catchzero.spice"
+    folder = corner.folder / "characterise"
+    parameters = parse_cells(run(folder / "cells", "cells", cells_deck(corner, top)))
+
+    settling = folder / "settling"
+    run(settling, "settling", settling_deck(corner, top))
+    parameters["tau_steer"] = steer_time_constant(*read_waveform(settling / "steer.dat"))
+    parameters["tau_range"] = range_time_constant(*read_waveform(settling / "range.dat"))
+    parameters["v_out"] = corner.v_out
+    return parameters
+
+
+def write_parameters(path, parameters, corner_name):
+    lines = [f"* catchzero model parameters at {corner_name}, written by model/bench.py",
+             ".model catchzero_model catchzero"]
+    lines += [f"+ {name}={value:.9g}" for name, value in sorted(parameters.items())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def model_sweep(corner, parameters_path):
+    osdi = ROOT / "build" / "model" / "catchzero.osdi"
+    if not osdi.is_file():
+        raise ModelError(f"{osdi} is missing; run make model")
+    folder = corner.folder / "model_sweep"
+    run(folder, "sweep", sweep_deck(corner, "catchzero model: code sweep of both ranges",
+                                    model_device(corner, osdi, parameters_path)))
+    return folder
+
+
+def transistor_sweep(corner):
+    folder = corner.folder / "transistor_sweep"
+    run(folder, "sweep", sweep_deck(corner, "catchzero transistors: code sweep of both ranges",
+                                    transistor_device(corner, ROOT / "catchzero.spice")))
+    return folder
+
+
+# figures
+
+def agreement(model_folder, transistor_folder):
+    """Largest |V_model - V_transistor| over every code, in each range's transistor LSB."""
+    figures = {}
+    for name in RANGES:
+        model = transfer.read_sweep(model_folder / f"{name}.dat")
+        transistor = transfer.read_sweep(transistor_folder / f"{name}.dat")
+        lsb = (transistor[-1] - transistor[0]) / (len(transistor) - 1)
+        if not lsb > 0:
+            raise ModelError(f"transistor sweep, {name} range: span is not positive")
+        figures[f"error_{name}_lsb"] = max(abs(m - t) for m, t in zip(model, transistor)) / lsb
+    figures["error_lsb"] = max(figures["error_coarse_lsb"], figures["error_fine_lsb"])
+    return figures
+
+
+def parameter_figures(parameters):
+    unit_coarse = parameters["i_coarse_18"]
+    unit_fine = parameters["i_fine_18"]
+    return {
+        "unit_coarse_na": unit_coarse * 1e9,
+        "unit_fine_na": unit_fine * 1e9,
+        "tau_steer_ns": parameters["tau_steer"] * 1e9,
+        "tau_range_us": parameters["tau_range"] * 1e6,
+        "vref_load_ua": parameters["g_vref"] * parameters["vref_char"] * 1e6,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("agreement", "transfer"),
+                        help="agreement: model against the transistors; transfer: the model alone")
+    args = parser.parse_args(argv)
+
+    try:
+        corner = Corner.from_environment()
+        parameters = characterise(corner)
+        parameters_path = corner.folder / "catchzero_model.spice"
+        write_parameters(parameters_path, parameters, os.environ.get("SIGNOFF_CORNER", "?"))
+        model_folder = model_sweep(corner, parameters_path)
+
+        figures = parameter_figures(parameters)
+        if args.mode == "agreement":
+            figures.update(agreement(model_folder, transistor_sweep(corner)))
+        else:
+            figures.update(transfer.measure(model_folder / "coarse.dat", model_folder / "fine.dat"))
+    except (ModelError, transfer.TransferError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in (figures.items() if isinstance(figures, dict) else figures):
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
