@@ -107,33 +107,22 @@ def cells_deck(corner, top):
     """Operating points of the cells held at v_out and one step above it, both ranges."""
     cells = " ".join(f"c{index}" for index in range(CELLS))
     holds = "\n".join(f"Vcell{index} c{index} 0 {corner.v_out:.6g}" for index in range(CELLS))
-    raise_outputs = "\n".join(f"    alter Vcell{index} dc = {corner.v_out + CONDUCTANCE_STEP:.6g}"
-                              for index in range(CELLS))
-    lower_outputs = "\n".join(f"    alter Vcell{index} dc = {corner.v_out:.6g}" for index in range(CELLS))
-    control = f"""
-.control
-foreach rangebit 0 1
-  alter Vrange dc = $rangebit
-  foreach step 0 1
-    if $step = 1
-{raise_outputs}
-    end
-    op
-    foreach cell {' '.join(str(index) for index in range(CELLS))}
-      let current = i(vcell$cell)
-      echo "cell $rangebit $step $cell $&current"
-    end
-    let supply = -i(Vsupply)
-    let reference = -i(Vref)
-    let reference_pin = v(vref)
-    echo "supply $rangebit $step $&supply"
-    echo "reference $rangebit $step $&reference $&reference_pin"
-  end
-{lower_outputs}
-end
-.endc
-.end
-"""
+    # unrolled, because print keeps numdgt digits and echo keeps six
+    control = [".control", "set numdgt=12"]
+    for rangebit in (0, 1):
+        control.append(f"alter Vrange dc = {rangebit}")
+        for step in (0, 1):
+            level = corner.v_out + step * CONDUCTANCE_STEP
+            control += [f"alter Vcell{index} dc = {level:.6g}" for index in range(CELLS)]
+            control.append("op")
+            for index in range(CELLS):
+                control.append(f"let cell_{rangebit}_{step}_{index} = i(Vcell{index})")
+                control.append(f"print cell_{rangebit}_{step}_{index}")
+            control += [f"let supply_{rangebit}_{step} = -i(Vsupply)", f"print supply_{rangebit}_{step}",
+                        f"let load_{rangebit}_{step} = -i(Vref)", f"print load_{rangebit}_{step}",
+                        f"let pin_{rangebit}_{step} = v(vref)", f"print pin_{rangebit}_{step}"]
+    control = "\n".join(control + [".endc", ".end", ""])
+
     return "\n".join([
         preamble(corner, "catchzero model: cell currents at the outputs' voltage"),
         cells_subcircuit(top),
@@ -143,7 +132,7 @@ end
         pin_sources("Vrange range_select 0 0"),
         holds,
         f"xcells vdd 0 vref {' '.join(f'code{bit}' for bit in range(CODE_BITS))} range {cells} catchzero_cells",
-    ]) + control
+    ]) + "\n" + control
 
 
 def settling_deck(corner, top):
@@ -297,23 +286,23 @@ def read_waveform(path):
 
 def parse_cells(log):
     """Cell currents and conductances, supply and reference loads, from the cells deck's log."""
-    cells, supply, reference = {}, {}, {}
+    cells, supply, reference, pin = {}, {}, {}, {}
     for line in log.splitlines():
-        fields = line.split()
-        if not fields:
+        match = MEASURE.match(line.strip())
+        if not match:
             continue
+        name, value = match.group(1), float(match.group(2))
+        fields = name.split("_")
         try:
-            if fields[0] == "cell" and len(fields) == 5:
-                cells[int(fields[1]), int(fields[2]), int(fields[3])] = float(fields[4])
-            elif fields[0] == "supply" and len(fields) == 4:
-                supply[int(fields[1]), int(fields[2])] = float(fields[3])
-            elif fields[0] == "reference" and len(fields) == 5:
-                reference[int(fields[1]), int(fields[2])] = (float(fields[3]), float(fields[4]))
+            keys = tuple(int(field) for field in fields[1:])
         except ValueError:
-            raise ModelError(f"cells deck: garbled line {line.strip()!r}")
+            continue
+        table = {"cell": cells, "supply": supply, "load": reference, "pin": pin}.get(fields[0])
+        if table is not None:
+            table[keys] = value
 
     expected = {(rangebit, step, cell) for rangebit in (0, 1) for step in (0, 1) for cell in range(CELLS)}
-    if set(cells) != expected or len(supply) != 4 or len(reference) != 4:
+    if set(cells) != expected or len(supply) != 4 or len(reference) != 4 or len(pin) != 4:
         raise ModelError("cells deck: some operating points are missing from the log")
 
     parameters = {}
@@ -328,9 +317,8 @@ def parse_cells(log):
             parameters[f"g_{name}_{cell}"] = max(0.0, (current - raised) / CONDUCTANCE_STEP)
             total += current
         parameters[f"i_supply_{name}"] = supply[rangebit, 0] - total
-    load, pin = reference[0, 0]
-    parameters["vref_char"] = pin
-    parameters["g_vref"] = load / pin
+    parameters["vref_char"] = pin[0, 0]
+    parameters["g_vref"] = reference[0, 0] / pin[0, 0]
     return parameters
 
 
