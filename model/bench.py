@@ -18,9 +18,9 @@ CELLS = 19
 RANGES = ("coarse", "fine")
 CODE_BITS = 8
 
-# output step for the cells' conductance, and the reference step's settled share
+# output step for the cells' conductance, and the settled share of a step
 CONDUCTANCE_STEP = 0.05
-RANGE_SETTLED = 0.05
+SETTLED = 0.05
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
@@ -140,6 +140,8 @@ def settling_deck(corner, top):
     codes = "\n".join(f"Rcode{bit} code_drive code{bit} 1k" for bit in range(CODE_BITS))
     return "\n".join([
         preamble(corner, "catchzero model: code and range steps into held outputs"),
+        "* Gear, because trapezoidal steps make the held sources' current ring",
+        ".options method=gear",
         f".include {top}",
         "Vsupply vdd 0 {vdd}",
         "Vref vref_source 0 {vref}",
@@ -322,38 +324,27 @@ def parse_cells(log):
     return parameters
 
 
-def steer_time_constant(times, values):
-    """One pole from the 10% to 90% rise of the output current after the code step."""
-    final = values[-1]
-    if not final > 0:
-        raise ModelError("settling deck: no current after the code step")
-    start = next((time for time, value in zip(times, values) if time > 1e-6), None)
-    crossings = []
-    for share in (0.1, 0.9):
-        crossing = next((time for time, value in zip(times, values)
-                         if time > 1e-6 and value >= share * final), None)
-        if crossing is None:
-            raise ModelError("settling deck: the code step never reaches 90%")
-        crossings.append(crossing)
-    if start is None or crossings[1] <= crossings[0]:
-        raise ModelError("settling deck: no rise after the code step")
-    return (crossings[1] - crossings[0]) / math.log(9)
+def time_constant(times, values, step_time, name):
+    """One pole from the last time the waveform is 5% of its step away from its end.
 
-
-def range_time_constant(times, values):
-    """One pole from the last time the output current is 5% of the range step away from its end."""
-    before = [value for time, value in zip(times, values) if 2.5e-6 < time < 3e-6]
+    Held outputs see the switches' charge kick in full, so a 10% to 90% rise would
+    read the kick; the settling band reads the whole transient instead.
+    """
+    before = [value for time, value in zip(times, values) if step_time - 0.5e-6 < time < step_time]
     if not before:
-        raise ModelError("settling deck: no samples before the range step")
+        raise ModelError(f"settling deck: no samples before the {name} step")
     initial, final = sum(before) / len(before), values[-1]
-    step = initial - final
-    if not step > 0:
-        raise ModelError("settling deck: the range step does not lower the current")
-    outside = [time for time, value in zip(times, values) if abs(value - final) > RANGE_SETTLED * step]
-    settled = outside[-1] - 3e-6
-    if settled <= 0 or outside[-1] > times[-1] - 5e-6:
-        raise ModelError("settling deck: the range step has not settled by the end")
-    return settled / math.log(1 / RANGE_SETTLED)
+    step = final - initial
+    if step == 0:
+        raise ModelError(f"settling deck: the {name} step does not move the current")
+    outside = [time for time, value in zip(times, values)
+               if time > step_time and abs(value - final) > SETTLED * abs(step)]
+    if not outside:
+        raise ModelError(f"settling deck: no samples after the {name} step")
+    tail = times[-1] - step_time
+    if outside[-1] > step_time + 0.8 * tail:
+        raise ModelError(f"settling deck: the {name} step has not settled by the end")
+    return (outside[-1] - step_time) / math.log(1 / SETTLED)
 
 
 def characterise(corner):
@@ -363,8 +354,8 @@ def characterise(corner):
 
     settling = folder / "settling"
     run(settling, "settling", settling_deck(corner, top))
-    parameters["tau_steer"] = steer_time_constant(*read_waveform(settling / "steer.dat"))
-    parameters["tau_range"] = range_time_constant(*read_waveform(settling / "range.dat"))
+    parameters["tau_steer"] = time_constant(*read_waveform(settling / "steer.dat"), 1e-6, "code")
+    parameters["tau_range"] = time_constant(*read_waveform(settling / "range.dat"), 3e-6, "range")
     parameters["v_out"] = corner.v_out
     return parameters
 

@@ -1,0 +1,85 @@
+Behavioural model
+=================
+
+``model/catchzero.va`` is a continuous-time Verilog-A model of the whole DAC,
+with the pins of the ``catchzero`` subcircuit. OpenVAF compiles it
+(``make model``) and ngspice loads it as an OSDI device. We use it where a
+transistor run would be too long, such as the yield over 10,000 mismatch
+draws, and as a drop-in view of the IP in a larger simulation.
+
+Equations
+---------
+
+Every pin is read through a smooth step, because OpenVAF compiles ``cross``,
+``timer`` and ``transition`` but they then behave wrongly. A code or range pin
+at voltage V is at level
+
+    b(V) = (1 + tanh((V - V_dd/2) / v_edge)) / 2, with v_edge = 20 mV.
+
+The upper four bits give the thermometer count n = b4 + 2 b5 + 4 b6 + 8 b7,
+and unary cell i (0 to 14) is on by the share s_i = (1 + tanh((n - i - 1/2) /
+0.05)) / 2. The binary cells 15 to 18 are on by b3, b2, b1 and b0.
+
+A range change settles as one pole. The state f follows the range pin,
+
+    tau_range df/dt + f = b(range),
+
+and each cell's current and output conductance are blended between their
+coarse and fine values by f. Full scale follows the reference pin, so
+
+    I_k = (V_ref / V_ref,char) (I_k,coarse + (I_k,fine - I_k,coarse) f).
+
+The cells steered to each output add up, and that sum reaches the output
+through a second pole for the switches,
+
+    tau_steer dI_p/dt + I_p = sum_k s_k I_k,
+
+and the same for outn with the shares 1 - s_k. The cells' output conductance
+then takes away what the output voltage gains over the characterisation
+voltage v_out,
+
+    I(vdd -> outp) = I_p - sum_k s_k g_k (V_outp - v_out).
+
+The supply pin draws the quiescent current of the range (blended by f), and
+the reference pin draws g_vref V_ref.
+
+Characterisation
+----------------
+
+``model/bench.py`` takes every parameter from block simulations at the corner
+that it runs at. The decks include ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, so they simulate the same devices, corner and extracted
+field as every other bench.
+
+1. The cell currents. The top level without its switches (derived from
+   ``catchzero.spice``, so a change of wiring reaches it) is biased from vdd and
+   from vref through 1 kOhm, with every cell output held at vdd/2 by a source.
+   An operating point in each range gives the 19 currents with the real mirror
+   bias, and a second one with the outputs 50 mV higher gives each cell's
+   output conductance. The same points give the quiescent supply current and
+   the vref load.
+2. The settling. The whole top level, with both outputs held at vdd/2, takes a
+   code step from 0 to 255 at 1 us and a range change from coarse to fine at
+   3 us. tau_steer is the 10% to 90% rise of the outp current divided by ln 9.
+   tau_range is the time after the range change when the current last leaves a
+   band of 5% of the step around its final value, divided by ln 20.
+
+The parameters go into ``catchzero_model.spice`` in the run folder, as a
+``.model catchzero_model catchzero`` card.
+
+Two command benches use the characterisation. ``model`` also runs its own
+transistor code sweep of both ranges, with the stimulus and sampling of the
+``transfer`` bench, and prints ``error_lsb``: the largest difference between
+model and transistors over every code of both ranges, in that range's LSB.
+``model_transfer`` runs only the model's sweep and prints its DNL, INL, full
+scale and range ratio through ``measure/transfer.py``. It takes about half a
+minute, so the field's table fault is aimed at its rows.
+
+What the model leaves out
+-------------------------
+
+The model settles monotonically after a range change. The transistors first
+throw the bridge voltage the wrong way by a few millivolts (``range_change``
+bench), and the model does not. It also has no major-carry glitch, no noise and
+no start-up, and it holds the supply and temperature of the corner at which it
+was characterised, so it must be characterised again for another corner.
