@@ -263,3 +263,25 @@ Results tables written twice
 line ends, so a second run kept the old table and added the new one below it
 (the README held two tables after two runs). The markers are now matched
 within their own line, and a test splices twice and expects one block.
+
+Model settling read from held outputs
+-------------------------------------
+
+The model's characteriser first took the steering time constant from the 10%
+to 90% rise of the current into sources that hold both outputs at vdd/2. The
+switches' gate charge reaches those sources in full, about -100 uA for a
+nanosecond against the 5 uA step, so the rise read the kick and at some corners
+found no rise at all. The current also rang between 4.69 uA and 5.27 uA for
+microseconds after the step, which was the trapezoidal rule on the capacitance
+at an ideal source, not the circuit. The settling deck now uses Gear
+integration, and both time constants come from the last time the current leaves
+a band of 5% of its step, divided by ln 20. With that the current is flat at
+4.985 uA from 0.2 us after a full-scale step at tt.
+
+Model conductances with six digits
+----------------------------------
+
+ngspice's ``echo`` prints six significant digits, so the cells' output
+conductance, taken from a 50 mV step, came out as a multiple of 2e-11 S. The
+characteriser now prints every operating point with ``print`` and
+``numdgt=12``.
