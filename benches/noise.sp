@@ -64,6 +64,10 @@ end
 
 echo "vn_uv = $worst"
 
+* density at code 255, the third and seventh noise runs above
+wrdata noise_coarse_255.dat noise3.onoise_spectrum
+wrdata noise_fine_255.dat noise7.onoise_spectrum
+
 * poly resistor noise against thermal noise of its own value
 op
 let poly_ohm = v(poly_check) / 1e-6

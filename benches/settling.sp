@@ -35,6 +35,7 @@ xdut vdd_dac 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range outp o
 save outp outn xdut.pbias
 tran 10n 30u 0 50n
 let vdiff = v(outp) - v(outn)
+wrdata settling.dat vdiff
 
 meas tran v_zero avg vdiff from=8u to=10u
 meas tran v_full avg vdiff from=18u to=20u
