@@ -1,0 +1,524 @@
+#!/usr/bin/env python3
+"""Write doc/datasheet.md and its plots from the last sign-off run of both configurations."""
+
+import argparse
+import csv
+import hashlib
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import results  # noqa: E402
+
+MODEL_BENCHES = ("model", "model_transfer")
+BRIDGE_OHM = 2.5e3
+YIELD_HEADER = ["corner", "draws", "yield_pct", "missing_code_draws", "dnl_fail_draws", "inl_fail_draws",
+                "correction_fail_draws", "dnl_median_lsb", "dnl_max_lsb"]
+YIELD_DNL_HEADER = ["corner", "dnl_low_lsb", "dnl_high_lsb", "draws"]
+BLOCK_MARKER = re.compile(r"^%%(\w+)%%$", re.M)
+STRETCH_MISSED = re.compile(r"stretch row (\w+), missed on the \w+: (.*)")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Entry:
+    parameter: str
+    conditions: str
+    key: str
+    unit: str = ""
+
+
+SECTIONS = {
+    "static": [
+        Entry("Correctable offset", "coarse, smaller of V(255) and -V(0), in transient", "correct.range_mv"),
+        Entry("Full scale, code 255", "coarse", "transfer.fs_pos_mv"),
+        Entry("Full scale, code 0", "coarse", "transfer.fs_neg_mv"),
+        Entry("Full scale, code 255", "fine", "transfer.fs_fine_pos_mv", "mV"),
+        Entry("Full scale, code 0", "fine", "transfer.fs_fine_neg_mv", "mV"),
+        Entry("Step (LSB)", "coarse, span over 255", "transfer.lsb_coarse_uv", "uV"),
+        Entry("Step (LSB)", "fine, span over 255", "transfer.lsb_fine_uv", "uV"),
+        Entry("Coarse-to-fine span ratio", "", "transfer.range_ratio"),
+        Entry("Largest DNL", "coarse", "transfer.dnl_coarse_lsb"),
+        Entry("Largest DNL", "fine", "transfer.dnl_fine_lsb"),
+        Entry("Largest INL", "coarse, end-point line", "transfer.inl_coarse_lsb"),
+        Entry("Largest INL", "fine, end-point line", "transfer.inl_fine_lsb"),
+        Entry("Missing codes", "both ranges", "transfer.missing_codes"),
+        Entry("Largest DNL of the field alone", "worse range, from the cell currents", "array.dnl_lsb"),
+    ],
+    "dynamic": [
+        Entry("Settling", "coarse, code 0 to 255 and back, to 0.5 LSB", "settling.settle_us"),
+        Entry("Major-carry glitch area", "coarse, code 127 to 128 and back, worse direction", "glitch.area_pvs"),
+        Entry("Major-carry glitch peak", "the same steps", "glitch.peak_uv", "uV"),
+        Entry("Range-change excursion", "code 200, either direction", "range_change.excursion_mv"),
+        Entry("Range-change settling", "code 200, to 0.5 LSB of the new range", "range_change.settle_us"),
+        Entry("Start-up, 10 us vdd ramp", "from vdd at 90%, code 255, worse range", "startup.settle_us"),
+        Entry("Start-up, 1 us vdd ramp", "from the end of the ramp, code 255, worse range", "ramp.settle_fast_us"),
+        Entry("Start-up, 1 ms vdd ramp", "from the end of the ramp, code 255, worse range", "ramp.settle_slow_us"),
+    ],
+    "power": [
+        Entry("Noise", "10 Hz to 10 kHz, code 255, coarse", "noise.vn_uv"),
+        Entry("Noise", "10 Hz to 10 kHz, code 255, fine", "noise.vn_fine_255_uv", "uV rms"),
+        Entry("Supply current", "vdd pin, code 255 with a mid-scale excursion", "supply.idd_ua"),
+        Entry("vref load", "DC, vref 1.1 V to 1.3 V, codes 0 and 255", "reference.vref_load_ua"),
+        Entry("Full scale over vref", "coarse, code 255, over the vref pin voltage at 1.2 V",
+              "reference.fs_per_vref_1200", "mV/V"),
+        Entry("Full scale over vref, change", "vref 1.1 V and 1.3 V against 1.2 V", "reference.tracking_ppm"),
+        Entry("Phase margin, V-to-I loop", "worse range", "loop.pm_deg"),
+        Entry("Phase margin, gate-line loop", "worse range", "loop.mirror_pm_deg"),
+    ],
+}
+VREF_LEVELS = (1100, 1200, 1300)
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def load_config(path, checkout):
+    """The rows, corners, benches and library of a configuration with its includes."""
+    merged = {"spec": [], "corner": [], "bench": [], "cell": [], "library": {}}
+    pending = [path]
+    while pending:
+        current = checkout / pending.pop()
+        try:
+            with open(current, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"cannot read {current}: {error}")
+        for key in ("spec", "corner", "bench", "cell"):
+            merged[key] += data.get(key, [])
+        merged["library"].update(data.get("library", {}))
+        if "include" in data:
+            pending.append(data["include"])
+    return merged
+
+
+def git(checkout, *arguments, binary=False):
+    done = subprocess.run(["git", "-C", str(checkout), *arguments], capture_output=True, text=not binary)
+    if done.returncode != 0:
+        return None
+    return done.stdout
+
+
+def read_table(path, header, kinds, what):
+    """Comment lines and typed rows of a generated CSV file, checked against its header."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path} is missing or unreadable ({error.strerror}): {what}")
+    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    body = [(number, line) for number, line in enumerate(lines, start=1)
+            if line.strip() and not line.startswith("#")]
+    if not comments:
+        raise DatasheetError(f"{path} has no '#' lines naming its generator, commit and command")
+    if not body:
+        raise DatasheetError(f"{path} has no header row")
+    found = next(csv.reader([body[0][1]]))
+    if found != header:
+        raise DatasheetError(f"{path}:{body[0][0]}: header {','.join(found)} is not {','.join(header)}")
+    rows = []
+    for number, line in body[1:]:
+        fields = next(csv.reader([line]))
+        if len(fields) != len(header):
+            raise DatasheetError(f"{path}:{number}: {len(fields)} fields where {len(header)} were expected")
+        row = {}
+        for name, kind, text in zip(header, kinds, fields):
+            try:
+                row[name] = kind(text)
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: {name} is not a {kind.__name__}: {text!r}")
+        rows.append((number, row))
+    if not rows:
+        raise DatasheetError(f"{path} has a header and no rows")
+    return comments, rows
+
+
+def read_yield(yield_path, histogram_path):
+    """The yield table and the largest-DNL histogram of the model's mismatch draws."""
+    what = "the model's yield estimate writes it"
+    comments, rows = read_table(yield_path, YIELD_HEADER, [str, int] + [float] + [int] * 4 + [float] * 2, what)
+    table = {}
+    for number, row in rows:
+        where = f"{yield_path}:{number}"
+        if row["corner"] in table:
+            raise DatasheetError(f"{where}: corner {row['corner']} comes twice")
+        if row["draws"] <= 0:
+            raise DatasheetError(f"{where}: no draws")
+        if not 0 <= row["yield_pct"] <= 100:
+            raise DatasheetError(f"{where}: yield {row['yield_pct']} % is outside 0 to 100")
+        for name in YIELD_HEADER[3:7]:
+            if not 0 <= row[name] <= row["draws"]:
+                raise DatasheetError(f"{where}: {name} is {row[name]} of {row['draws']} draws")
+        if not 0 <= row["dnl_median_lsb"] <= row["dnl_max_lsb"]:
+            raise DatasheetError(f"{where}: median DNL {row['dnl_median_lsb']} is not within 0 to the largest")
+        table[row["corner"]] = row
+
+    histogram_comments, bins = read_table(histogram_path, YIELD_DNL_HEADER, [str, float, float, int], what)
+    if histogram_comments != comments:
+        raise DatasheetError(f"{histogram_path} and {yield_path} name different runs in their '#' lines")
+    histogram = {}
+    for number, row in bins:
+        where = f"{histogram_path}:{number}"
+        if row["corner"] not in table:
+            raise DatasheetError(f"{where}: corner {row['corner']} is not in {yield_path}")
+        if not row["dnl_low_lsb"] < row["dnl_high_lsb"] or row["dnl_low_lsb"] < 0:
+            raise DatasheetError(f"{where}: bin {row['dnl_low_lsb']} to {row['dnl_high_lsb']} LSB is empty or negative")
+        if row["draws"] < 0:
+            raise DatasheetError(f"{where}: negative count")
+        previous = histogram.setdefault(row["corner"], [])
+        if previous and row["dnl_low_lsb"] < previous[-1][1] - 1e-12:
+            raise DatasheetError(f"{where}: bins overlap or are out of order")
+        previous.append((row["dnl_low_lsb"], row["dnl_high_lsb"], row["draws"]))
+    for corner, row in table.items():
+        counted = sum(count for _, _, count in histogram.get(corner, []))
+        if counted != row["draws"]:
+            raise DatasheetError(f"{histogram_path}: corner {corner} counts {counted} draws, "
+                                 f"{yield_path} has {row['draws']}")
+    return comments, table, histogram
+
+
+class Sheet:
+    """A sign-off run's figures, rows and folders, for the datasheet and its plots."""
+
+    def __init__(self, build, checkout, command):
+        self.build = Path(build)
+        self.checkout = Path(checkout)
+        self.command = command
+        try:
+            self.run = results.Run(self.build, None)
+        except (results.ResultsError, OSError, KeyError, ValueError) as error:
+            raise DatasheetError(str(error))
+        self.configs = {config: load_config(f"signoff/{config}.toml", self.checkout) for config in results.CONFIGS}
+        self.corners = [corner["name"] for corner in self.configs["catchzero"]["corner"]]
+        commit = git(self.checkout, "rev-parse", "--short=12", "HEAD")
+        if not commit:
+            raise DatasheetError(f"{self.checkout} is not a git checkout")
+        self.commit = commit.strip()
+        self.version = self.run.reports["catchzero"].get("version", "")
+        self.check_inputs()
+        self.add_derived()
+
+    def check_inputs(self):
+        """Every committed input of the run must be the file of the named commit."""
+        for config, report in self.run.reports.items():
+            for path, digest in report.get("inputs", {}).items():
+                if path.startswith("build/"):
+                    continue
+                blob = git(self.checkout, "show", f"HEAD:{path}", binary=True)
+                if blob is None:
+                    raise DatasheetError(f"{path}, an input of the {config} run, is not in commit {self.commit}")
+                if hashlib.sha256(blob).hexdigest() != digest:
+                    raise DatasheetError(f"{path} at commit {self.commit} is not the file that the {config} run "
+                                         f"used: run sign-off again at this commit")
+
+    def add_derived(self):
+        """Step sizes and unit currents from each sweep's end points."""
+        figures = self.run.figures
+        for scale, positive, negative in (("coarse", "fs_pos_mv", "fs_neg_mv"),
+                                          ("fine", "fs_fine_pos_mv", "fs_fine_neg_mv")):
+            top = figures.get(("transfer", positive), {})
+            bottom = figures.get(("transfer", negative), {})
+            steps = {where: (top[where] - bottom[where]) / 255 * 1e3 for where in top if where in bottom}
+            if steps:
+                figures.setdefault(("transfer", f"lsb_{scale}_uv"), steps)
+                figures.setdefault(("transfer", f"unit_{scale}_na"),
+                                   {where: step * 1e-6 / (2 * BRIDGE_OHM) * 1e9 for where, step in steps.items()})
+
+    # figures
+
+    def values(self, key):
+        bench, _, name = key.partition(".")
+        runs = self.run.figures.get((bench, name))
+        if not runs:
+            raise DatasheetError(f"no figure {key} in the run logs of {self.build}")
+        return runs
+
+    def typical(self, key):
+        runs = self.values(key)
+        if "tt" not in runs:
+            raise DatasheetError(f"no figure {key} at tt")
+        return runs["tt"]
+
+    def folder(self, bench, where):
+        for config in results.CONFIGS:
+            path = self.build / "signoff" / config / "spec" / bench / where.replace(" sample ", "_sample_")
+            if path.is_dir():
+                return path
+        raise DatasheetError(f"no run folder of bench {bench} at {where} in {self.build}")
+
+    def source(self, bench):
+        if bench in MODEL_BENCHES:
+            return "model"
+        netlist = self.folder(bench, "tt") / "cells.spice"
+        try:
+            text = netlist.read_text(errors="replace")
+        except OSError:
+            raise DatasheetError(f"{netlist} is missing, so its netlist is not known")
+        if "extracted by Magic" in text:
+            return "field alone, extracted" if (self.build / "signoff" / "cz_array" / "spec" / bench).is_dir() \
+                else "extracted"
+        return "schematic"
+
+    def runs_text(self, runs):
+        corners, samples, extras = set(), 0, set()
+        for where in runs:
+            corner = next((name for name in sorted(self.corners, key=len, reverse=True)
+                           if where == name or where.startswith(name + "_") or where.startswith(name + " ")), None)
+            if corner is None:
+                raise DatasheetError(f"run {where} is at no corner of the configuration")
+            rest = where[len(corner):].strip(" _")
+            if rest.startswith("sample"):
+                samples += 1
+                continue
+            corners.add(corner)
+            if rest:
+                extras.add(rest.replace("_", " "))
+        text = "tt only" if corners == {"tt"} else f"{len(corners)} corners"
+        if samples:
+            text += f", {samples} samples at tt"
+        if extras:
+            text += ", each also at " + " and ".join(sorted(extras))
+        return text
+
+    # rows
+
+    def rows_of(self, key):
+        return [(config, row) for config, data in self.configs.items() for row in data["spec"]
+                if row.get("figure") == key and not row.get("stretch")]
+
+    def item(self, config, name):
+        entry = self.run.item(config, name)
+        if entry is None:
+            raise DatasheetError(f"row {name} is not in the {config} report: the run is older than the configuration")
+        return entry
+
+    def limit_text(self, key):
+        texts = []
+        for config, row in self.rows_of(key):
+            low, high = row.get("min"), row.get("max")
+            if low is not None and high is not None:
+                text = f"{number(low)} to {number(high)}"
+            elif low is not None:
+                text = f"≥ {number(low)}"
+            else:
+                text = f"≤ {number(high)}"
+            if row.get("corners") == ["tt"]:
+                text += " at tt"
+            entry = self.item(config, row["name"])
+            if entry.get("pending"):
+                text += " (pending)"
+            elif entry["status"] != "pass":
+                text += " (not met)"
+            if text not in texts:
+                texts.append(text)
+        return "; ".join(texts)
+
+    def unit_of(self, entry):
+        units = {row.get("unit", "") for _, row in self.rows_of(entry.key)}
+        return units.pop() if len(units) == 1 else entry.unit
+
+    def not_measured(self, key):
+        """The pending reason when no run printed the figure of a pending row."""
+        bench, _, name = key.partition(".")
+        if (bench, name) in self.run.figures:
+            return None
+        for config, row in self.rows_of(key):
+            entry = self.item(config, row["name"])
+            if entry.get("pending"):
+                return entry["pending"]
+        return None
+
+    # tables
+
+    def characteristics(self, entries):
+        lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Runs | From |",
+                 "|---|---|---|---|---|---|---|---|---|"]
+        for entry in entries:
+            bench = entry.key.partition(".")[0]
+            pending = self.not_measured(entry.key)
+            if pending:
+                lines.append(f"| {entry.parameter} | {entry.conditions} | | | | {self.unit_of(entry)} | "
+                             f"{self.limit_text(entry.key)} | not measured: {pending} | {self.source(bench)} |")
+                continue
+            runs = self.values(entry.key)
+            typical = number(runs["tt"]) if "tt" in runs else ""
+            lines.append(
+                f"| {entry.parameter} | {entry.conditions} | {number(min(runs.values()))} | {typical} | "
+                f"{number(max(runs.values()))} | {self.unit_of(entry)} | {self.limit_text(entry.key)} | "
+                f"{self.runs_text(runs)} | {self.source(bench)} |")
+        return "\n".join(lines)
+
+    def model_entries(self):
+        entries = []
+        for config, data in self.configs.items():
+            for row in data["spec"]:
+                bench = row.get("figure", "").partition(".")[0]
+                if bench in MODEL_BENCHES and not row.get("stretch"):
+                    if all(entry.key != row["figure"] for entry in entries):
+                        about = row.get("about", row["name"])
+                        entries.append(Entry(about[:1].upper() + about[1:], "", row["figure"], row.get("unit", "")))
+        return entries
+
+    def vref_table(self):
+        lines = ["| vref | Full scale, min | typ | max | Full scale over vref, min | typ | max | Load, max |",
+                 "|---|---|---|---|---|---|---|---|"]
+        for level in VREF_LEVELS:
+            full = self.values(f"reference.fs_{level}_mv")
+            ratio = self.values(f"reference.fs_per_vref_{level}")
+            load = self.values(f"reference.vref_load_{level}_ua")
+            lines.append(f"| {level / 1000:.1f} V | {number(min(full.values()))} mV | {number(full['tt'])} mV | "
+                         f"{number(max(full.values()))} mV | {number(min(ratio.values()))} mV/V | "
+                         f"{number(ratio['tt'])} mV/V | {number(max(ratio.values()))} mV/V | "
+                         f"{number(max(load.values()))} uA |")
+        return "\n".join(lines)
+
+    def corner_table(self):
+        lines = ["| Corner | Process | vdd | Temperature | Resistors and capacitors |", "|---|---|---|---|---|"]
+        for corner in self.configs["catchzero"]["corner"]:
+            passives = corner.get("res", "typical")
+            lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | "
+                         f"{passives} |")
+        return "\n".join(lines)
+
+    def area_table(self):
+        library = self.configs["catchzero"]["library"].get("cells", [])
+        drawn = {cell["name"] for cell in self.configs["catchzero"]["cell"] if cell.get("layout")}
+        figures = self.run.reports["cz_array"].get("figures", {})
+        lines = ["| Block | Area | From |", "|---|---|---|"]
+        for block in library:
+            if block in drawn:
+                entry = figures.get(f"{block}.area_um2")
+                if entry is None:
+                    raise DatasheetError(f"the cz_array report has no figure {block}.area_um2")
+                value = entry["value"] if isinstance(entry, dict) else entry
+                lines.append(f"| {block} | {number(value)} um² | layout, Magic |")
+            else:
+                lines.append(f"| {block} | not drawn | |")
+        return "\n".join(lines)
+
+    def open_items(self):
+        lines = []
+        for config in results.CONFIGS:
+            spec = self.run.reports[config]["checks"]["spec"]
+            for name, entry, detail in self.run.row_items(config):
+                if entry["status"] == "pass":
+                    continue
+                text = (detail or entry)["text"]
+                if entry.get("pending"):
+                    lines.append(f"- `{name}` ({config}) is pending: {entry['pending']}. The run gave: {text}.")
+                else:
+                    lines.append(f"- `{name}` ({config}) failed: {text}.")
+            for note in spec.get("notes", []):
+                missed = STRETCH_MISSED.match(note)
+                if missed:
+                    lines.append(f"- The stretch row `{missed.group(1)}` ({config}) is missed: {missed.group(2)}.")
+        return "\n".join(lines) if lines else "Every row of both configurations was met."
+
+
+def yield_table(table):
+    lines = ["| Corner | Draws | Yield | Missing codes | DNL over limit | INL over limit | Correction short | "
+             "Median largest DNL | Largest DNL |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner, row in table.items():
+        lines.append(f"| {corner} | {row['draws']} | {number(row['yield_pct'])} % | {row['missing_code_draws']} | "
+                     f"{row['dnl_fail_draws']} | {row['inl_fail_draws']} | {row['correction_fail_draws']} | "
+                     f"{number(row['dnl_median_lsb'])} LSB | {number(row['dnl_max_lsb'])} LSB |")
+    return "\n".join(lines)
+
+
+def block_diagram(readme):
+    try:
+        text = Path(readme).read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {readme}: {error.strerror}")
+    found = re.search(r"^```\n(.*?)^```$", text, re.S | re.M)
+    if not found:
+        raise DatasheetError(f"{readme} has no block diagram")
+    return "```\n" + found.group(1) + "```"
+
+
+def write(sheet, template, yield_data, figures, output):
+    comments, table, _ = yield_data
+    stamp = (f"Written by `make datasheet` (scripts/datasheet.py and scripts/plots.py) from the sign-off run of "
+             f"`{sheet.command}` at commit {sheet.commit}, signoff {sheet.version}.")
+    layout_commit = (git(sheet.checkout, "log", "-1", "--format=%h", "--", "doc/cz_array_layout.png") or "").strip()
+    blocks = {
+        "stamp": stamp,
+        "diagram": block_diagram(sheet.checkout / "README.md"),
+        "corners": sheet.corner_table(),
+        "static": sheet.characteristics(SECTIONS["static"]),
+        "dynamic": sheet.characteristics(SECTIONS["dynamic"]),
+        "power": sheet.characteristics(SECTIONS["power"]),
+        "model": sheet.characteristics(sheet.model_entries()),
+        "vref": sheet.vref_table(),
+        "yield": yield_table(table),
+        "yield_run": "The yield files say: " + " ".join(comment.rstrip(".") + "." for comment in comments),
+        "area": sheet.area_table(),
+        "layout_run": f"The picture was made by `make picture` (scripts/layout_png.py) at commit {layout_commit}."
+        if layout_commit else "The picture is not committed yet.",
+        "open": sheet.open_items(),
+    }
+    try:
+        text = results.fill(Path(template).read_text(), sheet.run)
+    except results.ResultsError as error:
+        raise DatasheetError(str(error))
+    except OSError as error:
+        raise DatasheetError(f"cannot read {template}: {error.strerror}")
+
+    def replace(match):
+        name = match.group(1)
+        if name not in blocks:
+            raise DatasheetError(f"{template} names an unknown block {name}")
+        return blocks[name]
+
+    text = BLOCK_MARKER.sub(replace, text)
+    for figure in figures:
+        if not (Path(output).parent / figure).exists():
+            raise DatasheetError(f"plot {figure} was not written")
+    Path(output).write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", type=Path, default=ROOT / "build", help="build folder of the run")
+    parser.add_argument("--command", default="signoff run", help="the command that made the run")
+    parser.add_argument("--yield", dest="yield_csv", type=Path, default=ROOT / "doc" / "yield.csv")
+    parser.add_argument("--yield-dnl", type=Path, default=ROOT / "doc" / "yield_dnl.csv")
+    parser.add_argument("--template", type=Path, default=ROOT / "scripts" / "datasheet_template.md")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
+    parser.add_argument("--checkout", type=Path, help="git checkout of the run (default: the build folder's parent)")
+    args = parser.parse_args(argv)
+
+    try:
+        import plots
+    except ImportError as error:
+        print(f"datasheet: {error} (python3 -m pip install matplotlib)", file=sys.stderr)
+        return 1
+    try:
+        sheet = Sheet(args.build, args.checkout or args.build.resolve().parent, args.command)
+        yield_data = read_yield(args.yield_csv, args.yield_dnl)
+        figures = plots.write_all(sheet, yield_data, args.output.parent)
+        write(sheet, args.template, yield_data, figures, args.output)
+    except (DatasheetError, plots.PlotError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet: {args.output} and {len(figures)} plots written from commit {sheet.commit}")
+    return 0
+
+
+if __name__ == "__main__":
+    # plots imports this module by name, and must get this copy of it
+    sys.modules.setdefault("datasheet", sys.modules["__main__"])
+    sys.exit(main())

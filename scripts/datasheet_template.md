@@ -1,0 +1,182 @@
+# catchzero datasheet
+
+%%stamp%%
+
+catchzero is an 8-bit differential current-steering DAC that cancels the
+offset of a resistive pressure bridge ahead of the gain-40 PGA of the AB-1
+sensor chip. It steers 255 unit currents of pfet current cells into the two
+bridge output nodes, so that each code step moves the differential bridge
+voltage by one LSB. Both ranges share one reference. The coarse range reaches
+{at:transfer.fs_pos_mv@tt} mV at tt in steps of {at:transfer.lsb_coarse_uv@tt} uV, and the fine range a
+quarter of that. It is built on SKY130 for 1.62 V to 1.98 V and -40 C to 85 C,
+and it needs no clock.
+
+## Block diagram
+
+%%diagram%%
+
+The V-to-I converter forces a tenth of a volt from the vref divider onto a
+tap of a four-segment res_high_po string, sensed through a switch that
+carries no current. The range bit only moves that tap, one segment in coarse
+and all four in fine, so the coarse-to-fine ratio rests on resistor matching
+and the OTA offset cancels in it. cz_mirror copies the reference current into
+the gate line (pbias, pcas) of the current-cell field. The field holds 19
+cells, 15 of 16 units each and binary cells of 8, 4, 2 and 1 units, and
+cz_steer sends each cell to `outp` or `outn` as the decoder says.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| vref | input | 1.2 V reference, DC load in the table below |
+| code[7:0] | input, CMOS | offset binary, code 0 steers every cell to `outn` |
+| range | input, CMOS | 0 selects coarse, 1 selects fine |
+| outp, outn | output, current | to the bridge output nodes, about vdd/2 |
+
+## Operation
+
+Every cell is always on, and the code only chooses the node that it feeds.
+With I_u the unit current and R_b = 2.5 kOhm (each bridge node sees two
+5 kOhm arms in parallel), the differential bridge voltage is
+
+    V(code) = (2 code - 255) I_u R_b
+
+At tt the unit current is {at:transfer.unit_coarse_na@tt} nA in coarse and {at:transfer.unit_fine_na@tt} nA in fine. For
+example, in the coarse range code 255 gives {at:transfer.fs_pos_mv@tt} mV, code 0 gives
+{at:transfer.fs_neg_mv@tt} mV, and codes 127 and 128 sit half a step either side of zero. The
+common mode of both nodes rises by 255 I_u R_b whatever the code, which the
+PGA rejects.
+
+The code and range pins feed static CMOS gates with no latch, so a pin change
+acts at once. The code bits should change together, because skew between them
+adds to the major-carry glitch. A range change throws the bridge voltage the
+wrong way for a while (range-change excursion below), so the range should be
+set before the offset is trimmed and left alone while the bridge is read.
+
+Full scale is proportional to the voltage at the vref pin, at
+{at:reference.fs_per_vref_1200@tt} mV/V at tt. The benches feed vref through 1 kOhm, which stands
+for the reference's output, and every figure includes the drop there.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply, vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| vref | 1.1 | 1.2 | 1.3 | V |
+| vref source resistance | | 1 | | kOhm |
+| Bridge arm | | 5 | | kOhm |
+| Load on each output, PGA input | | 5 | | pF |
+| Code and range levels | vss | | vdd | |
+
+The figures below come from five corners, which pair each process corner
+with low resistance when cold and high resistance when hot:
+
+%%corners%%
+
+## Electrical characteristics
+
+Min and max are the least and greatest values over the runs that each row
+names, and typical is tt with nominal devices. The limit is the one that
+every sign-off run holds the design to. In the last column, "extracted"
+means the whole DAC on transistors in ngspice, with the current-cell field
+extracted from its layout (capacitance only) and the other blocks from their
+schematics, and "model" means the Verilog-A model. The mismatch samples run
+at tt only.
+
+### Transfer
+
+%%static%%
+
+DNL and INL use the end-point line, and the LSB is the measured span over 255.
+The field alone is biased by bench sources at each range's unit current.
+
+### Dynamics and start-up
+
+%%dynamic%%
+
+Settling is timed from the code edge until the bridge voltage stays within
+0.5 LSB of its final value. The glitch area is the integral of
+|V(t) - V(new code)| over 1 us from the code edge, where V(new code) is the
+settled voltage of the new code. It includes the step's own share, about one
+step times the 12.5 ns of the bridge node (about 1.2 pV s). The 10 us ramp is
+timed from vdd at 90%, as the specification's start-up row is. The 1 us and
+1 ms ramps are timed from the end of the ramp instead, because while vdd is
+still rising slowly its slope alone holds the fine range about 20 uV off.
+At tt the output stays near zero for about 10 us (coarse) and 20 us (fine)
+after a 1 us ramp while the loops start.
+
+### Noise, supply, reference and stability
+
+%%power%%
+
+Noise is an estimate from ngspice's `.noise`, with the bridge arms and the
+vref source resistance left noiseless. The coarse range is the worse one at
+every corner, and both rows include each corner at -40 C and 85 C.
+
+### Model
+
+%%model%%
+
+## Full scale against vref
+
+Full scale (coarse, code 255) and the vref load at three levels of the vref
+source, over the five corners:
+
+%%vref%%
+
+## Yield
+
+The Verilog-A model runs over many mismatch draws at each corner. The table
+counts the draws that fail on missing codes, DNL, INL and correctable offset,
+and the histogram gives each draw's largest DNL of the worse range.
+
+%%yield%%
+
+%%yield_run%%
+
+![Largest DNL of each draw](yield_dnl.png)
+
+## Area
+
+%%area%%
+
+Only the current-cell field is drawn, and its area, dummy ring included,
+comes from the field's own sign-off run. The other blocks have no layout yet,
+so the area of the whole DAC is not known.
+
+![cz_array layout](cz_array_layout.png)
+
+%%layout_run%%
+
+## Plots
+
+Each plot names its run at its foot.
+
+![Transfer of both ranges](transfer.png)
+
+The transfer of both ranges at the five corners, with tt drawn heavy.
+
+![DNL and INL per code](linearity.png)
+
+DNL and INL per code at tt and in the mismatch sample with the largest
+figure of each panel.
+
+![Noise density](noise.png)
+
+Noise density at code 255 in both ranges at tt and at the corner with the
+most noise.
+
+![Settling](settling.png)
+
+The error after a full-scale code step at tt, in coarse LSB, with the
+0.5 LSB band.
+
+![Major-carry glitch](glitch.png)
+
+The major-carry glitch at tt and at the corner with the largest area.
+
+## Not met in this run
+
+%%open%%
