@@ -1,0 +1,313 @@
+import hashlib
+import json
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet  # noqa: E402
+import plots  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SAMPLES = ("tt_sample_1", "tt_sample_2")
+STEP = {"coarse": 100e-6, "fine": 25e-6}
+
+
+# a made-up sign-off run
+
+def corner_values(tt, ss_cold, ff_hot):
+    return {"tt": tt, "ss_cold": ss_cold, "ff_hot": ff_hot}
+
+
+FIGURES = {
+    "correct": {"range_mv": corner_values(12.75, 15.0, 10.5)},
+    "glitch": {"area_pvs": corner_values(20.0, 1.0, 48.0), "peak_uv": corner_values(1500, 180, 3400),
+               "v_after": corner_values(50e-6, 50e-6, 50e-6), "v_back": corner_values(-50e-6, -50e-6, -50e-6)},
+    "range_change": {"excursion_mv": corner_values(2.1, 1.5, 3.3), "settle_us": corner_values(10, 8, 18)},
+    "startup": {"settle_us": corner_values(22, 25, 33)},
+    "ramp": {"settle_fast_us": corner_values(26, 25, 37), "settle_slow_us": corner_values(3.2, 1.1, 5.7)},
+    "supply": {"idd_ua": {"tt": 26.0}},
+    "reference": {"vref_load_ua": corner_values(3.9, 4.7, 3.4), "tracking_ppm": corner_values(58, 16, 48)},
+    "loop": {"pm_deg": corner_values(85, 90, 74), "mirror_pm_deg": corner_values(70, 65, 74)},
+}
+for level in (1100, 1200, 1300):
+    FIGURES["reference"][f"fs_{level}_mv"] = corner_values(12.75 * level / 1200, 15 * level / 1200, 10.5 * level / 1200)
+    FIGURES["reference"][f"fs_per_vref_{level}"] = corner_values(10.625, 12.5, 8.75)
+    FIGURES["reference"][f"vref_load_{level}_ua"] = corner_values(3.9, 4.7, 3.4)
+
+
+def ideal_sweep(step, gain=1.0, bump=0.0):
+    volts = [(code - 127.5) * step * gain for code in range(256)]
+    # one wide step at the major carry, carried up to code 255
+    return [value + (bump * step if code >= 128 else 0) for code, value in enumerate(volts)]
+
+
+def write_pairs(path, pairs):
+    path.write_text("".join(f" {first:.10e} {second:.10e} \n" for first, second in pairs))
+
+
+def write_run(folder, figures, extracted=True):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    (folder / "cells.spice").write_text("* The cells\n* cz_array, extracted by Magic\n" if extracted else "* none\n")
+
+
+def transfer_runs(build):
+    spec = build / "signoff" / "catchzero" / "spec" / "transfer"
+    gains = {"tt": 1.0, "ss_cold": 1.2, "ff_hot": 0.8, "tt_sample_1": 1.0, "tt_sample_2": 1.0}
+    bumps = {"tt_sample_1": 0.2, "tt_sample_2": -0.3}
+    for where, gain in gains.items():
+        folder = spec / where
+        sweeps = {scale: ideal_sweep(STEP[scale], gain, bumps.get(where, 0.0)) for scale in STEP}
+        figures = {}
+        for scale, volts in sweeps.items():
+            lsb = (volts[-1] - volts[0]) / 255
+            dnl = max(abs((volts[k] - volts[k - 1]) / lsb - 1) for k in range(1, 256))
+            inl = max(abs((volts[k] - volts[0]) / lsb - k) for k in range(256))
+            figures[f"dnl_{scale}_lsb"] = dnl
+            figures[f"inl_{scale}_lsb"] = inl
+        figures.update(fs_pos_mv=sweeps["coarse"][-1] * 1e3, fs_neg_mv=sweeps["coarse"][0] * 1e3,
+                       fs_fine_pos_mv=sweeps["fine"][-1] * 1e3, fs_fine_neg_mv=sweeps["fine"][0] * 1e3,
+                       range_ratio=(sweeps["coarse"][-1] - sweeps["coarse"][0]) / (sweeps["fine"][-1] - sweeps["fine"][0]),
+                       missing_codes=0)
+        write_run(folder, figures)
+        for scale, volts in sweeps.items():
+            (folder / f"{scale}.dat").write_text(
+                " code vdiff\n" + "".join(f" {code:.10e} {value:.10e} \n" for code, value in enumerate(volts)))
+
+
+def noise_runs(build, density=8e-9):
+    frequencies = [10 * 10 ** (k / 20) for k in range(61)]
+    total = density * math.sqrt(sum((frequencies[k + 1] - frequencies[k]) for k in range(60))) * 1e6
+    for where in ("tt", "ss_cold", "ff_hot", "tt_temp_85"):
+        folder = build / "signoff" / "catchzero" / "spec" / "noise" / where
+        write_run(folder, {"vn_uv": total, "vn_coarse_255_uv": total, "vn_fine_255_uv": total / 2})
+        write_pairs(folder / "noise_coarse_255.dat", [(f, density) for f in frequencies])
+        write_pairs(folder / "noise_fine_255.dat", [(f, density / 2) for f in frequencies])
+
+
+def waveform_runs(build):
+    spec = build / "signoff" / "catchzero" / "spec"
+    times = [k * 10e-9 for k in range(3001)]
+    settled = {"v_full": 12.75e-3, "v_zero_end": -12.75e-3, "half_lsb_uv": 50.0}
+    for where in CORNERS + SAMPLES:
+        figures = dict(settled, settle_us=0.13, settle_up_us=0.06, settle_down_us=0.13)
+        write_run(spec / "settling" / where, figures)
+        write_pairs(spec / "settling" / where / "settling.dat",
+                    [(t, -12.75e-3 if t < 10e-6 or t >= 20e-6 else 12.75e-3) for t in times])
+    glitch_times = [k * 5e-9 for k in range(1801)]
+    for where in CORNERS:
+        write_pairs(spec / "glitch" / where / "glitch.dat",
+                    [(t, 50e-6 if 3e-6 <= t < 6e-6 else -50e-6) for t in glitch_times])
+
+
+def make_build(tmp_path, pending=("model_agreement",), inputs=None, drop=()):
+    build = tmp_path / "build"
+    spec = build / "signoff" / "catchzero" / "spec"
+    for bench, figures in FIGURES.items():
+        places = sorted({where for values in figures.values() for where in values})
+        for where in places:
+            write_run(spec / bench / where, {name: values[where] for name, values in figures.items()
+                                              if where in values and f"{bench}.{name}" not in drop})
+    transfer_runs(build)
+    noise_runs(build)
+    waveform_runs(build)
+    for where in CORNERS + SAMPLES:
+        run = spec.parent.parent / "cz_array" / "spec" / "array" / where
+        write_run(run, {"dnl_lsb": 0.01 if "sample" not in where else 0.3})
+
+    for config in ("catchzero", "cz_array"):
+        rows = datasheet.load_config(f"signoff/{config}.toml", ROOT)["spec"]
+        items = []
+        for row in rows:
+            if row.get("stretch"):
+                continue
+            if row["name"] in pending:
+                items.append({"name": row["name"], "status": "fail", "text": "there is no bench yet",
+                              "pending": "not built yet"})
+            else:
+                items.append({"name": row["name"], "status": "pass", "text": "met"})
+        report = {"version": "test", "inputs": inputs or {},
+                  "figures": {"cz_array.area_um2": 37587.6} if config == "cz_array" else {},
+                  "checks": {"spec": {"status": "open", "items": items,
+                                      "notes": ["stretch row dnl_coarse_stretch, missed on the schematic: 0.3 LSB"]}}}
+        folder = build / "signoff" / config
+        (folder / "spec").mkdir(parents=True, exist_ok=True)
+        (folder / "report.json").write_text(json.dumps(report))
+        (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    return build
+
+
+def sheet_of(build):
+    return datasheet.Sheet(build, ROOT, "a test command")
+
+
+def yield_data():
+    return datasheet.read_yield(CASES / "yield" / "yield.csv", CASES / "yield" / "yield_dnl.csv")
+
+
+# known answers
+
+def test_characteristics_give_least_typical_and_greatest(tmp_path):
+    sheet = sheet_of(make_build(tmp_path))
+    table = sheet.characteristics([datasheet.Entry("Glitch", "coarse", "glitch.area_pvs")])
+    row = table.splitlines()[-1].split(" | ")
+    assert row[2:8] == ["1", "20", "48", "pV s", "≤ 60", "3 corners"]
+    assert row[8].startswith("extracted")
+
+
+def test_steps_and_unit_currents_from_the_sweep_ends(tmp_path):
+    sheet = sheet_of(make_build(tmp_path))
+    assert sheet.typical("transfer.lsb_coarse_uv") == pytest.approx(100.0)
+    assert sheet.typical("transfer.lsb_fine_uv") == pytest.approx(25.0)
+    assert sheet.typical("transfer.unit_coarse_na") == pytest.approx(20.0)
+    assert sheet.values("transfer.lsb_coarse_uv")["ss_cold"] == pytest.approx(120.0)
+
+
+def test_limits_join_rows_and_mark_pending(tmp_path):
+    sheet = sheet_of(make_build(tmp_path))
+    assert sheet.limit_text("correct.range_mv") == "12.2 to 13.3 at tt; ≥ 10"
+    assert sheet.limit_text("model.error_lsb") == "≤ 0.25 (pending)"
+    model = sheet.characteristics(sheet.model_entries())
+    assert "not measured: not built yet" in model
+
+
+def test_runs_text_counts_corners_samples_and_temperatures(tmp_path):
+    sheet = sheet_of(make_build(tmp_path))
+    assert sheet.runs_text(sheet.values("transfer.dnl_coarse_lsb")) == "3 corners, 2 samples at tt"
+    assert sheet.runs_text(sheet.values("noise.vn_uv")) == "3 corners, each also at temp 85"
+    assert sheet.runs_text(sheet.values("supply.idd_ua")) == "tt only"
+
+
+def test_worst_takes_the_largest_magnitude_in_either_order():
+    assert plots.worst({"a": 1.0, "b": -3.0, "c": 2.0}) == "b"
+    assert plots.worst({"c": 2.0, "b": -3.0, "a": 1.0}) == "b"
+    assert plots.worst({"tt": 5.0, "tt sample 2": 0.4, "tt sample 1": 0.3}, samples_only=True) == "tt sample 2"
+    assert plots.worst({"tt sample 1": 0.3, "tt sample 2": 0.4, "tt": 5.0}, samples_only=True) == "tt sample 2"
+
+
+def test_yield_case_reads():
+    comments, table, histogram = yield_data()
+    assert comments[0].startswith("made-up case")
+    assert table["ff_hot"]["yield_pct"] == pytest.approx(99.4)
+    assert table["ff_hot"]["dnl_fail_draws"] == 6
+    assert sum(count for _, _, count in histogram["tt"]) == 1000
+
+
+def test_whole_datasheet_from_a_made_up_run(tmp_path):
+    build = make_build(tmp_path)
+    output = tmp_path / "doc" / "datasheet.md"
+    output.parent.mkdir()
+    sheet = sheet_of(build)
+    data = yield_data()
+    names = plots.write_all(sheet, data, output.parent)
+    datasheet.write(sheet, ROOT / "scripts" / "datasheet_template.md", data, names, output)
+    text = output.read_text()
+    assert f"at commit {sheet.commit}" in text
+    assert "`a test command`" in text
+    assert "The coarse range reaches\n12.75 mV at tt in steps of 100 uV" in text
+    assert "| cz_array | 37588 um² | layout, Magic |" in text
+    assert "| cz_ota | not drawn | |" in text
+    assert "| ff_hot | 1000 | 99.4 % | 0 | 6 | 0 | 0 | 0.26 LSB | 0.6 LSB |" in text
+    assert "The stretch row `dnl_coarse_stretch` (catchzero) is missed: 0.3 LSB." in text
+    assert "%%" not in text
+    for name in names:
+        assert (output.parent / name).stat().st_size > 1000
+
+
+# missing or garbled inputs
+
+def test_missing_report_fails(tmp_path):
+    build = make_build(tmp_path)
+    (build / "signoff" / "cz_array" / "report.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="report.json is missing"):
+        sheet_of(build)
+
+
+def test_missing_figure_fails(tmp_path):
+    sheet = sheet_of(make_build(tmp_path, drop=("glitch.area_pvs",)))
+    with pytest.raises(datasheet.DatasheetError, match="no figure glitch.area_pvs"):
+        sheet.characteristics(datasheet.SECTIONS["dynamic"])
+
+
+def test_row_missing_from_the_report_fails(tmp_path):
+    build = make_build(tmp_path)
+    report_path = build / "signoff" / "catchzero" / "report.json"
+    report = json.loads(report_path.read_text())
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"]
+                                         if item["name"] != "major_carry_glitch"]
+    report_path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match="older than the configuration"):
+        sheet_of(build).limit_text("glitch.area_pvs")
+
+
+def test_inputs_of_another_commit_fail(tmp_path):
+    blob = subprocess.run(["git", "-C", str(ROOT), "show", "HEAD:benches/glitch.sp"], capture_output=True).stdout
+    right = {"benches/glitch.sp": hashlib.sha256(blob).hexdigest()}
+    sheet_of(make_build(tmp_path / "right", inputs=right))
+    wrong = {"benches/glitch.sp": hashlib.sha256(blob + b"*\n").hexdigest()}
+    with pytest.raises(datasheet.DatasheetError, match="not the file that the catchzero run used"):
+        sheet_of(make_build(tmp_path / "wrong", inputs=wrong))
+
+
+def test_missing_sweep_fails(tmp_path):
+    build = make_build(tmp_path)
+    (build / "signoff" / "catchzero" / "spec" / "transfer" / "ss_cold" / "fine.dat").unlink()
+    with pytest.raises(plots.PlotError, match="fine.dat"):
+        plots.write_all(sheet_of(build), yield_data(), tmp_path)
+
+
+def test_noise_spectrum_of_another_run_fails(tmp_path):
+    build = make_build(tmp_path)
+    folder = build / "signoff" / "catchzero" / "spec" / "noise" / "tt"
+    frequencies = [10 * 10 ** (k / 20) for k in range(61)]
+    write_pairs(folder / "noise_coarse_255.dat", [(f, 16e-9) for f in frequencies])
+    with pytest.raises(plots.PlotError, match="integrates to"):
+        plots.noise_plot(sheet_of(build), "stamp", tmp_path / "noise.png")
+
+
+def garbled(tmp_path, name, old, new):
+    for file in ("yield.csv", "yield_dnl.csv"):
+        shutil.copy(CASES / "yield" / file, tmp_path / file)
+    path = tmp_path / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return tmp_path / "yield.csv", tmp_path / "yield_dnl.csv"
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("yield.csv", "dnl_max_lsb", "dnl_worst_lsb", "header"),
+    ("yield.csv", "ff_hot,1000,99.4", "ff_hot,1000,nine", "not a float"),
+    ("yield.csv", "ff_hot,1000,99.4", "ff_hot,1000,199.4", "outside 0 to 100"),
+    ("yield.csv", "tt,1000,100.0,0,0", "tt,1000,100.0,0,2000", "of 1000 draws"),
+    ("yield.csv", "ss_hot,", "tt,", "comes twice"),
+    ("yield_dnl.csv", "tt,0.00,0.05,4", "tt,0.00,0.05,5", "counts 1001 draws"),
+    ("yield_dnl.csv", "# commit 000000000000", "# commit 111111111111", "different runs"),
+    ("yield_dnl.csv", "tt,0.05,0.10,", "tt,0.05,0.05,", "empty or negative"),
+    ("yield.csv", "tt,1000,100.0,0,0,0,0,0.200,0.40", "tt,1000,100.0,0,0,0,0,0.200", "fields where"),
+    ("yield.csv", "# made-up", "made-up", "header"),
+])
+def test_garbled_yield_fails(tmp_path, name, old, new, message):
+    yield_path, histogram_path = garbled(tmp_path, name, old, new)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_yield(yield_path, histogram_path)
+
+
+def test_missing_yield_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_yield(tmp_path / "yield.csv", CASES / "yield" / "yield_dnl.csv")
+
+
+def test_command_fails_with_a_message(tmp_path, capsys):
+    assert datasheet.main(["--build", str(tmp_path / "build"), "--checkout", str(ROOT),
+                           "--output", str(tmp_path / "datasheet.md")]) == 1
+    assert "report.json is missing" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.md").exists()
