@@ -46,7 +46,7 @@ foreach vref_mv 1100 1200 1300
   meas tran i_zero avg i(Vref) from=11u to=15u
   meas tran i_full avg i(Vref) from=26u to=30u
 
-  * vref sees the current less the drop in the source's 1 kOhm
+  * full scale over the pin voltage, after the drop in the source's 1 kOhm
   let pin = source + i_full * 1k
   let fs_mv = v_full * 1e3
   let fs_per_volt = fs_mv / pin
