@@ -263,3 +263,21 @@ Results tables written twice
 line ends, so a second run kept the old table and added the new one below it
 (the README held two tables after two runs). The markers are now matched
 within their own line, and a test splices twice and expects one block.
+
+Start-up ramp bench ringing
+---------------------------
+
+The first ``ramp`` bench used ngspice's default trapezoidal integration with
+the 0.5 us step limit of the ``startup`` bench. After a 1 us vdd ramp the
+bridge voltage then swung by about 0.1 mV either side of its final value for
+well over 100 us at tt, while pbias had long settled, because trapezoidal
+steps far longer than the 12.5 ns bridge pole do not damp it, and the
+fine-range measure failed. With Gear integration the same run settles 26 us
+after the ramp. The ``startup`` bench keeps its method, since Gear moves its
+figure at ff_hot only from 33.30 us to 33.17 us.
+
+The slow ramp was first timed from vdd at 90%, as the ``startup`` row is. In
+the fine range the bridge voltage stays about 22 uV (0.9 LSB) above its final
+value while vdd rises at 1.8 V/ms, and it settles only 3 us after the ramp
+ends, so the figure was 103 us and measured the ramp rather than the DAC.
+Both ramps are now timed from the end of the ramp.
