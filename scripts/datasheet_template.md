@@ -48,11 +48,12 @@ example, in the coarse range code 255 gives {at:transfer.fs_pos_mv@tt} mV, code 
 common mode of both nodes rises by 255 I_u R_b whatever the code, which the
 PGA rejects.
 
-The code and range pins feed static CMOS gates with no latch, so a pin change
-acts at once. The code bits should change together, because skew between them
+The code and range pins feed static CMOS gates and are not latched. A pin
+change acts at once. The code bits should change together, because skew between them
 adds to the major-carry glitch. A range change throws the bridge voltage the
-wrong way for a while (range-change excursion below), so the range should be
-set before the offset is trimmed and left alone while the bridge is read.
+wrong way for a while (range-change excursion below). The range should
+therefore be set before the offset is trimmed and left alone while the bridge
+is read.
 
 Full scale is proportional to the voltage at the vref pin, at
 {at:reference.fs_per_vref_1200@tt} mV/V at tt. The benches feed vref through 1 kOhm, which stands
@@ -144,7 +145,7 @@ and the histogram gives each draw's largest DNL of the worse range.
 
 Only the current-cell field is drawn, and its area, dummy ring included,
 comes from the field's own sign-off run. The other blocks have no layout yet,
-so the area of the whole DAC is not known.
+and the area of the whole DAC is not known.
 
 ![cz_array layout](cz_array_layout.png)
 
