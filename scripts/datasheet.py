@@ -487,7 +487,12 @@ def write(sheet, template, yield_data, figures, output):
     for figure in figures:
         if not (Path(output).parent / figure).exists():
             raise DatasheetError(f"plot {figure} was not written")
-    Path(output).write_text(text)
+        if f"]({figure})" not in text:
+            raise DatasheetError(f"{template} does not show the plot {figure}")
+    try:
+        Path(output).write_text(text)
+    except OSError as error:
+        raise DatasheetError(f"cannot write {output}: {error.strerror}")
 
 
 def main(argv=None):

@@ -80,8 +80,12 @@ def worst(runs, samples_only=False):
 def finish(figure, stamp, path):
     figure.text(0.005, 0.005, stamp, fontsize=6, color="0.4", va="bottom")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    try:
+        figure.savefig(path, dpi=DPI)
+    except OSError as error:
+        raise PlotError(f"cannot write {path}: {error.strerror}")
+    finally:
+        plt.close(figure)
 
 
 def transfer_plot(sheet, stamp, path):
@@ -216,12 +220,12 @@ def write_all(sheet, yield_data, folder):
     comments, _, histogram = yield_data
     stamp = f"sign-off run of {sheet.command} at commit {sheet.commit}"
     plots = {
-        "transfer.png": lambda path: transfer_plot(sheet, stamp, path),
-        "linearity.png": lambda path: linearity_plot(sheet, stamp, path),
-        "noise.png": lambda path: noise_plot(sheet, stamp, path),
-        "settling.png": lambda path: settling_plot(sheet, stamp, path),
-        "glitch.png": lambda path: glitch_plot(sheet, stamp, path),
-        "yield_dnl.png": lambda path: yield_plot(comments, histogram, path),
+        "datasheet_transfer.png": lambda path: transfer_plot(sheet, stamp, path),
+        "datasheet_linearity.png": lambda path: linearity_plot(sheet, stamp, path),
+        "datasheet_noise.png": lambda path: noise_plot(sheet, stamp, path),
+        "datasheet_settling.png": lambda path: settling_plot(sheet, stamp, path),
+        "datasheet_glitch.png": lambda path: glitch_plot(sheet, stamp, path),
+        "datasheet_yield_dnl.png": lambda path: yield_plot(comments, histogram, path),
     }
     folder = Path(folder)
     for name, draw in plots.items():

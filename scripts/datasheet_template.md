@@ -137,7 +137,7 @@ and the histogram gives each draw's largest DNL of the worse range.
 
 %%yield_run%%
 
-![Largest DNL of each draw](yield_dnl.png)
+![Largest DNL of each draw](datasheet_yield_dnl.png)
 
 ## Area
 
@@ -155,26 +155,26 @@ and the area of the whole DAC is not known.
 
 Each plot names its run at its foot.
 
-![Transfer of both ranges](transfer.png)
+![Transfer of both ranges](datasheet_transfer.png)
 
 The transfer of both ranges at the five corners, with tt drawn heavy.
 
-![DNL and INL per code](linearity.png)
+![DNL and INL per code](datasheet_linearity.png)
 
 DNL and INL per code at tt and in the mismatch sample with the largest
 figure of each panel.
 
-![Noise density](noise.png)
+![Noise density](datasheet_noise.png)
 
 Noise density at code 255 in both ranges at tt and at the corner with the
 most noise.
 
-![Settling](settling.png)
+![Settling](datasheet_settling.png)
 
 The error after a full-scale code step at tt, in coarse LSB, with the
 0.5 LSB band.
 
-![Major-carry glitch](glitch.png)
+![Major-carry glitch](datasheet_glitch.png)
 
 The major-carry glitch at tt and at the corner with the largest area.
 
