@@ -6,6 +6,7 @@
 #   test        pytest on the measurement scripts and the placement table
 #   crossings   short benches and the transfer sweep at the crossings, doc/crossings.rst
 #   results     README and review tables from the last sign-off run
+#   datasheet   doc/datasheet.md and its plots from the last sign-off run
 
 PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -14,7 +15,7 @@ ANALOG_CELLS := cz_ota cz_vi cz_mirror cz_array cz_steer
 NETLISTS := $(patsubst %,build/spice/%.spice,$(ANALOG_CELLS)) build/spice/cz_decoder.spice \
   build/spice/catchzero_loops.spice
 
-.PHONY: all netlists decoder layout model picture main test signoff crossings results clean
+.PHONY: all netlists decoder layout model picture main test signoff crossings results datasheet clean
 
 all: netlists
 
@@ -90,6 +91,11 @@ crossings: netlists
 
 results:
 	$(PYTHON) scripts/results.py
+
+# the command that made the run, named in the datasheet
+RUN_COMMAND ?= .ci/run
+datasheet:
+	$(PYTHON) scripts/datasheet.py --build build --command "$(RUN_COMMAND)"
 
 clean:
 	rm -rf build
