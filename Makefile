@@ -44,7 +44,7 @@ model: build/model/catchzero.osdi
 
 build/model/catchzero.osdi: model/catchzero.va
 	@mkdir -p build/model
-	openvaf -q -o $@ $<
+	openvaf -o $@ $<
 
 # current-cell field layout
 # Magic saves only at the end of the script, so the test catches a script that stopped early.
