@@ -6,6 +6,7 @@
 #   test        pytest on the measurement scripts and the placement table
 #   crossings   short benches and the transfer sweep at the crossings, doc/crossings.rst
 #   results     README and review tables from the last sign-off run
+#   yield       offset-correction yield over model draws, doc/yield.rst, against the last sign-off run
 
 PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -14,7 +15,7 @@ ANALOG_CELLS := cz_ota cz_vi cz_mirror cz_array cz_steer
 NETLISTS := $(patsubst %,build/spice/%.spice,$(ANALOG_CELLS)) build/spice/cz_decoder.spice \
   build/spice/catchzero_loops.spice
 
-.PHONY: all netlists decoder layout model picture main test signoff crossings results clean
+.PHONY: all netlists decoder layout model picture main test signoff crossings results yield clean
 
 all: netlists
 
@@ -90,6 +91,12 @@ crossings: netlists
 
 results:
 	$(PYTHON) scripts/results.py
+
+# the transistor samples it compares with come from this sign-off run
+VALUES ?= build/signoff/catchzero/spec/values.csv
+
+yield: netlists layout model
+	$(PYTHON) scripts/yield.py --values $(VALUES)
 
 clean:
 	rm -rf build
