@@ -1,0 +1,78 @@
+.. written by scripts/yield.py (make yield) at commit 6cae4b896254, do not edit
+
+Offset-correction yield
+=======================
+
+The yield is the share of mismatch draws of the Verilog-A model that meet every requirement below. We run 10,000 draws at each of the 5 corners, each draw a model instance in ngspice with its own cell currents.
+
+Method
+------
+
+Each corner starts from the model's own characterisation there (the ``model_transfer`` bench), which gives the nominal current and output conductance of the 19 cells in both ranges. A draw scales every cell current by a common factor, shared by the cells of one range, and by the cell's own residual. Both are Gaussian, and their spreads come from the field's 20 fixed-seed mismatch samples at the same corner (the ``array`` bench of the current-cell field alone, extracted).
+
+In each sample the common factor is the total cell current over the nominal total, and a cell's residual is its current over its nominal current, divided by that factor, less one. Mismatch of a cell of n units falls as 1/sqrt(n), so we multiply each residual by sqrt(n) and pool the 19 cells of every sample into one unit spread per range. The residuals of one sample sum to zero when weighted by the nominal currents, so the sum of squares is divided by 20 x 18 = 360 degrees of freedom. That leaves the unit spread uncertain by about 4% (one standard error). The common spread rests on 20 values and is uncertain by about 16%. A cell's coarse and fine residuals, and the two common factors, are drawn with the correlation seen in the samples. The drawn residuals are moved to the same zero weighted sum, and the output conductances keep their nominal values.
+
+The field's bench holds the reference units, but not the OTA's offset or the mismatch of the resistor string, so the model's full-scale spread is that of the field alone. The comparison with the transistor samples below shows how much is left out.
+
+Every deck holds 500 draws and the nominal model, each instance with its own ``.model`` card and its own bridge of four 5 kOhm arms. A DC sweep steps the code from 0 to 255 through behavioural sources on the code pins, first in the coarse range and then in the fine. DNL, INL and missing codes come from ``measure/transfer.py`` against the end-point line. A draw passes when every row of this table holds. The limits are the specification's.
+
+==============================================================  ===============
+Figure                                                          Limit
+==============================================================  ===============
+correctable offset, smaller of +V(255) and -V(0), coarse range  at least 10 mV
+codes whose step is not positive, both ranges                   at most 0
+largest \|DNL\|, both ranges                                    at most 0.5 LSB
+largest \|INL\|, both ranges                                    at most 1 LSB
+==============================================================  ===============
+
+Yield
+-----
+
+The columns of failing draws count each requirement on its own, so a draw can appear in more than one. The DNL columns are each draw's largest \|DNL\| of the worse range in LSB, and ``doc/yield_dnl.csv`` holds its histogram. The nominal columns are the model without mismatch.
+
+=======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
+Corner   Draws  Yield (%)  Missing code  DNL fail  INL fail  Correction fail  DNL median  DNL largest  Nominal correction (mV)  Nominal DNL
+=======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
+tt       10000  100.00     0             0         0         0                0.1770      0.4409       12.462                   0.0108
+ss_cold  0
+ss_hot   0
+ff_cold  0
+ff_hot   10000  100.00     0             0         0         0                0.1591      0.4158       10.515                   0.0081
+=======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
+
+No draws ran at these corners, so their yield is unknown:
+
+- ss_cold, model characterisation: the command of bench model_transfer exited with 1: model: settling deck: no rise after the code step.
+- ss_hot, model characterisation: the command of bench model_transfer exited with 1: model: settling deck: no rise after the code step.
+- ff_cold, model characterisation: the command of bench model_transfer exited with 1: model: settling deck: no rise after the code step.
+
+The spreads drawn at each corner, relative to the nominal current, were these.
+
+======  ================  ==============  ===========  ==================  ================  ===========
+Corner  Unit, coarse (%)  Unit, fine (%)  Correlation  Common, coarse (%)  Common, fine (%)  Correlation
+======  ================  ==============  ===========  ==================  ================  ===========
+tt      1.678             1.790           1.000        0.1368              0.1569            0.348
+ff_hot  1.494             1.596           1.000        0.1301              0.1432            0.253
+======  ================  ==============  ===========  ==================  ================  ===========
+
+Model against transistors
+-------------------------
+
+The whole DAC on transistors, with the field extracted, ran 20 fixed-seed mismatch samples at tt in the sign-off run whose values are in ``/work/ciclone5/build/signoff/catchzero/spec/values.csv`` (signoff 1.6c, checkout at commit 1141d2c78625). All 17 committed circuit and bench files that its report hashes equal those of this commit.
+
+The table holds each sample's largest \|DNL\| in LSB against the model's 10,000 draws at tt. The last column is the share of draws above the largest transistor sample.
+
+===========  ===================  =============  ================  ==========  ====================  ==============  ===============
+Range        Median, transistors  Median, model  90%, transistors  90%, model  Largest, transistors  Largest, model  Model above (%)
+===========  ===================  =============  ================  ==========  ====================  ==============  ===============
+coarse       0.1707               0.1664         0.2891            0.2407      0.3062                0.4102          1.25
+fine         0.1891               0.1770         0.3151            0.2554      0.3262                0.4409          1.16
+worse range  0.1891               0.1770         0.3151            0.2554      0.3262                0.4409          1.16
+===========  ===================  =============  ================  ==========  ====================  ==============  ===============
+
+The coarse full scale, V(255), had a spread (one standard deviation) of 0.0540 mV over the transistor samples and 0.0169 mV over the model draws at tt. The least nominal correction is 10.515 mV at ff_hot, 9.6 times the transistor spread above the limit.
+
+Run
+---
+
+The figures come from commit 6cae4b896254 with ``python3 scripts/yield.py --values /work/ciclone5/build/signoff/catchzero/spec/values.csv``, which took 4.8 minutes with at most 2 simulations at a time.
