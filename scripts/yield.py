@@ -49,7 +49,7 @@ BIN_WIDTH = 0.02
 # ngspice slows down faster than the instance count beyond about 500 instances a deck
 INSTANCES = 500
 
-# the sweep is DC and the outputs move by microvolts a code, so the tolerances are tight
+# the sweep is DC and a fine code moves the outputs by tens of microvolts, so the tolerances are tight
 OPTIONS = ".options reltol=1e-8 vntol=1e-12 abstol=1e-15 klu"
 
 YIELD_HEADER = ["corner", "draws", "yield_pct", "missing_code_draws", "dnl_fail_draws", "inl_fail_draws",
