@@ -1,4 +1,4 @@
-.. written by scripts/yield.py (make yield) at commit 6cae4b896254, do not edit
+.. written by scripts/yield.py (make yield) at commit 7abb9533f300, do not edit
 
 Offset-correction yield
 =======================
@@ -75,4 +75,4 @@ The coarse full scale, V(255), had a spread (one standard deviation) of 0.0540 m
 Run
 ---
 
-The figures come from commit 6cae4b896254 with ``python3 scripts/yield.py --values /work/ciclone5/build/signoff/catchzero/spec/values.csv``, which took 4.8 minutes with at most 2 simulations at a time.
+The figures come from commit 7abb9533f300 with ``python3 scripts/yield.py --values /work/ciclone5/build/signoff/catchzero/spec/values.csv``, which took 4.4 minutes with at most 2 simulations at a time.
