@@ -1,4 +1,4 @@
-.. written by scripts/yield.py (make yield) at commit 7abb9533f300, do not edit
+.. written by scripts/yield.py (make yield) at commit b4085991caed, do not edit
 
 Offset-correction yield
 =======================
@@ -34,31 +34,28 @@ The columns of failing draws count each requirement on its own, so a draw can ap
 Corner   Draws  Yield (%)  Missing code  DNL fail  INL fail  Correction fail  DNL median  DNL largest  Nominal correction (mV)  Nominal DNL
 =======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
 tt       10000  100.00     0             0         0         0                0.1770      0.4409       12.462                   0.0108
-ss_cold  0
-ss_hot   0
-ff_cold  0
+ss_cold  10000  99.95      0             5         0         0                0.2230      0.5489       15.154                   0.0164
+ss_hot   10000  100.00     0             0         0         0                0.1590      0.4266       10.681                   0.0102
+ff_cold  10000  99.93      0             7         0         0                0.2250      0.5752       14.921                   0.0119
 ff_hot   10000  100.00     0             0         0         0                0.1591      0.4158       10.515                   0.0081
 =======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
 
-No draws ran at these corners, so their yield is unknown:
-
-- ss_cold, model characterisation: the command of bench model_transfer exited with 1: model: settling deck: no rise after the code step.
-- ss_hot, model characterisation: the command of bench model_transfer exited with 1: model: settling deck: no rise after the code step.
-- ff_cold, model characterisation: the command of bench model_transfer exited with 1: model: settling deck: no rise after the code step.
-
 The spreads drawn at each corner, relative to the nominal current, were these.
 
-======  ================  ==============  ===========  ==================  ================  ===========
-Corner  Unit, coarse (%)  Unit, fine (%)  Correlation  Common, coarse (%)  Common, fine (%)  Correlation
-======  ================  ==============  ===========  ==================  ================  ===========
-tt      1.678             1.790           1.000        0.1368              0.1569            0.348
-ff_hot  1.494             1.596           1.000        0.1301              0.1432            0.253
-======  ================  ==============  ===========  ==================  ================  ===========
+=======  ================  ==============  ===========  ==================  ================  ===========
+Corner   Unit, coarse (%)  Unit, fine (%)  Correlation  Common, coarse (%)  Common, fine (%)  Correlation
+=======  ================  ==============  ===========  ==================  ================  ===========
+tt       1.678             1.790           1.000        0.1368              0.1569            0.348
+ss_cold  2.006             2.253           1.000        0.1516              0.1909            0.501
+ss_hot   1.484             1.593           1.000        0.1299              0.1428            0.245
+ff_cold  2.026             2.252           1.000        0.1523              0.1909            0.510
+ff_hot   1.494             1.596           1.000        0.1301              0.1432            0.253
+=======  ================  ==============  ===========  ==================  ================  ===========
 
 Model against transistors
 -------------------------
 
-The whole DAC on transistors, with the field extracted, ran 20 fixed-seed mismatch samples at tt in the sign-off run whose values are in ``/work/ciclone5/build/signoff/catchzero/spec/values.csv`` (signoff 1.6c, checkout at commit 1141d2c78625). All 17 committed circuit and bench files that its report hashes equal those of this commit.
+The whole DAC on transistors, with the field extracted, ran 20 fixed-seed mismatch samples at tt in the sign-off run whose values are in ``/work/ciclone5/build/signoff/catchzero/spec/values.csv`` (signoff 1.6c, checkout at commit 1141d2c78625). Of the 17 committed files that its report hashes, these differ from this commit: benches/noise.sp, benches/settling.sp.
 
 The table holds each sample's largest \|DNL\| in LSB against the model's 10,000 draws at tt. The last column is the share of draws above the largest transistor sample.
 
@@ -75,4 +72,4 @@ The coarse full scale, V(255), had a spread (one standard deviation) of 0.0540 m
 Run
 ---
 
-The figures come from commit 7abb9533f300 with ``python3 scripts/yield.py --values /work/ciclone5/build/signoff/catchzero/spec/values.csv``, which took 4.4 minutes with at most 2 simulations at a time.
+The figures come from commit b4085991caed with ``python3 scripts/yield.py --values /work/ciclone5/build/signoff/catchzero/spec/values.csv``, which took 5.3 minutes with at most 2 simulations at a time.

@@ -36,6 +36,11 @@ FIGURES = {
     "supply": {"idd_ua": {"tt": 26.0}},
     "reference": {"vref_load_ua": corner_values(3.9, 4.7, 3.4), "tracking_ppm": corner_values(58, 16, 48)},
     "loop": {"pm_deg": corner_values(85, 90, 74), "mirror_pm_deg": corner_values(70, 65, 74)},
+    "model_transfer": {"dnl_coarse_lsb": corner_values(0.015, 0.021, 0.012),
+                       "dnl_fine_lsb": corner_values(0.007, 0.012, 0.009),
+                       "inl_coarse_lsb": corner_values(0.011, 0.016, 0.008),
+                       "inl_fine_lsb": corner_values(0.006, 0.008, 0.006),
+                       "range_ratio": corner_values(3.9994, 3.9993, 3.9992)},
 }
 for level in (1100, 1200, 1300):
     FIGURES["reference"][f"fs_{level}_mv"] = corner_values(12.75 * level / 1200, 15 * level / 1200, 10.5 * level / 1200)

@@ -41,10 +41,12 @@ The table below is the last sign-off run of both configurations: the whole DAC
 (`signoff/catchzero.toml`) and the drawn current-cell field alone
 (`signoff/cz_array.toml`). Rows with samples ran 20 fixed-seed mismatch
 samples at tt, and their nominal twins (`*_corners`) ran at the five corners.
-The Verilog-A model, the decoder's own bench and reset test and its OpenROAD
-flow do not exist yet, so `model_agreement` and the five `decoder_*` rows are
-not measured. They stand in `signoff/pending` with every other part that is not
-built yet.
+The `model_*` rows judge the Verilog-A model, characterised at each corner,
+and `model_agreement` compares it with its own transistor sweep. The
+`decoder_*` rows come from the decoder's testbench, reset test and OpenROAD
+flow. The datasheet (`doc/datasheet.md`) gives the same run as minimum, typical
+and maximum figures, and `doc/yield.rst` gives the model's offset-correction
+yield.
 
 <!-- generated: results begin -->
 Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit 1141d2c78625, signoff 1.6c. `.ci/run` took 22 minutes on a clean clone.
@@ -145,17 +147,22 @@ results include.
 | `layout/` | the current-cell field's placement table and its Magic script |
 | `crossings/`, `scripts/crossings.py` | the crossing corners and the script that runs them (`make crossings`) |
 | `scripts/results.py`, `doc/findings.toml` | the results tables below and in the design review (`make results`) |
+| `model/catchzero.va` | Verilog-A model of the whole DAC, compiled by OpenVAF (`make model`) |
+| `model/bench.py` | the model's characteriser from block simulations, and the `model` and `model_transfer` benches |
+| `scripts/yield.py` | offset-correction yield over 10,000 model draws a corner (`make yield`), written to `doc/yield.*` |
+| `scripts/datasheet.py`, `scripts/datasheet_template.md`, `scripts/plots.py` | the datasheet and its plots from the last sign-off run (`make datasheet`) |
 | `benches/` | ngspice testbenches, one a figure group |
 | `measure/transfer.py` | DNL, INL, full scale and range ratio from the code sweeps |
 | `measure/array.py` | DNL of the current-cell field alone, from its cell currents (`array` bench) |
 | `measure/wrdata.py` | the two scripts' shared reader of ngspice's wrdata files and their end-point DNL and INL |
 | `signoff/` | sign-off configurations (`catchzero.toml`, and `cz_array.toml` for the field alone), the locked limits and the pending list |
-| `doc/` | design review, design notes, the crossings and the field's layout |
+| `doc/` | datasheet, design review, design notes, the model, the yield, the crossings and the field's layout |
 
 ## Running it
 
 The project needs the `signoff` command, installed on the design machine with
-xschem, Yosys, ngspice, Magic, netgen and the SKY130 PDK under `$PDK_ROOT`.
+xschem, Yosys, ngspice, Magic, netgen, OpenVAF, Icarus Verilog, OpenROAD and
+the SKY130 PDK under `$PDK_ROOT`, and Python with NumPy and matplotlib.
 The decoder's synthesis reads the sky130hd platform of the OpenROAD flow, so
 `$FLOW_HOME` must point at the flow's `flow` folder. `signoff run`
 judges every row of the specification at its corners and mismatch samples,
@@ -170,6 +177,12 @@ its figures) and the tests are:
 
 `make layout` draws the current-cell field, and `signoff run
 signoff/cz_array.toml` checks it on its own.
+
+The yield and the datasheet read the last sign-off run in `build/signoff`,
+so they come after it:
+
+    make yield
+    make datasheet
 
 `.ci/run` builds everything from source, runs `signoff run` whole on both
 configurations side by side and the tests, and prints `signoff/pending`. Its
