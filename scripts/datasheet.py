@@ -79,6 +79,33 @@ SECTIONS = {
 VREF_LEVELS = (1100, 1200, 1300)
 
 
+DEVICE = re.compile(r"^[xX]\S*\s.*?\bsky130_fd_pr__(\w+)\s(.*)$")
+PARAMETER = re.compile(r"\b([WLwl])\s*=\s*([0-9.]+)(?=\s|$)")
+
+
+def device_area(path):
+    """Summed gate, resistor body and MIM plate area of a SPICE netlist, or None if it has no kit devices."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise DatasheetError(f"cannot read {path}: {failure.strerror}")
+    total, found = 0.0, False
+    for line in text.splitlines():
+        match = DEVICE.match(line)
+        if not match:
+            continue
+        device, rest = match.groups()
+        sizes = {name.upper(): value for name, value in PARAMETER.findall(rest)}
+        width = re.search(r"res_\w+_(\d+)p(\d+)$", device)
+        if width and "W" not in sizes:
+            sizes["W"] = f"{width.group(1)}.{width.group(2)}"
+        if "W" not in sizes or "L" not in sizes:
+            raise DatasheetError(f"{path}: no W and L on {line.split()[0]}")
+        total += float(sizes["W"]) * float(sizes["L"])
+        found = True
+    return total if found else None
+
+
 def number(value):
     if value == 0:
         return "0"
@@ -405,8 +432,16 @@ class Sheet:
                     raise DatasheetError(f"the cz_array report has no figure {block}.area_um2")
                 value = entry["value"] if isinstance(entry, dict) else entry
                 lines.append(f"| {block} | {number(value)} um² | layout, Magic |")
+            elif block == "cz_decoder":
+                lines.append(f"| {block} | not drawn | standard cells, see the flow |")
             else:
-                lines.append(f"| {block} | not drawn | |")
+                netlist = self.build / "signoff" / "catchzero" / "netlists" / f"{block}.schematic.spice"
+                area = device_area(netlist)
+                if area is None:
+                    lines.append(f"| {block} | not drawn | |")
+                else:
+                    lines.append(f"| {block} | not drawn, {number(area)} um² of devices | "
+                                 f"gates, resistor bodies and MIM plates of the schematic |")
         return "\n".join(lines)
 
     def open_items(self):

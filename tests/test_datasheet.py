@@ -145,6 +145,10 @@ def make_build(tmp_path, pending=("model_agreement",), inputs=None, drop=()):
                                       "notes": ["stretch row dnl_coarse_stretch, missed on the schematic: 0.3 LSB"]}}}
         folder = build / "signoff" / config
         (folder / "spec").mkdir(parents=True, exist_ok=True)
+        (folder / "netlists").mkdir(exist_ok=True)
+        for block in ("cz_ota", "cz_vi", "cz_mirror", "cz_steer"):
+            (folder / "netlists" / f"{block}.schematic.spice").write_text(
+                "XM1 a b a a sky130_fd_pr__pfet_01v8 l=4 w=2 nf=1\n")
         (folder / "report.json").write_text(json.dumps(report))
         (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
     return build
@@ -219,7 +223,7 @@ def test_whole_datasheet_from_a_made_up_run(tmp_path):
     assert "`a test command`" in text
     assert "The coarse range reaches\n12.75 mV at tt in steps of 100 uV" in text
     assert "| cz_array | 37588 um² | layout, Magic |" in text
-    assert "| cz_ota | not drawn | |" in text
+    assert "| cz_ota | not drawn, 8 um² of devices |" in text
     assert "| ff_hot | 1000 | 99.4 % | 0 | 6 | 0 | 0 | 0.26 LSB | 0.6 LSB |" in text
     assert "The stretch row `dnl_coarse_stretch` (catchzero) is missed: 0.3 LSB." in text
     assert "%%" not in text
@@ -316,3 +320,24 @@ def test_command_fails_with_a_message(tmp_path, capsys):
                            "--output", str(tmp_path / "datasheet.md")]) == 1
     assert "report.json is missing" in capsys.readouterr().err
     assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_device_area_sums_gates_resistors_and_plates(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(
+        ".subckt block a b\n"
+        "XM1 a b a a sky130_fd_pr__pfet_01v8 l=4 w=2 nf=1 ad='W/nf'\n"
+        "XR1 a b b sky130_fd_pr__res_high_po_1p41 L=100 mult=1 m=1\n"
+        "XR2 a b b sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1\n"
+        "XC1 a b sky130_fd_pr__cap_mim_m3_1 W=30 L=20 MF=1 m=1\n"
+        ".ends\n")
+    assert datasheet.device_area(netlist) == pytest.approx(8 + 141 + 3.5 + 600)
+
+
+def test_device_area_fails_on_a_device_without_sizes(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text("XM1 a b a a sky130_fd_pr__pfet_01v8 nf=1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.device_area(netlist)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.device_area(tmp_path / "missing.spice")

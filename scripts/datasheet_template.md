@@ -144,8 +144,11 @@ and the histogram gives each draw's largest DNL of the worse range.
 %%area%%
 
 Only the current-cell field is drawn, and its area, dummy ring included,
-comes from the field's own sign-off run. The other blocks have no layout yet,
-and the area of the whole DAC is not known.
+comes from the field's own sign-off run. The other blocks have no layout yet.
+For each analog block the table gives the summed area of its devices (gate
+areas, resistor bodies and MIM capacitor plates), which is a floor for its
+layout and not an estimate of it. The area of the whole DAC is not known
+until those blocks are drawn.
 
 ![cz_array layout](cz_array_layout.png)
 
