@@ -1,0 +1,85 @@
+# Violations and corner slack of the routed cz_decoder
+
+set work $::env(FLOW_WORK)
+set results $work/results/sky130hd/cz_decoder/base
+set reports $work/reports/sky130hd/cz_decoder/base
+set libs $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+set sdc [file dirname [info script]]/constraint.sdc
+
+# The kit's slow and fast Liberty nearest the supply ends (1.60 V for 1.62 V,
+# 1.95 V for 1.98 V), each at -40 C and at 100 C for the 85 C end
+set corners {
+  ss_cold sky130_fd_sc_hd__ss_n40C_1v60.lib
+  ss_hot  sky130_fd_sc_hd__ss_100C_1v60.lib
+  ff_cold sky130_fd_sc_hd__ff_n40C_1v95.lib
+  ff_hot  sky130_fd_sc_hd__ff_100C_1v95.lib
+}
+
+read_db $results/6_final.odb
+define_corners {*}[dict keys $corners]
+dict for {corner lib} $corners {
+  read_liberty -corner $corner $libs/$lib
+}
+read_spef $results/6_final.spef
+read_sdc $sdc
+
+# routing and placement
+set drc_report $reports/5_route_drc.rpt
+if {![file exists $drc_report]} {
+  error "no detailed routing report $drc_report"
+}
+set handle [open $drc_report]
+set drc [regexp -all -line {^\s*violation type:} [read $handle]]
+close $handle
+
+set antenna [check_antennas]
+
+set block [ord::get_db_block]
+set unrouted 0
+foreach net [$block getNets] {
+  if {[$net isSpecial]} continue
+  set pins [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
+  if {$pins > 1 && [$net getWire] eq "NULL"} {
+    puts "unrouted net [$net getName]"
+    incr unrouted
+  }
+}
+
+set placement 0
+if {[catch {check_placement -verbose} message]} {
+  puts "placement check failed: $message"
+  set placement 1
+}
+
+puts "routing: $drc DRC, $antenna antenna, $unrouted unrouted, placement check $placement"
+set violations [expr {$drc + $antenna + $unrouted + $placement}]
+
+# Every port must be timed, or a slack could come out of fewer paths.
+foreach port [get_ports -filter "direction == output"] {
+  if {[llength [find_timing_paths -to $port -path_delay min_max]] == 0} {
+    error "output [get_name $port] has no constrained path"
+  }
+}
+foreach port [get_ports -filter "direction == input"] {
+  if {[llength [find_timing_paths -from $port -path_delay min_max]] == 0} {
+    error "input [get_name $port] has no constrained path"
+  }
+}
+
+# slack at each corner
+set setup inf
+set hold inf
+foreach corner [dict keys $corners] {
+  set corner_setup [worst_slack -corner $corner -max]
+  set corner_hold [worst_slack -corner $corner -min]
+  puts [format "%-8s setup %.3f ns, hold %.3f ns" $corner $corner_setup $corner_hold]
+  set setup [expr {min($setup, $corner_setup)}]
+  set hold [expr {min($hold, $corner_hold)}]
+}
+if {abs($setup) > 1e6 || abs($hold) > 1e6} {
+  error "no timed path at some corner"
+}
+
+puts "violations = $violations"
+puts [format "setup_slack_ns = %.4f" $setup]
+puts [format "hold_slack_ns = %.4f" $hold]

@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# cz_decoder through the stock OpenROAD flow on sky130hd, then timed at its corners
+set -euo pipefail
+cd "$(dirname "$0")/.."
+root=$PWD
+work=$root/build/flow
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+
+rm -rf "$work"
+mkdir -p "$work"
+
+# OpenROAD leaves scratch files in its working folder, so the flow runs in ours
+cd "$work"
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+     FLOW_HOME="$FLOW_HOME" finish > flow.log 2>&1; then
+  tail -40 flow.log
+  echo "flow: the OpenROAD flow stopped, see $work/flow.log"
+  exit 1
+fi
+
+# violations and slack
+FLOW_WORK=$work openroad -no_init -no_splash -exit "$root/flow/measure.tcl" > measure.log 2>&1 \
+  || { cat measure.log; echo "flow: the measurement stopped"; exit 1; }
+grep -v '^OpenROAD\|^Features\|^This program\|^license' measure.log || true
+for figure in violations setup_slack_ns hold_slack_ns; do
+  grep -Eq "^$figure = -?[0-9.]+\$" measure.log || { echo "flow: no $figure printed"; exit 1; }
+done
