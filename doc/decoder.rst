@@ -66,7 +66,7 @@ test that sees no X could not catch one. It then reaches each of the 512 inputs
 from unknown inputs and counts every output bit that is X or Z once the inputs
 are known. It prints ``unknowns``, summed over the RTL and the gates.
 
-At commit 2eb8c9d, ``signoff sim signoff/catchzero.toml logic --corner tt``
+At commit 49c19bc, ``signoff sim signoff/catchzero.toml logic --corner tt``
 printed ``failures = 0`` and ``unknowns = 0``, with 80 of 80 outputs unknown at
 power-up.
 
