@@ -2,6 +2,8 @@
 #   netlists    schematics and the decoder's gates as SPICE subcircuits
 #   layout      the current-cell field drawn by Magic
 #   model       the Verilog-A model, compiled by OpenVAF
+#   logic       the decoder's testbench and reset test in Icarus
+#   flow        the decoder through the stock OpenROAD flow
 #   main        the whole circuit in transient at tt
 #   test        pytest on the measurement scripts and the placement table
 #   crossings   short benches and the transfer sweep at the crossings, doc/crossings.rst
@@ -16,7 +18,7 @@ ANALOG_CELLS := cz_ota cz_vi cz_mirror cz_array cz_steer
 NETLISTS := $(patsubst %,build/spice/%.spice,$(ANALOG_CELLS)) build/spice/cz_decoder.spice \
   build/spice/catchzero_loops.spice
 
-.PHONY: all netlists decoder layout model picture main test signoff crossings results yield datasheet clean
+.PHONY: all netlists decoder layout model logic flow picture main test signoff crossings results yield datasheet clean
 
 all: netlists
 
@@ -47,6 +49,13 @@ model: build/model/catchzero.osdi
 build/model/catchzero.osdi: model/catchzero.va
 	@mkdir -p build/model
 	openvaf -o $@ $<
+
+# decoder testbenches and flow, as the logic and flow benches run them
+logic: build/spice/cz_decoder.spice
+	logic/run.sh
+
+flow:
+	flow/run.sh
 
 # current-cell field layout
 # Magic saves only at the end of the script, so the test catches a script that stopped early.

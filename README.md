@@ -143,6 +143,8 @@ results include.
 | `xschem/` | leaf cells, with cz_ota and cz_vi kept as schematics and cz_mirror, cz_array and cz_steer typed out by `scripts/gen_array.py` |
 | `rtl/cz_decoder.sv` | decoder, synthesised to sky130_fd_sc_hd by `scripts/synth_decoder.tcl` |
 | `scripts/decoder_spice.py` | turns the gate netlist into a SPICE subcircuit of the kit's cells |
+| `logic/` | the decoder's self-checking testbench and reset test in Icarus, on the RTL and the gates (`logic` bench) |
+| `flow/` | the decoder through the stock OpenROAD flow on sky130hd, with its SDC and slack measurement (`flow` bench) |
 | `scripts/probe_loops.py` | the top level with both loops opened, for the `loop` bench |
 | `layout/` | the current-cell field's placement table and its Magic script |
 | `crossings/`, `scripts/crossings.py` | the crossing corners and the script that runs them (`make crossings`) |
@@ -156,7 +158,7 @@ results include.
 | `measure/array.py` | DNL of the current-cell field alone, from its cell currents (`array` bench) |
 | `measure/wrdata.py` | the two scripts' shared reader of ngspice's wrdata files and their end-point DNL and INL |
 | `signoff/` | sign-off configurations (`catchzero.toml`, and `cz_array.toml` for the field alone), the locked limits and the pending list |
-| `doc/` | datasheet, design review, design notes, the model, the yield, the crossings and the field's layout |
+| `doc/` | datasheet, design review, design notes, the decoder, the model, the yield, the crossings and the field's layout |
 
 ## Running it
 
