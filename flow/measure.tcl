@@ -80,6 +80,18 @@ if {abs($setup) > 1e6 || abs($hold) > 1e6} {
   error "no timed path at some corner"
 }
 
+# die and standard-cell area, taps and fillers included
+set microns [$block getDbUnitsPerMicron]
+set die [$block getDieArea]
+set die_area [expr {double([$die dx]) * [$die dy] / $microns / $microns}]
+set cell_area 0.0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight] / $microns / $microns}]
+}
+
 puts "violations = $violations"
+puts [format "die_area_um2 = %.1f" $die_area]
+puts [format "cell_area_um2 = %.1f" $cell_area]
 puts [format "setup_slack_ns = %.4f" $setup]
 puts [format "hold_slack_ns = %.4f" $hold]

@@ -395,7 +395,7 @@ class Sheet:
                 bench = row.get("figure", "").partition(".")[0]
                 if bench in MODEL_BENCHES and not row.get("stretch"):
                     if all(entry.key != row["figure"] for entry in entries):
-                        about = row.get("about", row["name"])
+                        about = row.get("about", row["name"]).replace("|", "\\|")
                         entries.append(Entry(about[:1].upper() + about[1:], "", row["figure"], row.get("unit", "")))
         return entries
 
@@ -433,7 +433,10 @@ class Sheet:
                 value = entry["value"] if isinstance(entry, dict) else entry
                 lines.append(f"| {block} | {number(value)} um² | layout, Magic |")
             elif block == "cz_decoder":
-                lines.append(f"| {block} | not drawn | standard cells, see the flow |")
+                die = self.typical("flow.die_area_um2")
+                cells = self.typical("flow.cell_area_um2")
+                lines.append(f"| {block} | {number(die)} um² die, {number(cells)} um² of cells | "
+                             f"placed and routed by the stock OpenROAD flow |")
             else:
                 netlist = self.build / "signoff" / "catchzero" / "netlists" / f"{block}.schematic.spice"
                 area = device_area(netlist)

@@ -36,6 +36,7 @@ FIGURES = {
     "supply": {"idd_ua": {"tt": 26.0}},
     "reference": {"vref_load_ua": corner_values(3.9, 4.7, 3.4), "tracking_ppm": corner_values(58, 16, 48)},
     "loop": {"pm_deg": corner_values(85, 90, 74), "mirror_pm_deg": corner_values(70, 65, 74)},
+    "flow": {"die_area_um2": {"tt": 2500.0}, "cell_area_um2": {"tt": 612.5}},
     "model_transfer": {"dnl_coarse_lsb": corner_values(0.015, 0.021, 0.012),
                        "dnl_fine_lsb": corner_values(0.007, 0.012, 0.009),
                        "inl_coarse_lsb": corner_values(0.011, 0.016, 0.008),
@@ -224,6 +225,7 @@ def test_whole_datasheet_from_a_made_up_run(tmp_path):
     assert "The coarse range reaches\n12.75 mV at tt in steps of 100 uV" in text
     assert "| cz_array | 37588 um² | layout, Magic |" in text
     assert "| cz_ota | not drawn, 8 um² of devices |" in text
+    assert "| cz_decoder | 2500 um² die, 612.5 um² of cells |" in text
     assert "| ff_hot | 1000 | 99.4 % | 0 | 6 | 0 | 0 | 0.26 LSB | 0.6 LSB |" in text
     assert "The stretch row `dnl_coarse_stretch` (catchzero) is missed: 0.3 LSB." in text
     assert "%%" not in text

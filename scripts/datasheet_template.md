@@ -143,8 +143,10 @@ and the histogram gives each draw's largest DNL of the worse range.
 
 %%area%%
 
-Only the current-cell field is drawn, and its area, dummy ring included,
-comes from the field's own sign-off run. The other blocks have no layout yet.
+The current-cell field is drawn in Magic, and its area, dummy ring included,
+comes from the field's own sign-off run. The decoder's area comes from the
+`flow` bench, which places and routes it alone. The analog blocks around the
+field have no layout yet.
 For each analog block the table gives the summed area of its devices (gate
 areas, resistor bodies and MIM capacitor plates), which is a floor for its
 layout and not an estimate of it. The area of the whole DAC is not known
