@@ -73,9 +73,10 @@ power-up.
 The planted fault ``thermometer_off_by_one`` compares with ``>=`` where the
 thermometer needs ``>``, so every code below 240 selects one unary cell too
 many. The testbench then prints ``failures = 1920`` (240 codes in two ranges,
-on both views, ``gp`` and ``gn``). We ran it on a copy of commit f9580a2 with
-the patch applied, after ``make -B build/spice/cz_decoder.spice``, with
-``logic/run.sh``.
+on both views, ``gp`` and ``gn``), as ``logic/run.sh`` printed on a copy of
+commit f9580a2 with the patch applied, after
+``make -B build/spice/cz_decoder.spice``. The sign-off run's own fault check
+applies the same patch, and its verdict is in the README's results.
 
 Place and route
 ---------------
