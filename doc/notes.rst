@@ -303,3 +303,16 @@ the fine range the bridge voltage stays about 22 uV (0.9 LSB) above its final
 value while vdd rises at 1.8 V/ms, and it settles only 3 us after the ramp
 ends, so the figure was 103 us and measured the ramp rather than the DAC.
 Both ramps are now timed from the end of the ramp.
+
+CI time with the model's own transistor sweep
+---------------------------------------------
+
+The ``model`` bench adds a transistor code sweep of both ranges at each
+corner, about 5.5 minutes a run under CI's load, and the first clean-clone
+``.ci/run`` with it took 33 minutes (commit 0c93522, with other simulations on
+the machine). Looser charge tolerances in the sweep were tried at tt: at
+``chgtol=1e-13`` it took half the time steps, but the fine-range levels moved
+by 0.10 LSB against the default, which would have spent most of the 0.25 LSB
+agreement budget on the reference itself, so the sweeps keep their settings.
+The field's own configuration now runs on one core beside the whole DAC on
+seven, and the next clean-clone run took 27 minutes (commit 91c7d00).

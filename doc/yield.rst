@@ -1,4 +1,4 @@
-.. written by scripts/yield.py (make yield) at commit b4085991caed, do not edit
+.. written by scripts/yield.py (make yield) at commit 82133d61942d, do not edit
 
 Offset-correction yield
 =======================
@@ -55,7 +55,7 @@ ff_hot   1.494             1.596           1.000        0.1301              0.14
 Model against transistors
 -------------------------
 
-The whole DAC on transistors, with the field extracted, ran 20 fixed-seed mismatch samples at tt in the sign-off run whose values are in ``/work/ciclone5/build/signoff/catchzero/spec/values.csv`` (signoff 1.6c, checkout at commit 1141d2c78625). Of the 17 committed files that its report hashes, these differ from this commit: benches/noise.sp, benches/settling.sp.
+The whole DAC on transistors, with the field extracted, ran 20 fixed-seed mismatch samples at tt in the sign-off run whose values are in ``/work/ciclone7/build/signoff/catchzero/spec/values.csv`` (signoff 1.6c, checkout at commit 91c7d0095593). All 22 committed circuit and bench files that its report hashes equal those of this commit.
 
 The table holds each sample's largest \|DNL\| in LSB against the model's 10,000 draws at tt. The last column is the share of draws above the largest transistor sample.
 
@@ -72,4 +72,4 @@ The coarse full scale, V(255), had a spread (one standard deviation) of 0.0540 m
 Run
 ---
 
-The figures come from commit b4085991caed with ``python3 scripts/yield.py --values /work/ciclone5/build/signoff/catchzero/spec/values.csv``, which took 5.3 minutes with at most 2 simulations at a time.
+The figures come from commit 82133d61942d with ``python3 scripts/yield.py --values /work/ciclone7/build/signoff/catchzero/spec/values.csv``, which took 5.1 minutes with at most 2 simulations at a time.

@@ -49,7 +49,7 @@ and maximum figures, and `doc/yield.rst` gives the model's offset-correction
 yield.
 
 <!-- generated: results begin -->
-Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit 1141d2c78625, signoff 1.6c. `.ci/run` took 22 minutes on a clean clone.
+Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit 91c7d0095593, signoff 1.6c. `.ci/run` took 27 minutes on a clean clone.
 
 | Configuration | Row | Verdict | Worst, limit and where |
 |---|---|---|---|
@@ -69,12 +69,12 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | catchzero | loop_stability | pass | 74.184 deg (at least 60) at ff_cold; 5 values from 74.184 to 90.784 |
 | catchzero | mirror_stability | pass | 64.7301 deg (at least 60) at ss_cold; 5 values from 64.73 to 74.136 |
 | catchzero | startup | pass | 33.3041 us (at most 100) at ff_hot; 5 values from 22.363 to 33.304 |
-| catchzero | model_agreement | fail (pending) | there is no [[bench]] named model yet |
-| catchzero | decoder_bench | fail (pending) | there is no [[bench]] named logic yet |
-| catchzero | decoder_reset | fail (pending) | there is no [[bench]] named logic yet |
-| catchzero | decoder_routing | fail (pending) | there is no [[bench]] named flow yet |
-| catchzero | decoder_setup | fail (pending) | there is no [[bench]] named flow yet |
-| catchzero | decoder_hold | fail (pending) | there is no [[bench]] named flow yet |
+| catchzero | model_agreement | pass | 0.055516 LSB (at most 0.25) at ff_hot; 5 values from 0.0061592 to 0.055516 |
+| catchzero | decoder_bench | pass | 0 (at most 0) at tt |
+| catchzero | decoder_reset | pass | 0 (at most 0) at tt |
+| catchzero | decoder_routing | pass | 0 (at most 0) at tt |
+| catchzero | decoder_setup | pass | 57.0225 ns (at least 0) at tt |
+| catchzero | decoder_hold | pass | 0.4083 ns (at least 0) at tt |
 | catchzero | no_missing_codes_corners | pass | 0 codes (at most 0) at tt; 5 values from 0 to 0 |
 | catchzero | dnl_coarse_corners | pass | 0.0291202 LSB (at most 0.5) at ff_hot; 5 values from 0.019285 to 0.02912 |
 | catchzero | dnl_fine_corners | pass | 0.0613267 LSB (at most 0.5) at ff_hot; 5 values from 0.015511 to 0.061327 |
@@ -87,6 +87,16 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | catchzero | noise_temperature_ends | pass | 0.86703 uV rms (at most 1) at ss_cold temp=85; 10 values from 0.64805 to 0.86703 |
 | catchzero | range_change | pass | 3.29866 mV (at most 3.5) at ff_cold; 5 values from 1.4821 to 3.2987 |
 | catchzero | range_change_settling | pass | 17.8561 us (at most 20) at ff_hot; 5 values from 8.0063 to 17.856 |
+| catchzero | model_dnl_coarse | pass | 0.0211365 LSB (at most 0.5) at ss_cold; 5 values from 0.011665 to 0.021136 |
+| catchzero | model_dnl_fine | pass | 0.0120007 LSB (at most 0.5) at ss_cold; 5 values from 0.009359 to 0.012001 |
+| catchzero | model_inl_coarse | pass | 0.0160227 LSB (at most 1) at ss_cold; 5 values from 0.0081113 to 0.016023 |
+| catchzero | model_inl_fine | pass | 0.00804783 LSB (at most 1) at ss_cold; 5 values from 0.0063447 to 0.0080478 |
+| catchzero | model_range_ratio | pass | 3.99915 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.9992 to 3.9995 |
+| catchzero | major_carry_glitch | pass | 48.4477 pV s (at most 60) at ff_hot; 5 values from 1.3234 to 48.448 |
+| catchzero | startup_fast_ramp | pass | 37.4164 us (at most 50) at ff_hot; 5 values from 22.784 to 37.416 |
+| catchzero | startup_slow_ramp | pass | 5.691 us (at most 10) at ff_hot; 5 values from 0.857 to 5.691 |
+| catchzero | vref_tracking | pass | 69.4787 ppm (at most 1000) at ss_hot; 5 values from 15.781 to 69.479 |
+| catchzero | vref_load | pass | 4.69699 uA (at most 6) at ss_cold; 5 values from 3.3982 to 4.697 |
 | cz_array | array_dnl | pass | 0.336641 LSB (at most 0.5) at tt sample 11; 20 values from 0.10782 to 0.33664 |
 | cz_array | array_dnl_corners | pass | 0.01613 LSB (at most 0.5) at ss_cold; 5 values from 0.0079973 to 0.01613 |
 
@@ -99,7 +109,7 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | catchzero | reference | n/a |  |
 | catchzero | rebuilt | pass | xschem/cz_mirror.sch: pass; xschem/cz_mirror.sym: pass; xschem/cz_array.sch: pass; xschem/cz_array.sym: pass; xschem/cz_steer.sch: pass; xschem/cz_steer.sym: pass |
 | catchzero | goals | n/a |  |
-| catchzero | faults | pass | swapped_sense_taps: pass; swapped_ota_inputs: pass |
+| catchzero | faults | pass | thermometer_off_by_one: pass; swapped_sense_taps: pass; swapped_ota_inputs: pass; binary_cell_unit_short: pass |
 | cz_array | lock | pass | files: pass; limits: pass |
 | cz_array | drc | pass | cz_array: pass |
 | cz_array | lvs | pass | cz_array: pass |
