@@ -1,4 +1,4 @@
-"""Reading ngspice wrdata files of an index and a value, and end-point linearity."""
+"""Reading ngspice wrdata files of two columns, and end-point linearity."""
 
 import math
 
@@ -51,6 +51,40 @@ def read_indexed(path, count, noun, error):
     if len(values) != count:
         raise error(f"{path}: {len(values)} {noun}, expected {count}")
     return values
+
+
+def read_pairs(path, error):
+    """Scale (time or frequency) and one value from a two-column wrdata file.
+
+    A first line of vector names is skipped; error is the exception class raised.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure.strerror}")
+    scale, values = [], []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise error(f"{path}:{number}: expected 2 columns, found {len(fields)}")
+        try:
+            first, second = float(fields[0]), float(fields[1])
+        except ValueError:
+            if number == 1:
+                continue
+            raise error(f"{path}:{number}: not a number in {line.strip()!r}")
+        if not (math.isfinite(first) and math.isfinite(second)):
+            raise error(f"{path}:{number}: non-finite value")
+        if scale and first < scale[-1]:
+            raise error(f"{path}:{number}: the scale runs backwards")
+        scale.append(first)
+        values.append(second)
+    if len(scale) < 2:
+        raise error(f"{path}: fewer than two points")
+    return scale, values
 
 
 def endpoint_linearity(values):

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 import transfer  # noqa: E402
+from wrdata import read_pairs  # noqa: E402
 
 CELLS = 19
 RANGES = ("coarse", "fine")
@@ -35,22 +36,23 @@ class ModelError(Exception):
 class Corner:
     """Where the bench runs: the corner's header, netlist, supply and reference."""
 
-    def __init__(self, folder, header, netlist, vdd, vref):
+    def __init__(self, folder, header, netlist, vdd, vref, temp=27.0):
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
         self.vref = vref
+        self.temp = temp
 
     @classmethod
     def from_environment(cls):
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF")
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_TEMP")
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise ModelError(f"not set: {', '.join(missing)}")
         return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                    os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
-                   float(os.environ["SIGNOFF_VREF"]))
+                   float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_TEMP"]))
 
     @property
     def v_out(self):
@@ -94,11 +96,11 @@ def preamble(corner, title):
     ])
 
 
-def pin_sources(range_bit_source):
+def pin_sources():
     """Code pins at 0, the range pin through 1 kOhm from a source scaled by vdd."""
-    lines = [f"Rcode{bit} code_low code{bit} 1k" for bit in range(CODE_BITS)]
-    lines.insert(0, "Vcode_low code_low 0 0")
-    lines += [range_bit_source, "Brange range_drive 0 V = {vdd} * v(range_select)",
+    lines = ["Vcode_low code_low 0 0"]
+    lines += [f"Rcode{bit} code_low code{bit} 1k" for bit in range(CODE_BITS)]
+    lines += ["Vrange range_select 0 0", "Brange range_drive 0 V = {vdd} * v(range_select)",
               "Rrange range_drive range 1k"]
     return "\n".join(lines)
 
@@ -129,7 +131,7 @@ def cells_deck(corner, top):
         "Vsupply vdd 0 {vdd}",
         "Vref vref_source 0 {vref}",
         "Rvref vref_source vref 1k",
-        pin_sources("Vrange range_select 0 0"),
+        pin_sources(),
         holds,
         f"xcells vdd 0 vref {' '.join(f'code{bit}' for bit in range(CODE_BITS))} range {cells} catchzero_cells",
     ]) + "\n" + control
@@ -234,7 +236,7 @@ def model_device(corner, osdi, parameters):
         f"pre_osdi {osdi}",
         ".endc",
         f".param vdd={corner.vdd:g} vref={corner.vref:g}",
-        f".temp {os.environ.get('SIGNOFF_TEMP', '27')}",
+        f".temp {corner.temp:g}",
         f".include {parameters}",
         f"Ndut vdd_dac 0 vref {pins} range outp outn catchzero_model",
     ])
@@ -258,30 +260,6 @@ def run(folder, name, deck):
         if re.search(r"\berror\b", line, re.I) and "no error" not in line.lower():
             raise ModelError(f"{folder / name}.log: {line.strip()}")
     return text
-
-
-def read_waveform(path):
-    """Time and value columns of a wrdata file."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as failure:
-        raise ModelError(f"cannot read {path}: {failure.strerror}")
-    times, values = [], []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise ModelError(f"{path}:{number}: expected 2 columns")
-        try:
-            time, value = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number")
-        times.append(time)
-        values.append(value)
-    if len(times) < 10:
-        raise ModelError(f"{path}: only {len(times)} points")
-    return times, values
 
 
 # characterisation
@@ -354,8 +332,8 @@ def characterise(corner):
 
     settling = folder / "settling"
     run(settling, "settling", settling_deck(corner, top))
-    parameters["tau_steer"] = time_constant(*read_waveform(settling / "steer.dat"), 1e-6, "code")
-    parameters["tau_range"] = time_constant(*read_waveform(settling / "range.dat"), 3e-6, "range")
+    parameters["tau_steer"] = time_constant(*read_pairs(settling / "steer.dat", ModelError), 1e-6, "code")
+    parameters["tau_range"] = time_constant(*read_pairs(settling / "range.dat", ModelError), 3e-6, "range")
     parameters["v_out"] = corner.v_out
     return parameters
 
@@ -434,7 +412,7 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for name, value in (figures.items() if isinstance(figures, dict) else figures):
+    for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 

@@ -374,6 +374,9 @@ class Sheet:
         lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Runs | From |",
                  "|---|---|---|---|---|---|---|---|---|"]
         for entry in entries:
+            # a pipe in a row's words would end the Markdown cell
+            entry = Entry(entry.parameter.replace("|", "\\|"), entry.conditions.replace("|", "\\|"),
+                          entry.key, entry.unit)
             bench = entry.key.partition(".")[0]
             pending = self.not_measured(entry.key)
             if pending:
@@ -395,7 +398,7 @@ class Sheet:
                 bench = row.get("figure", "").partition(".")[0]
                 if bench in MODEL_BENCHES and not row.get("stretch"):
                     if all(entry.key != row["figure"] for entry in entries):
-                        about = row.get("about", row["name"]).replace("|", "\\|")
+                        about = row.get("about", row["name"])
                         entries.append(Entry(about[:1].upper() + about[1:], "", row["figure"], row.get("unit", "")))
         return entries
 

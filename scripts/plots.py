@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "measure"))
 
 import datasheet  # noqa: E402
-from wrdata import endpoint_linearity, read_indexed  # noqa: E402
+from wrdata import endpoint_linearity, read_indexed, read_pairs  # noqa: E402
 
 CODES = 256
 SIZE = (6.4, 3.6)
@@ -31,32 +31,7 @@ class PlotError(Exception):
 
 def read_columns(path):
     """Time or frequency and one value from a wrdata file of two columns."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}")
-    scale, values = [], []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise PlotError(f"{path}:{number}: expected 2 columns, found {len(fields)}")
-        try:
-            first, second = float(fields[0]), float(fields[1])
-        except ValueError:
-            if number == 1:
-                continue
-            raise PlotError(f"{path}:{number}: not a number in {line.strip()!r}")
-        if not (math.isfinite(first) and math.isfinite(second)):
-            raise PlotError(f"{path}:{number}: non-finite value")
-        if scale and first < scale[-1]:
-            raise PlotError(f"{path}:{number}: the scale runs backwards")
-        scale.append(first)
-        values.append(second)
-    if len(scale) < 2:
-        raise PlotError(f"{path}: fewer than two points")
-    return scale, values
+    return read_pairs(path, PlotError)
 
 
 def sweep(sheet, where, scale):
