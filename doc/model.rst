@@ -60,9 +60,11 @@ field as every other bench.
    the vref load.
 2. The settling. The whole top level, with both outputs held at vdd/2, takes a
    code step from 0 to 255 at 1 us and a range change from coarse to fine at
-   3 us. tau_steer is the 10% to 90% rise of the outp current divided by ln 9.
-   tau_range is the time after the range change when the current last leaves a
-   band of 5% of the step around its final value, divided by ln 20.
+   3 us. Each time constant is the time after its step when the outp current
+   last leaves a band of 5% of the step around its final value, divided by
+   ln 20. A 10% to 90% rise would read the switches' gate charge, which the
+   held sources take in full, and the deck uses Gear integration because the
+   trapezoidal rule makes their current ring.
 
 The parameters go into ``catchzero_model.spice`` in the run folder, as a
 ``.model catchzero_model catchzero`` card.

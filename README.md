@@ -166,7 +166,7 @@ results include.
 | `benches/` | ngspice testbenches, one a figure group |
 | `measure/transfer.py` | DNL, INL, full scale and range ratio from the code sweeps |
 | `measure/array.py` | DNL of the current-cell field alone, from its cell currents (`array` bench) |
-| `measure/wrdata.py` | the two scripts' shared reader of ngspice's wrdata files and their end-point DNL and INL |
+| `measure/wrdata.py` | the shared reader of ngspice's wrdata files, and end-point DNL and INL |
 | `signoff/` | sign-off configurations (`catchzero.toml`, and `cz_array.toml` for the field alone), the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, the decoder, the model, the yield, the crossings and the field's layout |
 
