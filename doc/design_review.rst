@@ -11,7 +11,7 @@ Review of the plan
 ------------------
 
 .. generated: first table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 91c7d0095593, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit dbc4483db26c, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +103,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        rows cost 25 runs each.
      - Each sweep and transient kept short, faults aimed at short benches.
      - The CI run time, recorded in the README.
-     - ``.ci/run`` took 27 minutes on a clean clone.
+     - ``.ci/run`` took 33 minutes on a clean clone.
    * - 10
      - low
      - A pfet_01v8 input pair at a 0.1 V common mode leaves the OTA tail about
@@ -122,7 +122,7 @@ Review after the first build
 ----------------------------
 
 .. generated: second table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 91c7d0095593, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit dbc4483db26c, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +192,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        unary cells.
      - The placement test. Full scale at every corner with the field
        extracted.
-     - Full scale with the field extracted is 10.52 to 15.15 mV. Tests: 164
+     - Full scale with the field extracted is 10.52 to 15.15 mV. Tests: 171
        passed.
    * - 17
      - medium
@@ -202,7 +202,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        tile pairs.
      - tests/test_placement.py: every unary cell's and the reference's
        centroid within 0.01 pitch of the core centre, binary offsets printed.
-     - Tests: 164 passed.
+     - Tests: 171 passed.
    * - 18
      - low
      - Gate poly along the columns would turn ring dummies and the spare into
@@ -221,7 +221,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        short ``model_transfer`` bench (about half a minute a corner) instead
        of the model's own transistor sweep.
      - The CI time in the README. ``transfer`` prints its time steps.
-     - ``.ci/run`` took 27 minutes. The transfer sweep takes 1.257e+04 time
+     - ``.ci/run`` took 33 minutes. The transfer sweep takes 1.257e+04 time
        steps (coarse) at tt. The model fault is caught.
    * - 20
      - medium

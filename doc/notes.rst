@@ -315,4 +315,8 @@ the machine). Looser charge tolerances in the sweep were tried at tt: at
 by 0.10 LSB against the default, which would have spent most of the 0.25 LSB
 agreement budget on the reference itself, so the sweeps keep their settings.
 The field's own configuration now runs on one core beside the whole DAC on
-seven, and the next clean-clone run took 27 minutes (commit 91c7d00).
+seven, and the next clean-clone run took 27 minutes (commit 91c7d00). The run
+after it, at dbc4483 with the same benches and nothing else on the machine,
+took 33 minutes: each transfer sweep took 369 s against 315 s before, so the
+machine's own throughput moves the total by more than the margin. The 30-minute
+aim therefore stays in ``signoff/pending``.

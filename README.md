@@ -49,7 +49,7 @@ and maximum figures, and `doc/yield.rst` gives the model's offset-correction
 yield.
 
 <!-- generated: results begin -->
-Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit 91c7d0095593, signoff 1.6c. `.ci/run` took 27 minutes on a clean clone.
+Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit dbc4483db26c, signoff 1.6c. `.ci/run` took 33 minutes on a clean clone.
 
 | Configuration | Row | Verdict | Worst, limit and where |
 |---|---|---|---|

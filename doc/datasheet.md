@@ -1,6 +1,6 @@
 # catchzero datasheet
 
-Written by `make datasheet` (scripts/datasheet.py and scripts/plots.py) from the sign-off run of `.ci/run` at commit 91c7d0095593, signoff 1.6c.
+Written by `make datasheet` (scripts/datasheet.py and scripts/plots.py) from the sign-off run of `.ci/run` at commit dbc4483db26c, signoff 1.6c.
 
 catchzero is an 8-bit differential current-steering DAC that cancels the
 offset of a resistive pressure bridge ahead of the gain-40 PGA of the AB-1
