@@ -1,6 +1,6 @@
 # catchzero build
 #   netlists    schematics and the decoder's gates as SPICE subcircuits
-#   layout      the current-cell field drawn by Magic
+#   layout      the drawn blocks, one Magic script each in layout/
 #   model       the Verilog-A model, compiled by OpenVAF
 #   logic       the decoder's testbench and reset test in Icarus
 #   flow        the decoder through the stock OpenROAD flow
@@ -57,21 +57,26 @@ logic: build/spice/cz_decoder.spice
 flow:
 	flow/run.sh
 
-# current-cell field layout
-# Magic saves only at the end of the script, so the test catches a script that stopped early.
-layout: build/layout/cz_array.mag
+# drawn blocks, one Magic script each in layout/
+# Magic saves only at the end of a script, so the test catches a script that stopped early.
+# The blocks share build/layout, whose generated device cells are named by their parameters.
+.SECONDEXPANSION:
+LAYOUTS := $(filter-out placement,$(basename $(notdir $(wildcard layout/*.tcl))))
+layout: $(patsubst %,build/layout/%.mag,$(LAYOUTS))
 
-build/layout/cz_array.mag: layout/cz_array.tcl layout/placement.tcl layout/cz_array.placement
-	rm -rf build/layout
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cz_array.tcl </dev/null >build/layout/magic.log 2>&1
-	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+build/layout/cz_array.mag: layout/placement.tcl layout/cz_array.placement
 
-# picture of the field for doc/
-picture: doc/cz_array_layout.png
+build/layout/%.mag: layout/%.tcl $$(wildcard layout/%.placement)
+	@mkdir -p build/layout
+	rm -f $@ build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-doc/cz_array_layout.png: build/layout/cz_array.mag scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/cz_array.gds $@
+# pictures of the drawn blocks for doc/
+picture: $(patsubst %,doc/%_layout.png,$(LAYOUTS))
+
+doc/%_layout.png: build/layout/%.mag scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/$*.gds $@
 
 build/synth/cz_decoder.json: rtl/cz_decoder.sv scripts/synth_decoder.tcl
 	@mkdir -p build/synth
@@ -86,7 +91,7 @@ build/spice/catchzero_loops.spice: catchzero.spice scripts/probe_loops.py build/
 	$(PYTHON) scripts/probe_loops.py
 
 # the whole circuit at tt, printing its figures
-main: netlists
+main: netlists layout model
 	signoff sim signoff/catchzero.toml correct --corner tt
 
 test:
