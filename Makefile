@@ -75,8 +75,11 @@ build/layout/%.mag: layout/%.tcl $$(wildcard layout/%.placement)
 # pictures of the drawn blocks for doc/
 picture: $(patsubst %,doc/%_layout.png,$(LAYOUTS))
 
+# the switch row is long and flat, so a shorter picture keeps its file small
+PICTURE_HEIGHT_cz_steer := 300
+
 doc/%_layout.png: build/layout/%.mag scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/$*.gds $@
+	$(PYTHON_EXE) scripts/layout_png.py --height $(or $(PICTURE_HEIGHT_$*),1400) build/layout/$*.gds $@
 
 build/synth/cz_decoder.json: rtl/cz_decoder.sv scripts/synth_decoder.tcl
 	@mkdir -p build/synth

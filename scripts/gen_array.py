@@ -240,10 +240,6 @@ def steer(folder):
     sheet.mos("pfet_01v8_lvt", f"Mneg[{count - 1}:0]", 200, 0, SWITCH_W, SWITCH_L, 1,
               "outn", ",".join(f"gn{index}" for index in order), cells, "vdd")
 
-    sheet.capacitor("C_wire_outp", 600, 0, "0.3p", "outp", "vdd")
-    sheet.capacitor("C_wire_outn", 600, 200, "0.3p", "outn", "vdd")
-    sheet.text("estimated wire loads", 550, -80)
-
     sheet.write(folder / "cz_steer.sch")
     write_symbol(folder / "cz_steer.sym", pins)
 
