@@ -1,11 +1,13 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was drawn, and the first build was
-reviewed again. Each finding is kept here with the test or run that now
-covers it. The findings and their covering runs are kept in
-``doc/findings.toml``, and ``make results`` writes both tables from the last
-sign-off run, so every result names the commit and the command that made it.
+The plan was reviewed before any circuit was drawn, the first build was
+reviewed again, and the plan's next steps after the brief were reviewed once
+more. Each finding is kept here with the test or run that now covers it, or
+with the pending key under which a later step will build it. The findings
+and their covering runs are kept in ``doc/findings.toml``, and ``make
+results`` writes the tables from the last sign-off run, so every result names
+the commit and the command that made it.
 
 Review of the plan
 ------------------
@@ -249,6 +251,20 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - At the signed corners the follower keeps at least 467.8 (ss_cold) mV.
        The sf figure is in the Crossings document.
 .. generated: second table end
+
+Review of the plan after the brief
+----------------------------------
+
+The third review read the plan's steps after the brief: the transfer by
+superposition, the CPU budget, the drawn blocks and their assembly, the offset
+search and the supply rejection. Findings on parts that
+are not built yet name their key in ``signoff/pending``, and ``make results``
+stops if that key is not on the list.
+
+.. generated: third table begin
+The table is written by ``make results`` from the first sign-off run that
+holds its rows.
+.. generated: third table end
 
 The OTA change
 --------------

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write doc/datasheet.md and its plots from the last sign-off run of both configurations."""
+"""Write doc/datasheet.md and its plots from the last sign-off run of every configuration."""
 
 import argparse
 import csv
@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import plots  # noqa: E402
 import results  # noqa: E402
 
 MODEL_BENCHES = ("model", "model_transfer")
@@ -56,6 +57,7 @@ SECTIONS = {
     ],
     "dynamic": [
         Entry("Settling", "coarse, code 0 to 255 and back, to 0.5 LSB", "settling.settle_us"),
+        Entry("Settling", "fine, code 0 to 255 and back, to 0.5 LSB", "settling.settle_fine_us"),
         Entry("Major-carry glitch area", "coarse, code 127 to 128 and back, worse direction", "glitch.area_pvs"),
         Entry("Major-carry glitch peak", "the same steps", "glitch.peak_uv", "uV"),
         Entry("Range-change excursion", "code 200, either direction", "range_change.excursion_mv"),
@@ -77,6 +79,7 @@ SECTIONS = {
     ],
 }
 VREF_LEVELS = (1100, 1200, 1300)
+BLOCK_NAMES = {"cz_array": "the current-cell field"}
 
 
 DEVICE = re.compile(r"^[xX]\S*\s.*?\bsky130_fd_pr__(\w+)\s(.*)$")
@@ -115,8 +118,8 @@ def number(value):
 
 
 def load_config(path, checkout):
-    """The rows, corners, benches and library of a configuration with its includes."""
-    merged = {"spec": [], "corner": [], "bench": [], "cell": [], "library": {}}
+    """The kind, rows, corners, benches, cells and library of a configuration with its includes."""
+    merged = {"kind": None, "spec": [], "corner": [], "bench": [], "cell": [], "library": {}}
     pending = [path]
     while pending:
         current = checkout / pending.pop()
@@ -127,10 +130,25 @@ def load_config(path, checkout):
             raise DatasheetError(f"cannot read {current}: {error}")
         for key in ("spec", "corner", "bench", "cell"):
             merged[key] += data.get(key, [])
-        merged["library"].update(data.get("library", {}))
+        for name, value in data.get("library", {}).items():
+            merged["library"].setdefault(name, value)
+        merged["kind"] = merged["kind"] or data.get("kind")
         if "include" in data:
             pending.append(data["include"])
     return merged
+
+
+def layout_of(config, cell):
+    """The layout that a configuration gives a cell, or "" when it has none."""
+    own = next((entry for entry in config["cell"] if entry.get("name") == cell), {})
+    layout = own["layout"] if "layout" in own else config["library"].get("layout", "")
+    return layout.replace("{cell}", cell) if layout else ""
+
+
+def drawn_blocks(configs):
+    """Blocks with a configuration of their own of kind analog that draws them."""
+    return [name for name, config in configs.items()
+            if config["kind"] == "analog" and layout_of(config, name)]
 
 
 def git(checkout, *arguments, binary=False):
@@ -224,11 +242,15 @@ class Sheet:
         self.build = Path(build)
         self.checkout = Path(checkout)
         self.command = command
+        names = results.configs_of(self.checkout)
+        if "catchzero" not in names:
+            raise DatasheetError(f"{self.checkout} has no signoff/catchzero.toml")
+        self.configs = {config: load_config(f"signoff/{config}.toml", self.checkout) for config in names}
+        self.drawn = drawn_blocks(self.configs)
         try:
-            self.run = results.Run(self.build, None)
+            self.run = results.Run(self.build, None, names)
         except (results.ResultsError, OSError, KeyError, ValueError) as error:
             raise DatasheetError(str(error))
-        self.configs = {config: load_config(f"signoff/{config}.toml", self.checkout) for config in results.CONFIGS}
         self.corners = [corner["name"] for corner in self.configs["catchzero"]["corner"]]
         commit = git(self.checkout, "rev-parse", "--short=12", "HEAD")
         if not commit:
@@ -280,7 +302,7 @@ class Sheet:
         return runs["tt"]
 
     def folder(self, bench, where):
-        for config in results.CONFIGS:
+        for config in self.configs:
             path = self.build / "signoff" / config / "spec" / bench / where.replace(" sample ", "_sample_")
             if path.is_dir():
                 return path
@@ -295,8 +317,9 @@ class Sheet:
         except OSError:
             raise DatasheetError(f"{netlist} is missing, so its netlist is not known")
         if "extracted by Magic" in text:
-            return "field alone, extracted" if (self.build / "signoff" / "cz_array" / "spec" / bench).is_dir() \
-                else "extracted"
+            alone = next((block for block in self.drawn
+                          if (self.build / "signoff" / block / "spec" / bench).is_dir()), None)
+            return f"{alone} alone, extracted" if alone else "extracted"
         return "schematic"
 
     def runs_text(self, runs):
@@ -423,18 +446,23 @@ class Sheet:
                          f"{passives} |")
         return "\n".join(lines)
 
+    def drawn_area(self, block):
+        """A drawn block's area from its own sign-off report."""
+        entry = self.run.reports[block].get("figures", {}).get(f"{block}.area_um2")
+        if entry is None:
+            raise DatasheetError(f"the {block} report has no figure {block}.area_um2: "
+                                 f"run signoff run signoff/{block}.toml whole")
+        value = entry["value"] if isinstance(entry, dict) else entry
+        if not isinstance(value, (int, float)) or value <= 0:
+            raise DatasheetError(f"the {block} report gives {block}.area_um2 as {value!r}")
+        return value
+
     def area_table(self):
         library = self.configs["catchzero"]["library"].get("cells", [])
-        drawn = {cell["name"] for cell in self.configs["catchzero"]["cell"] if cell.get("layout")}
-        figures = self.run.reports["cz_array"].get("figures", {})
         lines = ["| Block | Area | From |", "|---|---|---|"]
-        for block in library:
-            if block in drawn:
-                entry = figures.get(f"{block}.area_um2")
-                if entry is None:
-                    raise DatasheetError(f"the cz_array report has no figure {block}.area_um2")
-                value = entry["value"] if isinstance(entry, dict) else entry
-                lines.append(f"| {block} | {number(value)} um² | layout, Magic |")
+        for block in library + [block for block in self.drawn if block not in library]:
+            if block in self.drawn:
+                lines.append(f"| {block} | {number(self.drawn_area(block))} um² | layout, Magic |")
             elif block == "cz_decoder":
                 die = self.typical("flow.die_area_um2")
                 cells = self.typical("flow.cell_area_um2")
@@ -450,9 +478,47 @@ class Sheet:
                                  f"gates, resistor bodies and MIM plates of the schematic |")
         return "\n".join(lines)
 
+    def drawn_rows(self):
+        """Each drawn block's own rows, as its report gives them."""
+        lines = ["| Block | Row | Figure | Verdict | Worst, limit and where |", "|---|---|---|---|---|"]
+        for block in self.drawn:
+            about = {row["name"]: row.get("about", "") for row in self.configs[block]["spec"]}
+            items = self.run.row_items(block)
+            if not items:
+                raise DatasheetError(f"the {block} report has no rows")
+            for name, entry, detail in items:
+                verdict = f"pending: {entry['pending']}" if entry.get("pending") else entry["status"]
+                cells = [block, f"`{name}`", about.get(name, ""), verdict, (detail or entry)["text"]]
+                lines.append("| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |")
+        return "\n".join(lines)
+
+    def layouts(self):
+        """Each drawn block's picture with the make command and the commit that drew it."""
+        parts = []
+        for block in self.drawn:
+            picture = f"doc/{block}_layout.png"
+            if not (self.checkout / picture).is_file():
+                raise DatasheetError(f"{picture} is missing: make {picture}")
+            commit = (git(self.checkout, "log", "-1", "--format=%h", "--", picture) or "").strip()
+            made = f"at commit {commit}" if commit else "and is not committed yet"
+            parts.append(f"![{block} layout]({block}_layout.png)\n\n"
+                         f"The {block} picture was made by `make {picture}` (scripts/layout_png.py) {made}.")
+        return "\n\n".join(parts) if parts else "No block is drawn yet."
+
+    def extracted_text(self):
+        """Which blocks the whole DAC's benches simulate from their layouts."""
+        cells = self.configs["catchzero"]["cell"]
+        extracted = [cell["name"] for cell in cells if cell.get("layout")]
+        if not extracted:
+            return "with every block from its schematic,"
+        names = [BLOCK_NAMES.get(name, name) for name in extracted]
+        joined = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        layouts = "its layout" if len(names) == 1 else "their layouts"
+        return f"with {joined} extracted from {layouts} (capacitance only) and the other blocks from their schematics,"
+
     def open_items(self):
         lines = []
-        for config in results.CONFIGS:
+        for config in self.run.configs:
             spec = self.run.reports[config]["checks"]["spec"]
             for name, entry, detail in self.run.row_items(config):
                 if entry["status"] == "pass":
@@ -466,7 +532,7 @@ class Sheet:
                 missed = STRETCH_MISSED.match(note)
                 if missed:
                     lines.append(f"- The stretch row `{missed.group(1)}` ({config}) is missed: {missed.group(2)}.")
-        return "\n".join(lines) if lines else "Every row of both configurations was met."
+        return "\n".join(lines) if lines else "Every row of every configuration was met."
 
 
 def yield_table(table):
@@ -477,6 +543,75 @@ def yield_table(table):
                      f"{row['dnl_fail_draws']} | {row['inl_fail_draws']} | {row['correction_fail_draws']} | "
                      f"{number(row['dnl_median_lsb'])} LSB | {number(row['dnl_max_lsb'])} LSB |")
     return "\n".join(lines)
+
+
+def worst(runs, samples_only=False):
+    """The run with the largest magnitude, among the mismatch samples only if asked."""
+    places = [where for where in runs if "sample" in where or not samples_only]
+    if not places:
+        raise DatasheetError("no run to pick the worst from")
+    return max(places, key=lambda where: abs(runs[where]))
+
+
+def write_plots(sheet, yield_data, folder):
+    """Gather each plot's files and figures from the run, draw it into folder and return the file names."""
+    comments, _, histogram = yield_data
+    stamp = f"sign-off run of {sheet.command} at commit {sheet.commit}"
+
+    def sweep(where, scale):
+        return sheet.folder("transfer", where) / f"{scale}.dat"
+
+    def transfer(path):
+        corners = [where for where in sheet.values("transfer.fs_pos_mv") if "sample" not in where]
+        plots.transfer_plot({scale: {where: sweep(where, scale) for where in corners}
+                             for scale in ("coarse", "fine")}, stamp, path)
+
+    def linearity(path):
+        panels = {}
+        for scale in ("coarse", "fine"):
+            for kind in ("dnl", "inl"):
+                sample = worst(sheet.values(f"transfer.{kind}_{scale}_lsb"), samples_only=True)
+                panels[(scale, kind)] = {where: sweep(where, scale) for where in ("tt", sample)}
+        plots.linearity_plot(panels, stamp, path)
+
+    def noise(path):
+        places = dict.fromkeys(["tt", worst(sheet.values("noise.vn_uv"))])
+        spectra = {where: {scale: sheet.folder("noise", where) / f"noise_{scale}_255.dat"
+                           for scale in ("coarse", "fine")} for where in places}
+        printed = {where: {scale: sheet.values(f"noise.vn_{scale}_255_uv")[where] for scale in ("coarse", "fine")}
+                   for where in places}
+        plots.noise_plot(spectra, printed, stamp, path)
+
+    def settling(path):
+        names = ("half_lsb_uv", "v_full", "v_zero_end", "settle_up_us", "settle_down_us", "step_up_us",
+                 "step_down_us")
+        plots.settling_plot(sheet.folder("settling", "tt") / "settling.dat",
+                            {name: sheet.typical(f"settling.{name}") for name in names}, stamp, path)
+
+    def glitch(path):
+        areas = sheet.values("glitch.area_pvs")
+        places = dict.fromkeys(["tt", worst(areas)])
+        plots.glitch_plot({where: sheet.folder("glitch", where) / "glitch.dat" for where in places},
+                          {where: {"area_pvs": areas[where],
+                                   "v_after": sheet.values("glitch.v_after")[where],
+                                   "v_back": sheet.values("glitch.v_back")[where]} for where in places},
+                          stamp, path)
+
+    drawings = {
+        "datasheet_transfer.png": transfer,
+        "datasheet_linearity.png": linearity,
+        "datasheet_noise.png": noise,
+        "datasheet_settling.png": settling,
+        "datasheet_glitch.png": glitch,
+        "datasheet_yield_dnl.png": lambda path: plots.yield_plot(comments, histogram, path),
+    }
+    folder = Path(folder)
+    for name, draw in drawings.items():
+        try:
+            draw(folder / name)
+        except (DatasheetError, plots.PlotError) as error:
+            raise DatasheetError(f"{name}: {error}")
+    return list(drawings)
 
 
 def block_diagram(readme):
@@ -494,7 +629,6 @@ def write(sheet, template, yield_data, figures, output):
     comments, table, _ = yield_data
     stamp = (f"Written by `make datasheet` (scripts/datasheet.py and scripts/plots.py) from the sign-off run of "
              f"`{sheet.command}` at commit {sheet.commit}, signoff {sheet.version}.")
-    layout_commit = (git(sheet.checkout, "log", "-1", "--format=%h", "--", "doc/cz_array_layout.png") or "").strip()
     blocks = {
         "stamp": stamp,
         "diagram": block_diagram(sheet.checkout / "README.md"),
@@ -506,9 +640,10 @@ def write(sheet, template, yield_data, figures, output):
         "vref": sheet.vref_table(),
         "yield": yield_table(table),
         "yield_run": "The yield files say: " + " ".join(comment.rstrip(".") + "." for comment in comments),
+        "extracted": sheet.extracted_text(),
         "area": sheet.area_table(),
-        "layout_run": f"The picture was made by `make picture` (scripts/layout_png.py) at commit {layout_commit}."
-        if layout_commit else "The picture is not committed yet.",
+        "drawn_rows": sheet.drawn_rows(),
+        "layouts": sheet.layouts(),
         "open": sheet.open_items(),
     }
     try:
@@ -548,16 +683,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        import plots
-    except ImportError as error:
-        print(f"datasheet: {error} (python3 -m pip install matplotlib)", file=sys.stderr)
-        return 1
-    try:
         sheet = Sheet(args.build, args.checkout or args.build.resolve().parent, args.command)
         yield_data = read_yield(args.yield_csv, args.yield_dnl)
-        figures = plots.write_all(sheet, yield_data, args.output.parent)
+        figures = write_plots(sheet, yield_data, args.output.parent)
         write(sheet, args.template, yield_data, figures, args.output)
-    except (DatasheetError, plots.PlotError) as error:
+    except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"datasheet: {args.output} and {len(figures)} plots written from commit {sheet.commit}")
@@ -565,6 +695,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    # plots imports this module by name, and must get this copy of it
-    sys.modules.setdefault("datasheet", sys.modules["__main__"])
     sys.exit(main())

@@ -1,7 +1,5 @@
-#!/usr/bin/env python3
-"""Plots of the datasheet from the last sign-off run, as small PNGs in doc/."""
+"""Plots of the datasheet, drawn from the data that scripts/datasheet.py gathers from a sign-off run."""
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -13,10 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import LogLocator, NullFormatter, ScalarFormatter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "measure"))
 
-import datasheet  # noqa: E402
 from wrdata import endpoint_linearity, read_indexed, read_pairs  # noqa: E402
 
 CODES = 256
@@ -34,8 +30,7 @@ def read_columns(path):
     return read_pairs(path, PlotError)
 
 
-def sweep(sheet, where, scale):
-    path = sheet.folder("transfer", where) / f"{scale}.dat"
+def read_sweep(path):
     return read_indexed(path, CODES, "codes", PlotError)
 
 
@@ -43,13 +38,6 @@ def label(where):
     """A run folder's name as a legend reads it (ss_cold_temp_85 is ss_cold at 85 C)."""
     corner, _, temperature = where.partition("_temp_")
     return f"{corner} at {temperature} C" if temperature else where
-
-
-def worst(runs, samples_only=False):
-    places = [where for where in runs if "sample" in where or not samples_only]
-    if not places:
-        raise PlotError("no run to pick the worst from")
-    return max(places, key=lambda where: abs(runs[where]))
 
 
 def finish(figure, stamp, path):
@@ -63,13 +51,13 @@ def finish(figure, stamp, path):
         plt.close(figure)
 
 
-def transfer_plot(sheet, stamp, path):
+def transfer_plot(sweeps, stamp, path):
+    """sweeps maps each range to the sweep file of each corner run, tt drawn heavy."""
     figure, axes = plt.subplots(1, 2, figsize=SIZE)
     codes = range(CODES)
-    corners = [where for where in sheet.values("transfer.fs_pos_mv") if "sample" not in where]
     for axis, scale in zip(axes, ("coarse", "fine")):
-        for where in corners:
-            volts = sweep(sheet, where, scale)
+        for where, sweep in sweeps[scale].items():
+            volts = read_sweep(sweep)
             typical = where == "tt"
             axis.plot(codes, [value * 1e3 for value in volts], label=where,
                       linewidth=1.6 if typical else 0.8, color="black" if typical else None, zorder=3 if typical else 2)
@@ -82,15 +70,16 @@ def transfer_plot(sheet, stamp, path):
     finish(figure, stamp, path)
 
 
-def linearity_plot(sheet, stamp, path):
+def linearity_plot(panels, stamp, path):
+    """panels maps (range, "dnl" or "inl") to the sweep files of tt and of one sample."""
     figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.8), sharex=True)
     for column, scale in enumerate(("coarse", "fine")):
         for row, kind in enumerate(("dnl", "inl")):
             axis = axes[row][column]
-            sample = worst(sheet.values(f"transfer.{kind}_{scale}_lsb"), samples_only=True)
-            for where, style in (("tt", {"color": "black", "linewidth": 1.2}),
-                                 (sample, {"color": "tab:red", "linewidth": 0.8})):
-                _, dnl, inl = endpoint_linearity(sweep(sheet, where, scale))
+            for where, sweep in panels[(scale, kind)].items():
+                style = {"color": "black", "linewidth": 1.2} if where == "tt" else \
+                    {"color": "tab:red", "linewidth": 0.8}
+                _, dnl, inl = endpoint_linearity(read_sweep(sweep))
                 if kind == "dnl":
                     axis.plot(range(1, CODES), dnl, label=where, **style)
                 else:
@@ -105,22 +94,22 @@ def linearity_plot(sheet, stamp, path):
     finish(figure, stamp, path)
 
 
-def noise_plot(sheet, stamp, path):
+def noise_plot(spectra, printed, stamp, path):
+    """spectra and printed map each run, then each range, to its density file and its printed total."""
     figure, axis = plt.subplots(figsize=SIZE)
-    runs = sheet.values("noise.vn_uv")
-    for where in dict.fromkeys(["tt", worst(runs)]):
+    for where, files in spectra.items():
         for scale, color in (("coarse", "black"), ("fine", "tab:blue")):
-            frequency, density = read_columns(sheet.folder("noise", where) / f"noise_{scale}_255.dat")
+            frequency, density = read_columns(files[scale])
             # the spectrum must be that of the printed total, since its noise run is picked by number
             total = math.sqrt(sum((frequency[k + 1] - frequency[k]) * (density[k] ** 2 + density[k + 1] ** 2) / 2
                                   for k in range(len(frequency) - 1))) * 1e6
-            printed = sheet.values(f"noise.vn_{scale}_255_uv")[where]
-            if abs(total / printed - 1) > NOISE_MATCH:
-                raise PlotError(f"noise_{scale}_255.dat at {where} integrates to {total:.4g} uV rms, "
-                                f"but the run printed {printed:.4g} uV rms")
+            expected = printed[where][scale]
+            if abs(total / expected - 1) > NOISE_MATCH:
+                raise PlotError(f"{files[scale]} at {where} integrates to {total:.4g} uV rms, "
+                                f"but the run printed {expected:.4g} uV rms")
             axis.loglog(frequency, [value * 1e9 for value in density], color=color,
                         linestyle="-" if where == "tt" else "--",
-                        label=f"{scale}, {label(where)}: {printed:.3g} uV rms")
+                        label=f"{scale}, {label(where)}: {expected:.3g} uV rms")
     axis.yaxis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0)))
     axis.yaxis.set_major_formatter(ScalarFormatter())
     axis.yaxis.set_minor_formatter(NullFormatter())
@@ -132,40 +121,39 @@ def noise_plot(sheet, stamp, path):
     finish(figure, stamp, path)
 
 
-def settling_plot(sheet, stamp, path):
-    folder = sheet.folder("settling", "tt")
-    time, volts = read_columns(folder / "settling.dat")
-    half_lsb = sheet.values("settling.half_lsb_uv")["tt"] * 1e-6
+def settling_plot(waveform, figures, stamp, path):
+    """waveform is the settling file at tt, figures that run's printed figures."""
+    time, volts = read_columns(waveform)
+    half_lsb = figures["half_lsb_uv"] * 1e-6
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for axis, (edge, final, settle, title) in zip(axes, (
-            (10e-6, "v_full", "settle_up_us", "code 0 to 255"),
-            (20e-6, "v_zero_end", "settle_down_us", "code 255 to 0"))):
-        settled = sheet.values(f"settling.{final}")["tt"]
+            (figures["step_up_us"] * 1e-6, "v_full", "settle_up_us", "code 0 to 255"),
+            (figures["step_down_us"] * 1e-6, "v_zero_end", "settle_down_us", "code 255 to 0"))):
+        settled = figures[final]
         points = [(t, v) for t, v in zip(time, volts) if edge - 0.05e-6 <= t <= edge + 0.5e-6]
         axis.plot([(t - edge) * 1e9 for t, _ in points], [(v - settled) / (2 * half_lsb) for _, v in points],
                   color="black", linewidth=1, marker=".", markersize=3)
         for level in (-0.5, 0.5):
             axis.axhline(level, color="tab:red", linewidth=0.8, linestyle="--")
         axis.set_ylim(-3, 3)
-        axis.set_title(f"{title}, tt: {sheet.values(f'settling.{settle}')['tt'] * 1e3:.0f} ns to 0.5 LSB",
-                       fontsize=9)
+        axis.set_title(f"{title}, tt: {figures[settle] * 1e3:.0f} ns to 0.5 LSB", fontsize=9)
         axis.set_xlabel("time from the code edge (ns)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("error (coarse LSB)")
     finish(figure, stamp, path)
 
 
-def glitch_plot(sheet, stamp, path):
-    runs = sheet.values("glitch.area_pvs")
+def glitch_plot(waveforms, figures, stamp, path):
+    """waveforms and figures map each run to its glitch file and its printed figures."""
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for axis, (edge, final, title) in zip(axes, ((3e-6, "v_after", "code 127 to 128"),
                                                  (6e-6, "v_back", "code 128 to 127"))):
-        for where in dict.fromkeys(["tt", worst(runs)]):
-            time, volts = read_columns(sheet.folder("glitch", where) / "glitch.dat")
-            settled = sheet.values(f"glitch.{final}")[where]
+        for where, waveform in waveforms.items():
+            time, volts = read_columns(waveform)
+            settled = figures[where][final]
             points = [(t, v) for t, v in zip(time, volts) if edge - 0.02e-6 <= t <= edge + 0.2e-6]
             axis.plot([(t - edge) * 1e9 for t, _ in points], [(v - settled) * 1e3 for _, v in points],
-                      label=f"{where}: {runs[where]:.3g} pV s", linewidth=1,
+                      label=f"{where}: {figures[where]['area_pvs']:.3g} pV s", linewidth=1,
                       color="black" if where == "tt" else "tab:red")
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("time from the code edge (ns)")
@@ -188,49 +176,3 @@ def yield_plot(comments, histogram, path):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     finish(figure, " ".join(comments), path)
-
-
-def write_all(sheet, yield_data, folder):
-    """Write every plot into folder and return their file names."""
-    comments, _, histogram = yield_data
-    stamp = f"sign-off run of {sheet.command} at commit {sheet.commit}"
-    plots = {
-        "datasheet_transfer.png": lambda path: transfer_plot(sheet, stamp, path),
-        "datasheet_linearity.png": lambda path: linearity_plot(sheet, stamp, path),
-        "datasheet_noise.png": lambda path: noise_plot(sheet, stamp, path),
-        "datasheet_settling.png": lambda path: settling_plot(sheet, stamp, path),
-        "datasheet_glitch.png": lambda path: glitch_plot(sheet, stamp, path),
-        "datasheet_yield_dnl.png": lambda path: yield_plot(comments, histogram, path),
-    }
-    folder = Path(folder)
-    for name, draw in plots.items():
-        try:
-            draw(folder / name)
-        except datasheet.DatasheetError as error:
-            raise PlotError(f"{name}: {error}")
-        except PlotError as error:
-            raise PlotError(f"{name}: {error}")
-    return list(plots)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--build", type=Path, default=ROOT / "build", help="build folder of the run")
-    parser.add_argument("--command", default="signoff run", help="the command that made the run")
-    parser.add_argument("--yield", dest="yield_csv", type=Path, default=ROOT / "doc" / "yield.csv")
-    parser.add_argument("--yield-dnl", type=Path, default=ROOT / "doc" / "yield_dnl.csv")
-    parser.add_argument("--folder", type=Path, default=ROOT / "doc")
-    parser.add_argument("--checkout", type=Path, help="git checkout of the run (default: the build folder's parent)")
-    args = parser.parse_args(argv)
-    try:
-        sheet = datasheet.Sheet(args.build, args.checkout or args.build.resolve().parent, args.command)
-        names = write_all(sheet, datasheet.read_yield(args.yield_csv, args.yield_dnl), args.folder)
-    except (datasheet.DatasheetError, PlotError) as error:
-        print(f"plots: {error}", file=sys.stderr)
-        return 1
-    print(f"plots: {', '.join(names)} written in {args.folder} from commit {sheet.commit}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

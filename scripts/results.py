@@ -10,23 +10,41 @@ import sys
 import tomllib
 from pathlib import Path
 
-CONFIGS = ("catchzero", "cz_array")
+ROOT = Path(__file__).resolve().parent.parent
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 PLACEHOLDER = re.compile(r"\{(\w+):([^{}]+)\}")
+CI_USED = re.compile(r"CI used ([\d.]+) core-minutes (?:in|and) ([\d.]+) wall minutes")
+CI_TOOK = re.compile(r"CI took (\d+) minutes")
 
 
 class ResultsError(Exception):
     pass
 
 
+def pending_keys(text):
+    """The keys of a pending list, one an entry at the start of its line."""
+    return {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith(("#", " "))}
+
+
+def configs_of(checkout):
+    """The sign-off configurations of a checkout, the whole DAC first."""
+    names = sorted(path.stem for path in (Path(checkout) / "signoff").glob("*.toml")
+                   if not path.name.endswith(".limits.toml"))
+    return tuple(sorted(names, key=lambda name: name != "catchzero"))
+
+
+CONFIGS = configs_of(ROOT)
+
+
 class Run:
     """What one sign-off run of each configuration left in its build folder."""
 
-    def __init__(self, build, ci_log):
+    def __init__(self, build, ci_log, configs=CONFIGS):
+        self.configs = tuple(configs)
         self.reports = {}
         self.values = {}
         self.figures = {}
-        for config in CONFIGS:
+        for config in self.configs:
             folder = build / "signoff" / config
             report = folder / "report.json"
             if not report.exists():
@@ -44,6 +62,8 @@ class Run:
                     if match:
                         self.figures.setdefault((bench, match.group(1)), {})[where] = float(match.group(2))
         self.ci_log = ci_log.read_text(errors="replace") if ci_log else ""
+        pending = Path(build).resolve().parent / "signoff" / "pending"
+        self.pending = pending_keys(pending.read_text()) if pending.exists() else set()
 
     def item(self, config, name):
         for entry in self.reports[config]["checks"]["spec"]["items"]:
@@ -79,6 +99,11 @@ class Run:
         if not runs:
             raise ResultsError(f"no figure {key} over {scope}")
         return runs
+
+    def report(self, config):
+        if config not in self.reports:
+            raise ResultsError(f"no {config} report in the run (configurations: {', '.join(self.configs)})")
+        return self.reports[config]
 
     def row(self, name):
         values = self.values.get(name)
@@ -120,27 +145,37 @@ def fill(template, run):
             return f"{text} {unit}".strip()
         if kind == "fault":
             config, _, name = key.partition(".")
-            checks = run.reports[config]["checks"].get("faults")
+            checks = run.report(config)["checks"].get("faults")
             entry = next((item for item in (checks or {}).get("items", []) if item["name"] == name), None)
             if entry is None:
                 raise ResultsError(f"no fault {name} in the {config} report")
             return "caught" if entry["status"] == "pass" else f"not caught ({entry['text']})"
         if kind == "check":
             config, _, name = key.partition(".")
-            entry = run.reports[config]["checks"].get(name)
+            entry = run.report(config)["checks"].get(name)
             if entry is None:
                 raise ResultsError(f"no check {name} in the {config} report")
             return entry["status"]
         if kind == "ci":
-            found = re.search(r"CI took (\d+) minutes", run.ci_log)
+            used = CI_USED.search(run.ci_log)
+            if key == "core_minutes":
+                if not used:
+                    raise ResultsError("the CI log gives no core-minutes")
+                return used.group(1)
             if key == "minutes":
-                if not found:
+                took = CI_TOOK.search(run.ci_log)
+                if not (used or took):
                     raise ResultsError("the CI log gives no time")
-                return found.group(1)
-            found = re.search(r"^(\d+ passed.*?) in ", run.ci_log, re.M)
-            if not found:
-                raise ResultsError("the CI log gives no pytest summary")
-            return found.group(1).strip("= ")
+                return used.group(2) if used else took.group(1)
+            if key == "tests":
+                found = re.search(r"^(\d+ passed.*?) in ", run.ci_log, re.M)
+                if not found:
+                    raise ResultsError("the CI log gives no pytest summary")
+                return found.group(1).strip("= ")
+        if kind == "pending":
+            if key not in run.pending:
+                raise ResultsError(f"{key} is not in signoff/pending")
+            return key
         raise ResultsError(f"unknown placeholder {match.group(0)}")
 
     return PLACEHOLDER.sub(replace, template)
@@ -148,10 +183,13 @@ def fill(template, run):
 
 def readme_table(run, stamp):
     lines = [stamp]
-    if run.ci_log:
+    if CI_USED.search(run.ci_log):
+        lines[0] += (f" `.ci/run` took {fill('{ci:minutes}', run)} minutes and used "
+                     f"{fill('{ci:core_minutes}', run)} core-minutes on a clean clone.")
+    elif run.ci_log:
         lines[0] += f" `.ci/run` took {fill('{ci:minutes}', run)} minutes on a clean clone."
     lines += ["", "| Configuration | Row | Verdict | Worst, limit and where |", "|---|---|---|---|"]
-    for config in CONFIGS:
+    for config in run.configs:
         for name, entry, detail in run.row_items(config):
             verdict = entry["status"]
             if entry.get("pending"):
@@ -160,14 +198,14 @@ def readme_table(run, stamp):
             lines.append(f"| {config} | {name} | {verdict} | {text} |")
 
     lines += ["", "| Configuration | Check | Verdict | Items |", "|---|---|---|---|"]
-    for config in CONFIGS:
+    for config in run.configs:
         for name, check in run.reports[config]["checks"].items():
             if name == "spec":
                 continue
             items = "; ".join(f"{item['name']}: {item['status']}" for item in check.get("items", []))
             lines.append(f"| {config} | {name} | {check['status']} | {items.replace('|', '/')} |")
 
-    figures = [(config, name, entry) for config in CONFIGS
+    figures = [(config, name, entry) for config in run.configs
                for name, entry in run.reports[config].get("figures", {}).items()
                if not name.startswith("spec.")]
     if figures:
@@ -234,11 +272,14 @@ def main(argv=None):
         version = run.reports["catchzero"].get("version", "")
         stamp = (f"Written by `make results` (scripts/results.py) from the run of `{args.command}` "
                  f"at commit {commit}, signoff {version}.")
-        splice(Path("README.md"), "results", readme_table(run, stamp))
-        for table in ("first", "second"):
+        # every table is filled before any is written, so a missing value leaves both files as they were
+        blocks = [(Path("README.md"), "results", readme_table(run, stamp))]
+        for table in dict.fromkeys(finding["table"] for finding in findings):
             rows = [finding for finding in findings if finding["table"] == table]
-            block = stamp.replace("`", "``") + "\n\n" + review_table(rows, run)
-            splice(Path("doc/design_review.rst"), f"{table} table", block)
+            blocks.append((Path("doc/design_review.rst"), f"{table} table",
+                           stamp.replace("`", "``") + "\n\n" + review_table(rows, run)))
+        for path, name, block in blocks:
+            splice(path, name, block)
     except (ResultsError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

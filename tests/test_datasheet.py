@@ -14,10 +14,12 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import datasheet  # noqa: E402
 import plots  # noqa: E402
+import results  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLES = ("tt_sample_1", "tt_sample_2")
 STEP = {"coarse": 100e-6, "fine": 25e-6}
+AREAS = {"cz_array": 37587.6, "cz_vi": 4120.5, "cz_steer": 910.25}
 
 
 # a made-up sign-off run
@@ -37,6 +39,7 @@ FIGURES = {
     "reference": {"vref_load_ua": corner_values(3.9, 4.7, 3.4), "tracking_ppm": corner_values(58, 16, 48)},
     "loop": {"pm_deg": corner_values(85, 90, 74), "mirror_pm_deg": corner_values(70, 65, 74)},
     "flow": {"die_area_um2": {"tt": 2500.0}, "cell_area_um2": {"tt": 612.5}},
+    "model": {"superposition_error_lsb": corner_values(0.038, 0.020, 0.045)},
     "model_transfer": {"dnl_coarse_lsb": corner_values(0.015, 0.021, 0.012),
                        "dnl_fine_lsb": corner_values(0.007, 0.012, 0.009),
                        "inl_coarse_lsb": corner_values(0.011, 0.016, 0.008),
@@ -83,6 +86,8 @@ def transfer_runs(build):
                        fs_fine_pos_mv=sweeps["fine"][-1] * 1e3, fs_fine_neg_mv=sweeps["fine"][0] * 1e3,
                        range_ratio=(sweeps["coarse"][-1] - sweeps["coarse"][0]) / (sweeps["fine"][-1] - sweeps["fine"][0]),
                        missing_codes=0)
+        if "sample" not in where:
+            figures["superposition_check_lsb"] = 0.001
         write_run(folder, figures)
         for scale, volts in sweeps.items():
             (folder / f"{scale}.dat").write_text(
@@ -104,7 +109,9 @@ def waveform_runs(build):
     times = [k * 10e-9 for k in range(3001)]
     settled = {"v_full": 12.75e-3, "v_zero_end": -12.75e-3, "half_lsb_uv": 50.0}
     for where in CORNERS + SAMPLES:
-        figures = dict(settled, settle_us=0.13, settle_up_us=0.06, settle_down_us=0.13)
+        figures = dict(settled, settle_us=0.13, settle_up_us=0.06, settle_down_us=0.13, step_up_us=10, step_down_us=20)
+        if "sample" not in where:
+            figures.update(settle_fine_us=0.16)
         write_run(spec / "settling" / where, figures)
         write_pairs(spec / "settling" / where / "settling.dat",
                     [(t, -12.75e-3 if t < 10e-6 or t >= 20e-6 else 12.75e-3) for t in times])
@@ -114,7 +121,7 @@ def waveform_runs(build):
                     [(t, 50e-6 if 3e-6 <= t < 6e-6 else -50e-6) for t in glitch_times])
 
 
-def make_build(tmp_path, pending=("model_agreement",), inputs=None, drop=()):
+def make_build(tmp_path, pending=("model_agreement",), inputs=None, drop=(), checkout=ROOT):
     build = tmp_path / "build"
     spec = build / "signoff" / "catchzero" / "spec"
     for bench, figures in FIGURES.items():
@@ -129,8 +136,11 @@ def make_build(tmp_path, pending=("model_agreement",), inputs=None, drop=()):
         run = spec.parent.parent / "cz_array" / "spec" / "array" / where
         write_run(run, {"dnl_lsb": 0.01 if "sample" not in where else 0.3})
 
-    for config in ("catchzero", "cz_array"):
-        rows = datasheet.load_config(f"signoff/{config}.toml", ROOT)["spec"]
+    configs = {config: datasheet.load_config(f"signoff/{config}.toml", checkout)
+               for config in results.configs_of(checkout)}
+    drawn = datasheet.drawn_blocks(configs)
+    for config, data in configs.items():
+        rows = data["spec"]
         items = []
         for row in rows:
             if row.get("stretch"):
@@ -141,7 +151,7 @@ def make_build(tmp_path, pending=("model_agreement",), inputs=None, drop=()):
             else:
                 items.append({"name": row["name"], "status": "pass", "text": "met"})
         report = {"version": "test", "inputs": inputs or {},
-                  "figures": {"cz_array.area_um2": 37587.6} if config == "cz_array" else {},
+                  "figures": {f"{config}.area_um2": AREAS.get(config, 1000.0)} if config in drawn else {},
                   "checks": {"spec": {"status": "open", "items": items,
                                       "notes": ["stretch row dnl_coarse_stretch, missed on the schematic: 0.3 LSB"]}}}
         folder = build / "signoff" / config
@@ -155,8 +165,47 @@ def make_build(tmp_path, pending=("model_agreement",), inputs=None, drop=()):
     return build
 
 
-def sheet_of(build):
-    return datasheet.Sheet(build, ROOT, "a test command")
+DRAWN_CONFIG = """kind = "analog"
+kit = "sky130"
+
+[library]
+cells = ["{block}"]
+schematic = "build/spice/{{cell}}.spice"
+layout = "build/layout/{{cell}}.mag"
+
+[[spec]]
+name = "{row}"
+figure = "{figure}"
+max = 4.02
+cell = "{block}"
+unit = "{unit}"
+about = "{block} alone, extracted"
+"""
+DRAWN = {"cz_vi": DRAWN_CONFIG.format(block="cz_vi", row="vi_ratio", figure="vi.ratio", unit=""),
+         "cz_steer": DRAWN_CONFIG.format(block="cz_steer", row="steer_charge_fc", figure="steer_charge.charge_fc",
+                                         unit="fC")}
+
+
+def make_checkout(tmp_path, configs=None):
+    """A git checkout with the project's configurations, any given ones, and a picture of each drawn block."""
+    checkout = tmp_path / "checkout"
+    shutil.copytree(ROOT / "signoff", checkout / "signoff")
+    shutil.copy(ROOT / "README.md", checkout / "README.md")
+    for name, text in (configs or {}).items():
+        (checkout / "signoff" / f"{name}.toml").write_text(text)
+    (checkout / "doc").mkdir()
+    names = results.configs_of(checkout)
+    blocks = datasheet.drawn_blocks({name: datasheet.load_config(f"signoff/{name}.toml", checkout) for name in names})
+    for block in blocks:
+        shutil.copy(ROOT / "doc" / "cz_array_layout.png", checkout / "doc" / f"{block}_layout.png")
+    identity = ["-c", "user.name=catchzero tests", "-c", "user.email=tests@localhost"]
+    for command in (["init", "-q"], ["add", "-A"], [*identity, "commit", "-q", "-m", "made-up checkout"]):
+        subprocess.run(["git", "-C", str(checkout), *command], check=True, capture_output=True)
+    return checkout
+
+
+def sheet_of(build, checkout=ROOT):
+    return datasheet.Sheet(build, checkout, "a test command")
 
 
 def yield_data():
@@ -197,10 +246,10 @@ def test_runs_text_counts_corners_samples_and_temperatures(tmp_path):
 
 
 def test_worst_takes_the_largest_magnitude_in_either_order():
-    assert plots.worst({"a": 1.0, "b": -3.0, "c": 2.0}) == "b"
-    assert plots.worst({"c": 2.0, "b": -3.0, "a": 1.0}) == "b"
-    assert plots.worst({"tt": 5.0, "tt sample 2": 0.4, "tt sample 1": 0.3}, samples_only=True) == "tt sample 2"
-    assert plots.worst({"tt sample 1": 0.3, "tt sample 2": 0.4, "tt": 5.0}, samples_only=True) == "tt sample 2"
+    assert datasheet.worst({"a": 1.0, "b": -3.0, "c": 2.0}) == "b"
+    assert datasheet.worst({"c": 2.0, "b": -3.0, "a": 1.0}) == "b"
+    assert datasheet.worst({"tt": 5.0, "tt sample 2": 0.4, "tt sample 1": 0.3}, samples_only=True) == "tt sample 2"
+    assert datasheet.worst({"tt sample 1": 0.3, "tt sample 2": 0.4, "tt": 5.0}, samples_only=True) == "tt sample 2"
 
 
 def test_yield_case_reads():
@@ -212,18 +261,24 @@ def test_yield_case_reads():
 
 
 def test_whole_datasheet_from_a_made_up_run(tmp_path):
-    build = make_build(tmp_path)
+    checkout = make_checkout(tmp_path)
+    build = make_build(tmp_path, checkout=checkout)
     output = tmp_path / "doc" / "datasheet.md"
     output.parent.mkdir()
-    sheet = sheet_of(build)
+    sheet = sheet_of(build, checkout)
     data = yield_data()
-    names = plots.write_all(sheet, data, output.parent)
+    names = datasheet.write_plots(sheet, data, output.parent)
     datasheet.write(sheet, ROOT / "scripts" / "datasheet_template.md", data, names, output)
     text = output.read_text()
     assert f"at commit {sheet.commit}" in text
     assert "`a test command`" in text
     assert "The coarse range reaches\n12.75 mV at tt in steps of 100 uV" in text
+    assert "means the whole DAC on transistors in ngspice,\nwith the current-cell field" in text
+    assert "(capacitance only) and the other blocks from their schematics,\nand" in text
     assert "| cz_array | 37588 um² | layout, Magic |" in text
+    assert "| cz_array | `array_dnl_corners` |" in text
+    assert "![cz_array layout](cz_array_layout.png)" in text
+    assert "made by `make doc/cz_array_layout.png`" in text
     assert "| cz_ota | not drawn, 8 um² of devices |" in text
     assert "| cz_decoder | 2500 um² die, 612.5 um² of cells |" in text
     assert "| ff_hot | 1000 | 99.4 % | 0 | 6 | 0 | 0 | 0.26 LSB | 0.6 LSB |" in text
@@ -231,6 +286,58 @@ def test_whole_datasheet_from_a_made_up_run(tmp_path):
     assert "%%" not in text
     for name in names:
         assert (output.parent / name).stat().st_size > 1000
+
+
+def test_every_drawn_block_gives_its_area_rows_and_picture(tmp_path):
+    checkout = make_checkout(tmp_path, DRAWN)
+    sheet = sheet_of(make_build(tmp_path, checkout=checkout), checkout)
+    assert sheet.drawn == ["cz_array", "cz_steer", "cz_vi"]
+    area = sheet.area_table()
+    assert "| cz_vi | 4120 um² | layout, Magic |" in area
+    assert "| cz_steer | 910.2 um² | layout, Magic |" in area
+    assert "| cz_ota | not drawn, 8 um² of devices |" in area
+    rows = sheet.drawn_rows()
+    assert "| cz_vi | `vi_ratio` | cz_vi alone, extracted | pass | met |" in rows
+    assert "| cz_steer | `steer_charge_fc` |" in rows
+    commit = sheet.commit[:7]
+    layouts = sheet.layouts()
+    for block in ("cz_array", "cz_steer", "cz_vi"):
+        assert f"![{block} layout]({block}_layout.png)" in layouts
+        assert f"made by `make doc/{block}_layout.png` (scripts/layout_png.py) at commit {commit}" in layouts
+
+
+def test_analog_configuration_without_a_layout_is_not_drawn(tmp_path):
+    checkout = make_checkout(tmp_path, {"cz_vi": DRAWN["cz_vi"].replace('layout = "build/layout/{cell}.mag"',
+                                                                         'layout = ""')})
+    sheet = sheet_of(make_build(tmp_path, checkout=checkout), checkout)
+    assert "cz_vi" not in sheet.drawn
+    assert "| cz_vi | not drawn, 8 um² of devices |" in sheet.area_table()
+
+
+def test_drawn_block_without_its_report_fails(tmp_path):
+    checkout = make_checkout(tmp_path, DRAWN)
+    build = make_build(tmp_path, checkout=checkout)
+    (build / "signoff" / "cz_vi" / "report.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="cz_vi/report.json is missing"):
+        sheet_of(build, checkout)
+
+
+def test_drawn_block_without_its_area_fails(tmp_path):
+    checkout = make_checkout(tmp_path, DRAWN)
+    build = make_build(tmp_path, checkout=checkout)
+    report_path = build / "signoff" / "cz_steer" / "report.json"
+    report = json.loads(report_path.read_text())
+    report["figures"] = {}
+    report_path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match="no figure cz_steer.area_um2"):
+        sheet_of(build, checkout).area_table()
+
+
+def test_drawn_block_without_its_picture_fails(tmp_path):
+    checkout = make_checkout(tmp_path, DRAWN)
+    (checkout / "doc" / "cz_vi_layout.png").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="doc/cz_vi_layout.png is missing"):
+        sheet_of(make_build(tmp_path, checkout=checkout), checkout).layouts()
 
 
 # missing or garbled inputs
@@ -271,8 +378,8 @@ def test_inputs_of_another_commit_fail(tmp_path):
 def test_missing_sweep_fails(tmp_path):
     build = make_build(tmp_path)
     (build / "signoff" / "catchzero" / "spec" / "transfer" / "ss_cold" / "fine.dat").unlink()
-    with pytest.raises(plots.PlotError, match="fine.dat"):
-        plots.write_all(sheet_of(build), yield_data(), tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="datasheet_transfer.png: .*fine.dat"):
+        datasheet.write_plots(sheet_of(build), yield_data(), tmp_path)
 
 
 def test_noise_spectrum_of_another_run_fails(tmp_path):
@@ -280,8 +387,27 @@ def test_noise_spectrum_of_another_run_fails(tmp_path):
     folder = build / "signoff" / "catchzero" / "spec" / "noise" / "tt"
     frequencies = [10 * 10 ** (k / 20) for k in range(61)]
     write_pairs(folder / "noise_coarse_255.dat", [(f, 16e-9) for f in frequencies])
+    with pytest.raises(datasheet.DatasheetError, match="integrates to"):
+        datasheet.write_plots(sheet_of(build), yield_data(), tmp_path)
+
+
+def test_noise_plot_takes_its_files_and_figures(tmp_path):
+    frequencies = [10 * 10 ** (k / 20) for k in range(61)]
+    write_pairs(tmp_path / "coarse.dat", [(f, 8e-9) for f in frequencies])
+    write_pairs(tmp_path / "fine.dat", [(f, 4e-9) for f in frequencies])
+    total = 8e-9 * math.sqrt(frequencies[-1] - frequencies[0]) * 1e6
+    spectra = {"tt": {"coarse": tmp_path / "coarse.dat", "fine": tmp_path / "fine.dat"}}
+    plots.noise_plot(spectra, {"tt": {"coarse": total, "fine": total / 2}}, "stamp", tmp_path / "noise.png")
+    assert (tmp_path / "noise.png").stat().st_size > 1000
     with pytest.raises(plots.PlotError, match="integrates to"):
-        plots.noise_plot(sheet_of(build), "stamp", tmp_path / "noise.png")
+        plots.noise_plot(spectra, {"tt": {"coarse": total * 2, "fine": total / 2}}, "stamp", tmp_path / "bad.png")
+
+
+def test_plots_import_without_the_datasheet():
+    probe = "import sys, plots; print('datasheet' in sys.modules, 'results' in sys.modules)"
+    done = subprocess.run([sys.executable, "-c", probe], cwd=ROOT / "scripts", capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["False", "False"]
 
 
 def garbled(tmp_path, name, old, new):

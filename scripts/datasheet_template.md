@@ -81,10 +81,11 @@ with low resistance when cold and high resistance when hot:
 Min and max are the least and greatest values over the runs that each row
 names, and typical is tt with nominal devices. The limit is the one that
 every sign-off run holds the design to. In the last column, "extracted"
-means the whole DAC on transistors in ngspice, with the current-cell field
-extracted from its layout (capacitance only) and the other blocks from their
-schematics, and "model" means the Verilog-A model. The mismatch samples run
-at tt only.
+means the whole DAC on transistors in ngspice,
+%%extracted%%
+and "model" means the Verilog-A model. A block's name before "alone" means
+that block's own configuration with the block extracted and bench sources
+around it. The mismatch samples run at tt only.
 
 ### Transfer
 
@@ -143,18 +144,24 @@ and the histogram gives each draw's largest DNL of the worse range.
 
 %%area%%
 
-The current-cell field is drawn in Magic, and its area, dummy ring included,
-comes from the field's own sign-off run. The decoder's area comes from the
-`flow` bench, which places and routes it alone. The analog blocks around the
-field have no layout yet.
-For each analog block the table gives the summed area of its devices (gate
-areas, resistor bodies and MIM capacitor plates), which is a floor for its
-layout and not an estimate of it. The area of the whole DAC is not known
-until those blocks are drawn.
+A drawn block's area, dummies included, comes from its own sign-off run,
+which measures the layout that LVS matched. The decoder's area comes from the
+`flow` bench, which places and routes it alone. For an analog block that has
+no layout yet, the table gives the summed area of its devices (gate areas,
+resistor bodies and MIM capacitor plates), which is a floor for its layout
+and not an estimate of it. The area of the whole DAC is not known until the
+blocks are assembled.
 
-![cz_array layout](cz_array_layout.png)
+## Drawn blocks
 
-%%layout_run%%
+Every block drawn in Magic has a sign-off configuration of its own, which
+checks DRC and LVS and holds the extracted block to its own rows. Those rows
+see the wiring of a block and not its placement, so a matched group in a
+layout is also checked by a centroid test on the block's placement table.
+
+%%drawn_rows%%
+
+%%layouts%%
 
 ## Plots
 
