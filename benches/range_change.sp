@@ -28,21 +28,21 @@ Rcode5 code_low code5 1k
 Rcode6 code_high code6 1k
 Rcode7 code_high code7 1k
 
-* coarse until 5 us, fine until 105 us, coarse again until 205 us
-Vrange range_drive 0 PWL(0 0 5u 0 5.001u {vdd} 105u {vdd} 105.001u 0)
+* coarse until 5 us, fine until 50 us, coarse again until 95 us
+Vrange range_drive 0 PWL(0 0 5u 0 5.001u {vdd} 50u {vdd} 50.001u 0)
 Rrange range_drive range 1k
 
 xdut vdd_dac 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range outp outn catchzero
 
 .control
 save outp outn xdut.in
-tran 20n 205u 0 20n
+tran 20n 95u 0 20n
 let vdiff = v(outp) - v(outn)
 
 * settled values of each range
 meas tran v_coarse avg vdiff from=4u to=5u
-meas tran v_fine avg vdiff from=104u to=105u
-meas tran v_coarse_end avg vdiff from=204u to=205u
+meas tran v_fine avg vdiff from=49u to=50u
+meas tran v_coarse_end avg vdiff from=94u to=95u
 
 * half an LSB is V(200) / 145 in either range
 let half_lsb_fine = abs(v_fine) / 145
@@ -51,20 +51,20 @@ let half_lsb_coarse = abs(v_coarse_end) / 145
 * settling after each toggle, to half an LSB of the new range
 let error_fine = abs(vdiff - v_fine)
 let error_coarse = abs(vdiff - v_coarse_end)
-meas tran t_fine when error_fine=$&half_lsb_fine cross=last from=5u to=105u
-meas tran t_coarse when error_coarse=$&half_lsb_coarse cross=last from=105u to=205u
+meas tran t_fine when error_fine=$&half_lsb_fine cross=last from=5u to=50u
+meas tran t_coarse when error_coarse=$&half_lsb_coarse cross=last from=50u to=95u
 let settle_to_fine_us = (t_fine - 5u) * 1e6
-let settle_to_coarse_us = (t_coarse - 105u) * 1e6
+let settle_to_coarse_us = (t_coarse - 50u) * 1e6
 let settle_us = settle_to_fine_us
 if settle_to_coarse_us > settle_us
   let settle_us = settle_to_coarse_us
 end
 
 * excursion beyond the two settled values, each direction
-meas tran high_to_fine max vdiff from=5u to=105u
-meas tran low_to_fine min vdiff from=5u to=105u
-meas tran high_to_coarse max vdiff from=105u to=205u
-meas tran low_to_coarse min vdiff from=105u to=205u
+meas tran high_to_fine max vdiff from=5u to=50u
+meas tran low_to_fine min vdiff from=5u to=50u
+meas tran high_to_coarse max vdiff from=50u to=95u
+meas tran low_to_coarse min vdiff from=50u to=95u
 let top = v_coarse
 let bottom = v_fine
 if v_fine > v_coarse
@@ -99,7 +99,7 @@ if excursion_to_coarse_mv > excursion_mv
 end
 
 * mirror input node, lowest point after either toggle
-meas tran in_min min v(xdut.in) from=5u to=205u
+meas tran in_min min v(xdut.in) from=5u to=95u
 
 let coarse_mv = v_coarse * 1e3
 let fine_mv = v_fine * 1e3

@@ -378,6 +378,21 @@ def agreement(model_folder, transistor_folder):
     return figures
 
 
+def superposition(transistor_folder):
+    """Largest |swept - formed| over every code, forming each range from the sweep's own basis codes."""
+    figures = {}
+    for name in RANGES:
+        swept = transfer.read_sweep(transistor_folder / f"{name}.dat")
+        lsb = (swept[-1] - swept[0]) / (len(swept) - 1)
+        if not lsb > 0:
+            raise ModelError(f"transistor sweep, {name} range: span is not positive")
+        table = dict(enumerate(swept))
+        figures[f"superposition_error_{name}_lsb"] = transfer.superposition_error(table, transfer.form(table), lsb)
+    figures["superposition_error_lsb"] = max(figures["superposition_error_coarse_lsb"],
+                                             figures["superposition_error_fine_lsb"])
+    return figures
+
+
 def parameter_figures(parameters):
     unit_coarse = parameters["i_coarse_18"]
     unit_fine = parameters["i_fine_18"]
@@ -405,9 +420,11 @@ def main(argv=None):
 
         figures = parameter_figures(parameters)
         if args.mode == "agreement":
-            figures.update(agreement(model_folder, transistor_sweep(corner)))
+            transistors = transistor_sweep(corner)
+            figures.update(agreement(model_folder, transistors))
+            figures.update(superposition(transistors))
         else:
-            figures.update(transfer.measure(model_folder / "coarse.dat", model_folder / "fine.dat"))
+            figures.update(transfer.measure_sweeps(model_folder / "coarse.dat", model_folder / "fine.dat"))
     except (ModelError, transfer.TransferError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -61,7 +61,7 @@ def transient_sweep(folder, parameters, osdi):
     corner = bench.Corner(folder, "", "", CORNER.vdd, CORNER.vref)
     deck = bench.sweep_deck(corner, "catchzero model: test sweep", bench.model_device(corner, osdi, card))
     bench.run(folder, "sweep", deck)
-    return dict(transfer.measure(folder / "coarse.dat", folder / "fine.dat"))
+    return dict(transfer.measure_sweeps(folder / "coarse.dat", folder / "fine.dat"))
 
 
 # transient code sweep of the model
