@@ -61,12 +61,12 @@ flow:
 # Magic saves only at the end of a script, so the test catches a script that stopped early.
 # The blocks share build/layout, whose generated device cells are named by their parameters.
 .SECONDEXPANSION:
-LAYOUTS := $(filter-out placement,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(filter-out placement draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 layout: $(patsubst %,build/layout/%.mag,$(LAYOUTS))
 
 build/layout/cz_array.mag: layout/placement.tcl layout/cz_array.placement
 
-build/layout/%.mag: layout/%.tcl $$(wildcard layout/%.placement)
+build/layout/%.mag: layout/%.tcl layout/draw.tcl $$(wildcard layout/%.placement)
 	@mkdir -p build/layout
 	rm -f $@ build/layout/$*.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1

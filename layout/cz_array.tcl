@@ -1,80 +1,14 @@
 # Draw the cz_array current-cell field in Magic from layout/cz_array.placement
 
-set root [pwd]
-source $root/layout/placement.tcl
-set sites [read_placement $root/layout/cz_array.placement]
-file mkdir $root/build/layout
-cd $root/build/layout
-
-load cz_array -silent
-units internal
-snap internal
-drc off
-
-# Magic works in internal units of 5 nm
-proc at {um} {
-    return [expr {round($um * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [at $x1] [at $y1] [at $x2] [at $y2]
-    paint $layer
-}
-
-# Vias go down after every wire, because metal painted over a via would replace it.
-set vias {}
-set via_layers {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
-set via_sizes {via1 0.26 via2 0.28 via3 0.32}
-
-proc via {kind x y} {
-    global vias via_layers via_sizes
-    foreach layer [dict get $via_layers $kind] {
-        # metal3 and metal4 need 0.24 um^2 on their own
-        set pad [expr {$layer in {metal3 metal4} ? 0.25 : [dict get $via_sizes $kind] / 2 + 0.06}]
-        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-    lappend vias $kind $x $y
-}
-
-proc place {cell turn x y} {
-    box values 0 0 0 0
-    getcell $cell {*}$turn child 0 0 parent [at $x] [at $y]
-}
-
-# Each device size is generated once and then placed as a cell
-set devices {}
-proc make_device {w l nf top bottom} {
-    global devices
-    set key [lmap value [list $w $l $nf $top $bottom] {format %g $value}]
-    if {[dict exists $devices $key]} {
-        return [dict get $devices $key]
-    }
-    set before [cellname list children cz_array]
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8 prototype {*}[dict merge \
-        [sky130::sky130_fd_pr__pfet_01v8_defaults] \
-        [list w $w l $l nf $nf guard 0 topc $top botc $bottom]]
-    set made [lindex [lmap cell [cellname list children cz_array] {
-        expr {$cell in $before ? [continue] : $cell}
-    }] 0]
-    select cell prototype
-    delete
-    dict set devices $key $made
-    return $made
-}
-
-proc label_at {name layer x y {port 0}} {
-    box values [at $x] [at $y] [at $x] [at $y]
-    label $name c $layer
-    if {$port} {
-        port make $port
-    }
-}
+source [pwd]/layout/placement.tcl
+set sites [read_placement [pwd]/layout/cz_array.placement]
+source [pwd]/layout/draw.tcl
+open_cell cz_array
 
 # Unit after a 90 degree clockwise turn, in um from its origin: diffusion from
 # x = -1.18 to 0.82, source and drain strips across its ends out to |y| = 8.26,
 # gate strip at x = 1.025 to 1.255 up to |y| = 7.98.
-set unit [make_device 2 16 1 1 0]
+set unit [make_device pfet_01v8 {w 2 l 16 nf 1 guard 0 topc 1 botc 0}]
 set unit_x -0.18
 set unit_left -1.18
 set unit_right 1.33
@@ -139,7 +73,7 @@ for {set row 0} {$row <= $rows + 1} {incr row} {
     set drain_side [expr {$row % 2 == 0 ? -1 : 1}]
     for {set column 0} {$column <= $columns + 1} {incr column} {
         set x [column_x $column]
-        place $unit 90 $x $y
+        place $unit $x $y 90
 
         set owner S
         if {$row >= 1 && $row <= $rows && $column >= 1 && $column <= $columns} {
@@ -218,8 +152,8 @@ set step 10.6
 set y [expr {$pitch_y / 2 + 1.5}]
 foreach {net width fingers output} $cascodes {
     set finger_w [expr {$width / $fingers}]
-    set cell [make_device $finger_w 0.5 $fingers 1 1]
-    place $cell {} $cascode_x $y
+    set cell [make_device pfet_01v8 [list w $finger_w l 0.5 nf $fingers guard 0 topc 1 botc 1]]
+    place $cell $cascode_x $y
     set x $cascode_x
     set gate_y [expr {$y + $finger_w / 2 + 0.485}]
 
@@ -283,11 +217,6 @@ rect metal3 [expr {$in_x - 0.25}] [expr {[tcl::mathfunc::min {*}$in_span] - 0.3}
 # One well for the field, the taps and the cascodes
 rect nwell [expr {$vdd_left - 0.3}] [expr {-$pitch_y / 2 - 1.0}] [expr {$cascode_x + 1.6}] [expr {$field_top + 1.0}]
 
-foreach {kind x y} $vias {
-    set half [expr {[dict get $via_sizes $kind] / 2}]
-    rect $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Ports in the schematic order
 set middle [expr {($rows + 1) * $pitch_y / 2}]
 label_at vdd metal1 [expr {$vdd_left + 0.5}] $middle 1
@@ -295,13 +224,5 @@ label_at pbias metal3 $pbias_spine_x $middle 2
 label_at pcas metal3 $pcas_x [expr {$pitch_y / 2 + 0.5}] 3
 label_at in metal3 $in_x [expr {[tcl::mathfunc::min {*}$in_span] + 0.5}] 4
 
-select top cell
-puts "cz_array: [select bbox]"
-foreach cell [cellname list children cz_array] {
-    load $cell
-    save $cell
-}
-load cz_array
-save cz_array
-gds write cz_array.gds
+close_cell
 quit -noprompt

@@ -1,56 +1,10 @@
 # Draw the cz_steer switch row in Magic
 
-set root [pwd]
-file mkdir $root/build/layout
-cd $root/build/layout
-
-load cz_steer -silent
-units internal
-snap internal
-drc off
-
-# Magic works in internal units of 5 nm
-proc at {um} {
-    return [expr {round($um * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [at $x1] [at $y1] [at $x2] [at $y2]
-    paint $layer
-}
-
-# Vias go down after every wire, because metal painted over a via would replace it.
-set vias {}
-set via_size 0.26
-
-proc via1 {x y} {
-    global vias via_size
-    set pad [expr {$via_size / 2 + 0.06}]
-    foreach layer {metal1 metal2} {
-        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-    lappend vias $x $y
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [at $x] [at $y]
-}
-
-proc label_at {name layer x y port} {
-    box values [at $x] [at $y] [at $x] [at $y]
-    label $name c $layer
-    port make $port
-}
+source [pwd]/layout/draw.tcl
+open_cell cz_steer
 
 # One switch, generated once and placed as a cell
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt prototype {*}[dict merge \
-    [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults] \
-    {w 3 l 0.5 nf 1 guard 0 topc 1 botc 0}]
-set switch [lindex [cellname list children cz_steer] 0]
-select cell prototype
-delete
+set switch [make_device pfet_01v8_lvt {w 3 l 0.5 nf 1 guard 0 topc 1 botc 0}]
 
 # Switch in um from its origin: diffusion from y = -1.68 to 1.32 and x = -0.54
 # to 0.54, contact strips at |x| = 0.28 to 0.51, gate pad on metal1 at |x| < 0.23
@@ -115,14 +69,14 @@ for {set slot 0} {$slot < $slots} {incr slot} {
     set drain_p [expr {$xp - $strip_x}]
     set drain_n [expr {$xn + $strip_x}]
     rect metal1 [expr {$drain_p - $strip_half}] $outp_y [expr {$drain_p + $strip_half}] $diff_bottom
-    via1 $drain_p $outp_y
+    via via1 $drain_p $outp_y
     rect metal1 [expr {$drain_n - $strip_half}] $outn_y [expr {$drain_n + $strip_half}] $diff_bottom
-    via1 $drain_n $outn_y
+    via via1 $drain_n $outn_y
 
     # gate lines up to the decoder's side, gp0 is port 23 and gn0 port 42
     foreach x [list $xp $xn] net [list gp$cell gn$cell] port [list [expr {$cell + 23}] [expr {$cell + 42}]] {
         rect metal1 [expr {$x - 0.19}] $pad_bottom [expr {$x + 0.19}] $gate_via_y
-        via1 $x $gate_via_y
+        via via1 $x $gate_via_y
         rect metal2 [expr {$x - 0.15}] $gate_via_y [expr {$x + 0.15}] $top_y
         label_at $net metal2 $x [expr {$top_y - 0.15}] $port
     }
@@ -142,21 +96,10 @@ rect mcon [expr {$row_left + 0.3}] [expr {$tap_y - 0.1}] [expr {$row_right - 0.3
 
 rect nwell [expr {$row_left - 0.2}] $well_bottom [expr {$row_right + 0.2}] $well_top
 
-foreach {x y} $vias {
-    set half [expr {$via_size / 2}]
-    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Ports in the schematic order
 label_at vdd metal1 [expr {$row_left + 0.3}] $tap_y 1
 label_at outp metal2 [expr {$row_left + 0.3}] $outp_y 2
 label_at outn metal2 [expr {$row_left + 0.3}] $outn_y 3
 
-select top cell
-puts "cz_steer: [select bbox]"
-load $switch
-save $switch
-load cz_steer
-save cz_steer
-gds write cz_steer.gds
+close_cell
 quit -noprompt

@@ -35,68 +35,9 @@ if {[info commands magic::gencell] eq ""} {
     return
 }
 
-set root [pwd]
-set stripes [read_stripes $root/layout/cz_vi.placement]
-file mkdir $root/build/layout
-cd $root/build/layout
-
-load cz_vi -silent
-units internal
-snap internal
-drc off
-
-# Magic works in internal units of 5 nm
-proc at {um} {
-    return [expr {round($um * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [at [expr {min($x1, $x2)}]] [at [expr {min($y1, $y2)}]] \
-        [at [expr {max($x1, $x2)}]] [at [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Vias go down after every wire, because metal painted over a via would replace it.
-set vias {}
-set via_layers {via1 {metal1 metal2} via2 {metal2 metal3}}
-set via_sizes {via1 0.26 via2 0.28}
-
-proc via {kind x y} {
-    global vias via_layers via_sizes
-    foreach layer [dict get $via_layers $kind] {
-        # metal3 needs 0.24 um^2 on its own
-        set pad [expr {$layer eq "metal3" ? 0.25 : [dict get $via_sizes $kind] / 2 + 0.06}]
-        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-    lappend vias $kind $x $y
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [at $x] [at $y]
-}
-
-# Each device is generated once and then placed as a cell
-proc make_device {kind parameters} {
-    set before [cellname list children cz_vi]
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$kind prototype {*}[dict merge \
-        [sky130::sky130_fd_pr__${kind}_defaults] $parameters]
-    set made [lindex [lmap cell [cellname list children cz_vi] {
-        expr {$cell in $before ? [continue] : $cell}
-    }] 0]
-    select cell prototype
-    delete
-    return $made
-}
-
-proc label_at {name layer x y {port 0}} {
-    box values [at $x] [at $y] [at $x] [at $y]
-    label $name c $layer
-    if {$port} {
-        port make $port
-    }
-}
+set stripes [read_stripes [pwd]/layout/cz_vi.placement]
+source [pwd]/layout/draw.tcl
+open_cell cz_vi
 
 # Resistor field
 # One generated cell holds every stripe, so the resistor implant and the guard
@@ -312,11 +253,6 @@ dict for {key xs} $reach {
         [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] [expr {$y + 0.15}]
 }
 
-foreach {kind x y} $vias {
-    set half [expr {[dict get $via_sizes $kind] / 2}]
-    rect $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # benches probe these inner nets
 label_at t4 metal3 $follower_x [expr {$t4_y + 1.0}]
 label_at t1 metal2 [lindex [dict get $reach "top t1"] 0] [track_y top t1]
@@ -335,13 +271,5 @@ label_at in metal3 $follower_x $pin_y 8
 label_at sense_c metal1 $coarse_switch_x $pin_y 9
 label_at sense_f metal1 $fine_switch_x $pin_y 10
 
-select top cell
-puts "cz_vi: [select bbox]"
-foreach cell [cellname list children cz_vi] {
-    load $cell
-    save $cell
-}
-load cz_vi
-save cz_vi
-gds write cz_vi.gds
+close_cell
 quit -noprompt
