@@ -2,11 +2,10 @@
 """DNL, INL, full scale and range ratio of both ranges, formed from the basis codes."""
 
 import argparse
-import math
 import os
 import sys
 
-from wrdata import endpoint_linearity, is_number, read_indexed
+from wrdata import endpoint_linearity, read_indexed, read_numbers
 
 CODES = 256
 BASIS = (0, 1, 2, 4, 8) + tuple(range(16, CODES, 16))
@@ -23,28 +22,8 @@ def read_sweep(path):
 
 def read_table(path):
     """Return {code: bridge voltage} from a two-column wrdata file of applied codes in any order."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as failure:
-        raise TransferError(f"cannot read {path}: {failure.strerror}")
-
-    rows = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
-    if not rows:
-        raise TransferError(f"{path}: file is empty")
-    if not all(is_number(field) for field in rows[0][1]):
-        rows = rows[1:]
-
     table = {}
-    for number, fields in rows:
-        if len(fields) != 2:
-            raise TransferError(f"{path}:{number}: expected 2 columns, found {len(fields)}")
-        try:
-            code, value = (float(field) for field in fields)
-        except ValueError:
-            raise TransferError(f"{path}:{number}: not a number in {' '.join(fields)!r}")
-        if not (math.isfinite(code) and math.isfinite(value)):
-            raise TransferError(f"{path}:{number}: non-finite value")
+    for number, code, value in read_numbers(path, TransferError):
         if abs(code - round(code)) > 1e-6 or not 0 <= round(code) < CODES:
             raise TransferError(f"{path}:{number}: {code:g} is not a code")
         if round(code) in table:

@@ -11,10 +11,10 @@ def is_number(text):
     return True
 
 
-def read_indexed(path, count, noun, error):
-    """Return the values of indices 0 to count - 1, in order, from a two-column wrdata file.
+def read_numbers(path, error):
+    """(line number, first, second) of every data line of a two-column wrdata file.
 
-    noun names an index in messages ("codes", "cells"); error is the exception class raised.
+    A first line of vector names is skipped; error is the exception class raised.
     """
     try:
         with open(path) as handle:
@@ -30,17 +30,28 @@ def read_indexed(path, count, noun, error):
     if not all(is_number(field) for field in rows[0][1]):
         rows = rows[1:]
 
-    singular = noun[:-1]
-    values = []
+    numbers = []
     for number, fields in rows:
         if len(fields) != 2:
             raise error(f"{path}:{number}: expected 2 columns, found {len(fields)}")
         try:
-            index, value = (float(field) for field in fields)
+            first, second = (float(field) for field in fields)
         except ValueError:
             raise error(f"{path}:{number}: not a number in {' '.join(fields)!r}")
-        if not (math.isfinite(index) and math.isfinite(value)):
+        if not (math.isfinite(first) and math.isfinite(second)):
             raise error(f"{path}:{number}: non-finite value")
+        numbers.append((number, first, second))
+    return numbers
+
+
+def read_indexed(path, count, noun, error):
+    """Return the values of indices 0 to count - 1, in order, from a two-column wrdata file.
+
+    noun names an index in messages ("codes", "cells"); error is the exception class raised.
+    """
+    singular = noun[:-1]
+    values = []
+    for number, index, value in read_numbers(path, error):
         expected = len(values)
         if expected >= count:
             raise error(f"{path}:{number}: more than {count} {noun}")
