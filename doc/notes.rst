@@ -320,3 +320,77 @@ after it, at dbc4483 with the same benches and nothing else on the machine,
 took 33 minutes: each transfer sweep took 369 s against 315 s before, so the
 machine's own throughput moves the total by more than the margin. The 30-minute
 aim therefore stays in ``signoff/pending``.
+
+Transfer formed from its basis codes
+------------------------------------
+
+The ``transfer`` bench now applies only the codes that switch one cell each
+(0, 1, 2, 4, 8 and the multiples of 16), each held 4 us, and
+``measure/transfer.py`` forms the other codes from them. The runs without
+mismatch also apply codes 15, 85, 127, 170 and 255 directly and print
+``superposition_check_lsb``. At the sweep's old tolerance (``reltol=1e-4``,
+0.2 us step limit) the direct codes sat up to 0.0166 LSB from their formed
+values at tt (fine range, codes 127 and 170), which leaves little of the
+0.02 LSB row and is the solver's error, not the circuit's. At
+``reltol=1e-5`` the same run gave 0.0013 LSB, and with a 0.1 us step limit
+0.0006 LSB in 44 s. A 1 us step limit took as long, gave 0.029 LSB and moved
+full scale by 7 uV, so the bench keeps 0.1 us. These runs were
+``signoff sim signoff/catchzero.toml transfer --corner tt --samples 0`` on
+the tree of commit 29d4be3 with the bench being changed. The check at the
+other corners was 0.0029 LSB at ff_hot and 0.0005 LSB at ss_cold (the same
+command at commit 7da8d19's bench).
+
+The ``model`` bench forms every code of its own transistor sweep (0.5 us a
+code) from that sweep's basis codes and prints ``superposition_error_lsb``.
+At tt it is 0.020 LSB coarse and 0.032 LSB fine (``signoff sim
+signoff/catchzero.toml model --corner tt`` at commit 7da8d19's bench), the
+settling tails after each carry, against the 0.1 LSB row.
+
+Sense-tap fault unseen once cz_vi was drawn
+-------------------------------------------
+
+The fault ``swapped_sense_taps`` swapped the two sense switches' taps in
+``xschem/cz_vi.sch``. Once cz_vi's layout key was in the main configuration,
+every bench simulated the extracted block, so the patched schematic reached
+no simulation and ``correction_typical`` still read 12.45 mV in a patched
+copy. The fault now swaps the two Kelvin sense wires in ``layout/cz_vi.tcl``
+and rebuilds that layout. In a scratch copy with that patch the row read
+3.11 mV and was missed.
+
+Operating points in one deck
+----------------------------
+
+The first ``vi_ratio`` deck printed no coarse figures, because each ``op`` in
+ngspice opens a new plot and the vectors of the first one were gone. The deck
+now keeps the coarse current in a control variable before the fine ``op``.
+
+Parameters inside a control block
+---------------------------------
+
+The first ``steer_charge`` deck used ``{vdd}`` in its measures, which
+ngspice does not substitute inside ``.control``, so every edge measure
+failed. The deck reads ``v(vdd)[0]`` instead. At the default tolerance the
+2.5 uA in each of the bench's sense sources drifted by a few nanoamperes
+while the nodes had settled, which integrates to tenths of a femtocoulomb
+over the 100 ns window, so the deck runs at ``reltol=1e-6``.
+
+Formed transfer against a sweep of every code
+---------------------------------------------
+
+To check the formed transfer on a mismatch sample, the deck of the
+``transfer`` run of sample 9 at tt (the worst DNL of the 20 samples) was
+rerun outside CI with the sweep of every code from the earlier bench (0.5 us
+a code) at the new tolerance (``reltol=1e-5``), from the run of
+``signoff run -j 8 signoff/catchzero.toml`` at commit 7da8d19. The sweep
+gives 0.2537 LSB coarse and 0.2748 LSB fine of largest DNL where the formed
+transfer gives 0.2551 and 0.2759, and every swept code lies within
+0.0033 LSB (coarse) and 0.0104 LSB (fine) of its formed value. The same run
+of the earlier bench at tt without mismatch, at its own ``reltol=1e-4``, read
+0.044 LSB of fine DNL where the formed transfer reads 0.0075, which is the
+numerical error that the earlier notes gave for that tolerance.
+
+The 20 samples of that run are other draws than the earlier runs' samples,
+though the seeds are the same: the draws go to the devices in netlist order,
+and the netlist now holds the extracted cz_vi (with twice as many resistors)
+and cz_steer. The worst DNL moved from sample 18 (0.306 LSB coarse) to
+sample 9 (0.255 LSB), and sample 18 now reads 0.225 LSB.

@@ -24,23 +24,41 @@ both ranges. The range bit only moves the sense tap (one segment in coarse, all
 four in fine), and the sense switches carry no current, so the OTA offset
 cancels in the coarse-to-fine ratio, which then rests on resistor matching.
 
-## Current-cell field
+## Drawn blocks
 
-The 255 cell units, the 128 reference units and one spare share a point-symmetric
-core of 16 by 24 pfet units (W 2 um, L 16 um), ringed by dummies, with the
-cascodes at the right edge. It is drawn by `layout/cz_array.tcl` from the
-placement table `layout/cz_array.placement`, and every bench of the whole DAC
-simulates it extracted (capacitance only). The design notes on the layout
-explain the placement and the wiring.
+Three leaf blocks are drawn by short Magic Tcl scripts in `layout/`, and
+every bench of the whole DAC simulates them extracted (capacitance only).
+Each has its own sign-off configuration with DRC, LVS and one row on the
+block alone. The OTA and the mirror are still simulated as schematics.
+
+| Block | Script | Layout | Own row |
+|---|---|---|---|
+| cz_array, current-cell field | `layout/cz_array.tcl`, `layout/cz_array.placement` | 255 cell units, 128 reference units and one spare in a point-symmetric core of 16 by 24 pfet units (W 2 um, L 16 um), ringed by dummies, cascodes at the right edge | `array_dnl` (`signoff/cz_array.toml`) |
+| cz_vi, V-to-I converter | `layout/cz_vi.tcl`, `layout/cz_vi.placement` | the string's segment halves in the middle as ABCD DCBA between the divider's halves, a dummy stripe at each end, Kelvin sense wires, follower and switches above, bias resistor apart | `vi_ratio` (`signoff/cz_vi.toml`) |
+| cz_steer, steering switches | `layout/cz_steer.tcl` | 19 lvt pairs in one row in cell order between dummy pairs, outp and outn rails along the row, gate lines to the decoder's side | `steer_charge_fc` (`signoff/cz_steer.toml`) |
+
+The areas are in the results below. The design notes on each layout
+(`doc/layout.rst`, `doc/cz_vi.rst`, `doc/cz_steer.rst`) explain the placement
+and the wiring, and a pytest checks the centroids of every matched group on
+the field's and the string's placement tables.
 
 ![cz_array layout](doc/cz_array_layout.png)
 
+![cz_vi layout](doc/cz_vi_layout.png)
+
+![cz_steer layout](doc/cz_steer_layout.png)
+
 ## Results
 
-The table below is the last sign-off run of both configurations: the whole DAC
-(`signoff/catchzero.toml`) and the drawn current-cell field alone
-(`signoff/cz_array.toml`). Rows with samples ran 20 fixed-seed mismatch
-samples at tt, and their nominal twins (`*_corners`) ran at the five corners.
+The table below is the last sign-off run of every configuration: the whole
+DAC (`signoff/catchzero.toml`) and each drawn block alone. Rows with samples
+ran 20 fixed-seed mismatch samples at tt, and their nominal twins
+(`*_corners`) ran at the five corners. The `transfer` bench applies the 20
+codes that switch one cell each (0, 1, 2, 4, 8 and the multiples of 16),
+holds each for 4 us, and forms every other code from them, since every cell
+is always on and only changes sides. Its runs without mismatch also apply
+codes 15, 85, 127, 170 and 255 directly, and `superposition_check` holds
+their difference from the formed values.
 The `model_*` rows judge the Verilog-A model, characterised at each corner,
 and `model_agreement` compares it with its own transistor sweep. The
 `decoder_*` rows come from the decoder's testbench, reset test and OpenROAD
@@ -156,7 +174,7 @@ results include.
 | `logic/` | the decoder's self-checking testbench and reset test in Icarus, on the RTL and the gates (`logic` bench) |
 | `flow/` | the decoder through the stock OpenROAD flow on sky130hd, with its SDC and slack measurement (`flow` bench) |
 | `scripts/probe_loops.py` | the top level with both loops opened, for the `loop` bench |
-| `layout/` | the current-cell field's placement table and its Magic script |
+| `layout/` | the Magic scripts of the drawn blocks and their placement tables (`make layout`) |
 | `crossings/`, `scripts/crossings.py` | the crossing corners and the script that runs them (`make crossings`) |
 | `scripts/results.py`, `doc/findings.toml` | the results tables below and in the design review (`make results`) |
 | `model/catchzero.va` | Verilog-A model of the whole DAC, compiled by OpenVAF (`make model`) |
@@ -164,11 +182,12 @@ results include.
 | `scripts/yield.py` | offset-correction yield over 10,000 model draws a corner (`make yield`), written to `doc/yield.*` |
 | `scripts/datasheet.py`, `scripts/datasheet_template.md`, `scripts/plots.py` | the datasheet and its plots from the last sign-off run (`make datasheet`) |
 | `benches/` | ngspice testbenches, one a figure group |
-| `measure/transfer.py` | DNL, INL, full scale and range ratio from the code sweeps |
+| `measure/transfer.py` | every code formed from the basis codes, and DNL, INL, full scale and range ratio from them |
 | `measure/array.py` | DNL of the current-cell field alone, from its cell currents (`array` bench) |
 | `measure/wrdata.py` | the shared reader of ngspice's wrdata files, and end-point DNL and INL |
-| `signoff/` | sign-off configurations (`catchzero.toml`, and `cz_array.toml` for the field alone), the locked limits and the pending list |
-| `doc/` | datasheet, design review, design notes, the decoder, the model, the yield, the crossings and the field's layout |
+| `signoff/` | sign-off configurations (`catchzero.toml`, and `cz_array.toml`, `cz_vi.toml` and `cz_steer.toml` for the drawn blocks alone), the locked limits and the pending list |
+| `scripts/run_times.py` | core-minutes of each bench and fault of a sign-off run, from its run folders |
+| `doc/` | datasheet, design review, design notes, the decoder, the model, the yield, the crossings and the drawn blocks' layouts |
 
 ## Running it
 
@@ -187,8 +206,8 @@ its figures) and the tests are:
     make main
     make test
 
-`make layout` draws the current-cell field, and `signoff run
-signoff/cz_array.toml` checks it on its own.
+`make layout` draws the three blocks, and `signoff run signoff/cz_array.toml`
+(or `cz_vi.toml`, `cz_steer.toml`) checks one of them on its own.
 
 The yield and the datasheet read the last sign-off run in `build/signoff`,
 so they come after it:
@@ -196,6 +215,11 @@ so they come after it:
     make yield
     make datasheet
 
-`.ci/run` builds everything from source, runs `signoff run` whole on both
-configurations side by side and the tests, and prints `signoff/pending`. Its
-time on a clean clone is given with the results above.
+`.ci/run` builds everything from source, runs `signoff run` whole on every
+configuration and the tests, and prints `signoff/pending`. The whole DAC
+gets every core, and the drawn blocks' configurations run one after another
+beside it. Its last line gives the processor time of the whole run in
+core-minutes and its wall time, and the results above give both for the
+run that made them. A run must stay within 120 core-minutes, so that it ends
+within two hours on two cores, and `scripts/run_times.py` shows where the
+minutes of a sign-off run went.

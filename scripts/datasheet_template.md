@@ -169,12 +169,18 @@ Each plot names its run at its foot.
 
 ![Transfer of both ranges](datasheet_transfer.png)
 
-The transfer of both ranges at the five corners, with tt drawn heavy.
+The transfer of both ranges at the five corners, with tt drawn heavy. Each
+run applies the 20 codes that switch one cell each (0, 1, 2, 4, 8 and the
+multiples of 16), holds each for 4 us, and forms every other code as the sum
+of their steps, since every cell is always on and only changes sides. The
+runs without mismatch also apply codes 15, 85, 127, 170 and 255 directly,
+and their largest difference from the formed values is
+{range:transfer.superposition_check_lsb} LSB over the five corners.
 
 ![DNL and INL per code](datasheet_linearity.png)
 
 DNL and INL per code at tt and in the mismatch sample with the largest
-figure of each panel.
+figure of each panel, from the formed transfer.
 
 ![Noise density](datasheet_noise.png)
 
