@@ -7,7 +7,7 @@
 #   main        the whole circuit in transient at tt
 #   test        pytest on the measurement scripts and the placement table
 #   crossings   short benches and the transfer sweep at the crossings, doc/crossings.rst
-#   results     README and review tables from the last sign-off run
+#   results     README and review tables from the last sign-off run (CI_LOG=the output of .ci/run)
 #   yield       offset-correction yield over model draws, doc/yield.rst, against the last sign-off run
 #   datasheet   doc/datasheet.md and its plots from the last sign-off run
 
@@ -107,8 +107,11 @@ signoff: netlists layout model
 crossings: netlists
 	$(PYTHON) scripts/crossings.py --cores $(shell nproc)
 
+# the sign-off run's build folder, and the output of .ci/run that made it for its times and tests
+RESULTS_BUILD ?= build
+CI_LOG ?=
 results:
-	$(PYTHON) scripts/results.py
+	$(PYTHON) scripts/results.py --build $(RESULTS_BUILD) $(if $(CI_LOG),--ci-log $(CI_LOG)) --command "$(RUN_COMMAND)"
 
 # the transistor samples it compares with come from this sign-off run
 VALUES ?= build/signoff/catchzero/spec/values.csv
@@ -119,7 +122,7 @@ yield: netlists layout model
 # the command that made the run, named in the datasheet
 RUN_COMMAND ?= .ci/run
 datasheet:
-	$(PYTHON) scripts/datasheet.py --build build --command "$(RUN_COMMAND)"
+	$(PYTHON) scripts/datasheet.py --build $(RESULTS_BUILD) --command "$(RUN_COMMAND)"
 
 clean:
 	rm -rf build
