@@ -111,7 +111,8 @@ the gate vias further away did not change it. The schematic figure is
 smallest at ss_cold, where the same added charge nearly doubles it, but it
 stays far below the limit.
 
-The figures come from these commands:
+The figures come from these commands, on the tree that became commit
+8949a41, and ``.ci/run`` at commit cd8b0ba gave the same extracted figures:
 
 .. code-block:: sh
 

@@ -146,7 +146,8 @@ signoff/cz_vi.toml`` writes ``build/extracted/cz_vi.spice``.
 Results
 -------
 
-``signoff run signoff/cz_vi.toml`` signs the block off with zero DRC errors
+``signoff run signoff/cz_vi.toml``, run by ``.ci/run`` at commit cd8b0ba,
+signs the block off with zero DRC errors
 in Magic's rules and the kit's KLayout deck, an LVS match of 42 devices and 10
 ports, an area of 10236 um^2 (``cz_vi.area_um2``) and 202 fF of extracted
 wiring. The estimated wire loads are gone from the schematic. Inside the
@@ -182,7 +183,8 @@ Noise with the extracted block
 The poly resistors of the extracted block must still make noise, since the
 sensed segment and the divider are two of the largest lines of the noise
 budget. We ran ``signoff sim signoff/catchzero.toml noise`` at tt and
-ss_cold once before cz_vi's layout key was added to the main configuration,
+ss_cold on the tree that became commit 8779b0e, once before cz_vi's layout
+key was added to the main configuration,
 which simulates its schematic, and again after it, which simulates the
 extracted block.
 

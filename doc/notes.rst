@@ -394,3 +394,146 @@ though the seeds are the same: the draws go to the devices in netlist order,
 and the netlist now holds the extracted cz_vi (with twice as many resistors)
 and cz_steer. The worst DNL moved from sample 18 (0.306 LSB coarse) to
 sample 9 (0.255 LSB), and sample 18 now reads 0.225 LSB.
+
+CPU on two cores
+----------------
+
+The last clean run before this work, at commit dbc4483, took 33 minutes on
+eight cores, about 220 core-minutes (217 measured at e1cfc81), and the
+25 transfer sweeps were about 120 of them. Its run folders were not kept,
+so the figures per bench below come from single runs made here at tt: the
+earlier transfer bench (the deck of commit 29d4be3 on the netlist of
+7da8d19, rerun outside CI) took 208 s a run, the earlier settling bench
+15 s and the earlier range-change bench 71 s
+(``signoff sim signoff/catchzero.toml BENCH --corner tt --samples 0`` on the
+tree of 29d4be3 with cz_vi drawn). That puts those three benches at about
+87, 6 and 6 core-minutes a run of CI before the change (25, 25 and 5 runs).
+
+Three things brought the run down:
+
+* the transfer bench forms every code from its 20 basis codes, held 4 us
+  each (44 s a run at tt without mismatch, 25 codes, and about 35 s with
+  mismatch, 20 codes),
+* the settling bench steps at 2 us and 12 us in place of 10 us and 20 us
+  and runs its fine range only without mismatch,
+* the range-change bench holds each range 45 us in place of 100 us, which
+  moved its figures by less than 1% (excursion 2.120 mV against 2.107 mV at
+  tt, settling 17.844 us against 17.856 us at ff_hot).
+
+The benches already saved only the nodes that their figures read. The
+whole DAC's configuration now takes every core, and the drawn blocks'
+configurations run one after another beside it.
+
+``.ci/run`` on a clean clone of commit cd8b0ba, held to two cores of this
+machine (``taskset -c 0,1``, with an empty HOME), used 57.4 core-minutes in
+29.8 wall minutes by the shell's own ``times``, and passed. The table below
+is ``python3 scripts/run_times.py`` over that run's four configuration
+folders. A run folder's time is its wall time, which exceeds its processor
+time while three runs share the two cores at the start, so the table adds up
+to more than the run's 57.4 core-minutes. The faults rerun 18 runs in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench or fault
+     - Runs
+     - Core-minutes
+   * - catchzero
+     - correct
+     - 5
+     - 0.9
+   * - catchzero
+     - flow
+     - 1
+     - 0.6
+   * - catchzero
+     - glitch
+     - 5
+     - 1.1
+   * - catchzero
+     - logic
+     - 1
+     - 0.0
+   * - catchzero
+     - loop
+     - 5
+     - 0.7
+   * - catchzero
+     - model
+     - 5
+     - 19.3
+   * - catchzero
+     - model_transfer
+     - 5
+     - 1.5
+   * - catchzero
+     - noise
+     - 15
+     - 2.1
+   * - catchzero
+     - ramp
+     - 5
+     - 1.6
+   * - catchzero
+     - range_change
+     - 5
+     - 2.3
+   * - catchzero
+     - reference
+     - 5
+     - 0.7
+   * - catchzero
+     - settling
+     - 25
+     - 3.1
+   * - catchzero
+     - startup
+     - 5
+     - 0.6
+   * - catchzero
+     - supply
+     - 1
+     - 0.1
+   * - catchzero
+     - transfer
+     - 25
+     - 16.4
+   * - catchzero
+     - binary_cell_unit_short (fault)
+     - 5
+     - 2.8
+   * - catchzero
+     - swapped_ota_inputs (fault)
+     - 5
+     - 0.8
+   * - catchzero
+     - swapped_sense_taps (fault)
+     - 1
+     - 0.1
+   * - catchzero
+     - thermometer_gate_takes_lower_bit (fault)
+     - 5
+     - 5.4
+   * - catchzero
+     - thermometer_off_by_one (fault)
+     - 1
+     - 0.0
+   * - cz_array
+     - array
+     - 25
+     - 4.5
+   * - cz_array
+     - unit_on_neighbour_track (fault)
+     - 1
+     - 0.3
+   * - cz_vi
+     - vi_ratio
+     - 25
+     - 0.9
+   * - cz_steer
+     - steer_charge
+     - 5
+     - 0.5
+
+In all, 66.2 core-minutes in 186 runs, 18 of them fault reruns (the command's last line).

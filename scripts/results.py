@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 PLACEHOLDER = re.compile(r"\{(\w+):([^{}]+)\}")
-CI_USED = re.compile(r"CI used ([\d.]+) core-minutes (?:in|and) ([\d.]+) wall minutes")
+CI_USED = re.compile(r"CI used ([\d.]+) core-minutes (?:in|and) ([\d.]+) wall minutes(?: on (\d+) cores)?")
 CI_TOOK = re.compile(r"CI took (\d+) minutes")
 
 
@@ -183,9 +183,11 @@ def fill(template, run):
 
 def readme_table(run, stamp):
     lines = [stamp]
-    if CI_USED.search(run.ci_log):
+    used = CI_USED.search(run.ci_log)
+    if used:
+        cores = f" on {used.group(3)} cores" if used.group(3) else ""
         lines[0] += (f" `.ci/run` took {fill('{ci:minutes}', run)} minutes and used "
-                     f"{fill('{ci:core_minutes}', run)} core-minutes on a clean clone.")
+                     f"{fill('{ci:core_minutes}', run)} core-minutes{cores} on a clean clone.")
     elif run.ci_log:
         lines[0] += f" `.ci/run` took {fill('{ci:minutes}', run)} minutes on a clean clone."
     lines += ["", "| Configuration | Row | Verdict | Worst, limit and where |", "|---|---|---|---|"]
