@@ -13,7 +13,7 @@ Review of the plan
 ------------------
 
 .. generated: first table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit dbc4483db26c, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit cd8b0ba031c7, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +34,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        pbias), which lifts the input node to about 1.2 V.
      - ``correct`` and ``transfer`` at every corner. ``correct`` prints the
        follower's drain-source voltage (``vds_follower_mv``).
-     - The follower keeps at least 467.8 (ss_cold) mV drain-source. Coarse
-       full scale is 10.52 to 15.15 mV at the corners.
+     - The follower keeps at least 467.2 (ss_cold) mV drain-source. Coarse
+       full scale is 10.51 to 15.14 mV at the corners.
    * - 2
      - medium
      - A pfet_01v8 steering switch holds its source at 1.14 V at ss_cold,
@@ -43,8 +43,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - pfet_01v8_lvt switches.
      - ``transfer`` at every corner prints the smallest cascode and unit
        source-drain voltages (``cascode_vsd_min_mv``, ``unit_vsd_min_mv``).
-     - The smallest cascode source-drain voltage is 432.8 (ss_hot) mV and the
-       smallest unit source-drain voltage is 181.6 (ss_cold) mV.
+     - The smallest cascode source-drain voltage is 415.6 (ss_hot) mV and the
+       smallest unit source-drain voltage is 180.6 (ss_cold) mV.
    * - 3
      - high
      - The 40 pF pbias line moved by 0.3 mV is 0.5 LSB at code 255, and the
@@ -53,15 +53,16 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        input driving the line.
      - ``settling`` in both directions at every corner and with 20 samples. It
        prints ``pbias_kick_mv``.
-     - The largest pbias kick is 0.006055 (ff_cold) mV. Settling takes 0.1224
-       to 0.1488 us at the corners and 0.0938 to 0.1359 us over 20 samples.
+     - The largest pbias kick is 0.006578 (ff_hot) mV. Settling takes 0.1259
+       to 0.1523 us at the corners and 0.1147 to 0.1356 us over 20 samples.
    * - 4
      - medium
      - In the fine range a plain follower slews the gate line with 0.64 uA and
        starts up in about 120 us.
      - The buffer's 3 uA sink slews the line.
      - ``startup`` in both ranges at every corner, the figure being the worse.
-     - The worse range settles in 22.36 to 33.3 us (longest 33.3 (ff_hot) us).
+     - The worse range settles in 19.08 to 33.21 us (longest 33.21 (ff_hot)
+       us).
    * - 5
      - medium
      - A 12.75 mV design reaches 15.4 mV at ff_cold, and OTA offset pushes the
@@ -70,16 +71,16 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - ``full_scale_positive`` and ``full_scale_negative`` at every corner and
        with 20 samples. ``transfer`` prints the OTA offset
        (``ota_offset_mv``).
-     - Coarse full scale is 10.52 to 15.15 mV at the corners and 12.36 to
-       12.57 mV over 20 samples. The largest OTA offset of the samples is
-       -0.5962 (tt sample 8) mV.
+     - Coarse full scale is 10.51 to 15.14 mV at the corners and 12.33 to
+       12.58 mV over 20 samples. The largest OTA offset of the samples is
+       -0.8166 (tt sample 16) mV.
    * - 6
      - medium
      - The supply row read the source that also feeds the bridge (360 uA).
      - The bridge has its own source, and the DAC's vdd pin goes through its
        own 0 V source.
      - ``supply`` reads ``i(Vidd)`` only.
-     - The DAC's own pin draws 26.06 uA at tt.
+     - The DAC's own pin draws 25.98 uA at tt.
    * - 7
      - medium
      - At gm/ID of 16 to 22 a 16 um^2 unit gives a worst fine DNL of about
@@ -87,8 +88,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - Unit of 32 um^2 (W 2 um, L 16 um).
      - ``dnl_fine`` and ``dnl_coarse`` with 20 samples, with the field
        extracted. ``array_dnl`` on the field alone.
-     - DNL over 20 samples is 0.09851 to 0.3062 LSB (coarse) and 0.08662 to
-       0.3262 LSB (fine). The stretch rows of 0.25 LSB stay pending. The field
+     - DNL over 20 samples is 0.07868 to 0.2551 LSB (coarse) and 0.08991 to
+       0.2759 LSB (fine). The stretch rows of 0.25 LSB stay pending. The field
        alone gives 0.1078 to 0.3366 LSB.
    * - 8
      - medium
@@ -97,15 +98,15 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        built of the array's own unit.
      - ``range_ratio`` at every corner and with 20 samples. ``loop`` prints
        the OTA gain (``ota_gain_db``).
-     - The ratio is 3.989 to 4.005 over 20 samples and 3.999 to 3.999 at the
-       corners. The OTA gain is at least 85.79 (ss_hot) dB.
+     - The ratio is 3.989 to 4.006 over 20 samples and 3.999 to 3.999 at the
+       corners. The OTA gain is at least 85.77 (ss_hot) dB.
    * - 9
      - medium
      - A fault reruns its row at every corner, and the transfer and settling
        rows cost 25 runs each.
      - Each sweep and transient kept short, faults aimed at short benches.
      - The CI run time, recorded in the README.
-     - ``.ci/run`` took 33 minutes on a clean clone.
+     - ``.ci/run`` took 29.8 minutes on a clean clone.
    * - 10
      - low
      - A pfet_01v8 input pair at a 0.1 V common mode leaves the OTA tail about
@@ -116,15 +117,15 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        source-drain voltage (see the design notes).
      - ``loop`` and ``correct`` at every corner. ``loop`` prints
        ``ota_gain_db``.
-     - The OTA gain is at least 85.79 (ss_hot) dB, and the correction is 10.52
-       to 15.15 mV over the corners.
+     - The OTA gain is at least 85.77 (ss_hot) dB, and the correction is 10.51
+       to 15.14 mV over the corners.
 .. generated: first table end
 
 Review after the first build
 ----------------------------
 
 .. generated: second table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit dbc4483db26c, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit cd8b0ba031c7, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -147,14 +148,14 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - The fault ``swapped_ota_inputs`` (OTA inputs swapped in a copy) must
        leave ``loop_stability`` without a value. ``loop`` at every corner.
      - The swapped-input fault is caught. The DC phase of the V-to-I loop
-       stays within -0.0185 (ff_hot) degrees of negative feedback.
+       stays within -0.01852 (ff_hot) degrees of negative feedback.
    * - 12
      - medium
      - The mirror's gate-line follower loop was held by no row, and the drawn
        field changes its load.
      - Locked row ``mirror_stability`` (60 degrees, every corner).
      - ``loop`` at every corner with the field extracted.
-     - The mirror loop's margin is 64.73 to 74.14 deg.
+     - The mirror loop's margin is 64.67 to 74.11 deg.
    * - 13
      - medium
      - A range change at code 200 threw the bridge voltage the wrong way by
@@ -166,8 +167,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        rows ``range_change`` and ``range_change_settling`` hold what the
        design reaches, and the aim of one coarse LSB stays pending.
      - ``range_change`` at every corner, both directions.
-     - The excursion is 1.482 to 3.299 mV (aim 0.1 mV, missed and pending) and
-       settling takes 8.006 to 17.86 us.
+     - The excursion is 1.47 to 3.248 mV (aim 0.1 mV, missed and pending) and
+       settling takes 8.037 to 17.84 us.
    * - 14
      - medium
      - The first corner pairing did not bound full scale (15.21 mV at ss with
@@ -175,7 +176,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - ss_cold pairs with low resistance and capacitance and ff_hot with high,
        in the lock.
      - Every row at the new corners.
-     - Coarse full scale is 10.52 to 15.15 mV at the new corners.
+     - Coarse full scale is 10.51 to 15.14 mV at the new corners.
    * - 15
      - low
      - The new pairing dropped the worst cases of start-up (ss, high
@@ -184,7 +185,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        ss with high resistance and -40 C in the crossings.
      - ``noise_temperature_ends``. ``make crossings`` (the Crossings
        document).
-     - Noise at both temperature ends is 0.6481 to 0.867 uV rms. The start-up
+     - Noise at both temperature ends is 0.6477 to 0.8667 uV rms. The start-up
        figure at the crossing is in the Crossings document.
    * - 16
      - medium
@@ -194,7 +195,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        unary cells.
      - The placement test. Full scale at every corner with the field
        extracted.
-     - Full scale with the field extracted is 10.52 to 15.15 mV. Tests: 171
+     - Full scale with the field extracted is 10.51 to 15.14 mV. Tests: 245
        passed.
    * - 17
      - medium
@@ -204,7 +205,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        tile pairs.
      - tests/test_placement.py: every unary cell's and the reference's
        centroid within 0.01 pitch of the core centre, binary offsets printed.
-     - Tests: 171 passed.
+     - Tests: 245 passed.
    * - 18
      - low
      - Gate poly along the columns would turn ring dummies and the spare into
@@ -223,8 +224,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        short ``model_transfer`` bench (about half a minute a corner) instead
        of the model's own transistor sweep.
      - The CI time in the README. ``transfer`` prints its time steps.
-     - ``.ci/run`` took 33 minutes. The transfer sweep takes 1.257e+04 time
-       steps (coarse) at tt. The model fault is caught.
+     - ``.ci/run`` took 29.8 minutes. The transfer sweep takes 2687 time steps
+       (coarse) at tt. The model fault is caught.
    * - 20
      - medium
      - No figure in the README or the review table named the commit of its
@@ -240,7 +241,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - Every bench feeds vref through 1 kOhm, standing for the reference's
        output.
      - Every bench. ``supply`` prints the vref load (``vref_load_ua``).
-     - The vref load is 3.566 uA at tt.
+     - The vref load is 3.561 uA at tt.
    * - 22
      - low
      - At sf and -40 C the V-to-I follower keeps 256 mV, not the 456 mV that
@@ -248,7 +249,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - The notes give the sf figure, and sf is in the crossings.
      - ``make crossings`` (the Crossings document). ``correct`` prints
        ``vds_follower_mv``.
-     - At the signed corners the follower keeps at least 467.8 (ss_cold) mV.
+     - At the signed corners the follower keeps at least 467.2 (ss_cold) mV.
        The sf figure is in the Crossings document.
 .. generated: second table end
 
@@ -262,8 +263,140 @@ are not built yet name their key in ``signoff/pending``, and ``make results``
 stops if that key is not on the list.
 
 .. generated: third table begin
-The table is written by ``make results`` from the first sign-off run that
-holds its rows.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit cd8b0ba031c7, signoff 1.6c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 22 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - 23
+     - high
+     - The fault planned against superposition (a unit on its neighbour's
+       track) cannot fail. Every steering pair adds its cell's current to one
+       side or the other, so a fault that only moves or crosses wires keeps
+       the output a sum of cell currents and the formed codes exact.
+       Exchanging gn0 with gn15 is no better.
+     - The transfer bench also applies codes 15, 85, 127, 170 and 255 directly
+       in each range and prints their largest difference from the formed
+       values (``superposition_check_lsb``, 0.02 LSB or less at the five
+       nominal corners). The planted fault makes one thermometer gate in a
+       copy of the decoder's transistor netlist take a lower-nibble bit.
+     - The fault ``thermometer_gate_takes_lower_bit`` in CI's fault check,
+       aimed at the row ``superposition_check``.
+     - The direct codes differ from their formed values by 0.0004928 to
+       0.002942 LSB, and the fault is caught.
+   * - 24
+     - high
+     - The CPU budget left out that a fault reruns its row at every corner. A
+       fault on the model bench reruns its five transistor sweeps, about 35
+       core-minutes, which would take CI past its 120 core-minutes.
+     - No fault is aimed at the model bench, and the budget counts the reruns
+       of every fault.
+     - ``.ci/run`` prints its core-minutes and wall minutes at its end.
+       ``ci_cpu`` stays in signoff/pending until a clean run uses 120
+       core-minutes or less.
+     - ``.ci/run`` used 57.4 core-minutes in 29.8 wall minutes on a clean
+       clone.
+   * - 25
+     - high
+     - An offset search that keeps a bit whenever the PGA output is above
+       mid-scale truncates. It ends one code below the cancellation point with
+       a residual of up to a whole step (1 + DNL LSB), so the 1 LSB residual
+       row would fail on a correct design.
+     - The search reads the ADC's code (``sample[11:0]`` with
+       ``sample_valid``) and rounds. A trial bit stays when the sample lies
+       beyond mid-scale offset by half the present range's step, about 7
+       counts coarse and 2 fine, which keeps the residual below about 0.9 LSB
+       at a DNL of 0.33.
+     - The search on the model over offsets on a grid finer than 0.1 fine LSB
+       and over mismatch draws that include the worst-DNL draw.
+     - Not built yet, pending as ``offset_search``.
+   * - 26
+     - high
+     - The assembly's LVS could never match. The schematic holds the project's
+       own 43-cell synthesis of the decoder, while the layout holds the flow's
+       49-cell routed netlist with its buffers.
+     - One gate netlist for every view. The benches' decoder SPICE is written
+       from the flow's final netlist, and its generator is committed with it.
+     - A test that the SPICE cell list equals the routed one (fill, tap and
+       decap cells aside), and LVS of the assembly.
+     - Not built yet, pending as ``assembly``.
+   * - 27
+     - medium
+     - A drawn block's own row cannot see its placement, because extraction is
+       capacitance only and SPICE mismatch has no position. A string or an OTA
+       quad drawn off centroid would pass, the planned steering row was a DC
+       drop that capacitance does not move, and a mirror row with a bench
+       capacitor would miss the follower and the field.
+     - A centroid test on each block's placement table (string, divider, input
+       quad). The steering row is ``steer_charge_fc``, the charge injected per
+       gate edge, at most 1.2 times its schematic value. The mirror row's deck
+       holds the extracted field and V-to-I follower in both ranges.
+     - tests/test_vi_placement.py on the string and divider of cz_vi, and the
+       row ``vi_ratio``. The row ``steer_charge_fc`` of cz_steer. The OTA quad
+       comes with ``cz_ota_drawn`` and the mirror row with
+       ``cz_mirror_drawn``.
+     - The coarse-to-fine ratio of cz_vi is 3.989 to 4.007 and the steering
+       charge is 0.9127 to 6.573 fC. Tests: 245 passed. The OTA quad and the
+       mirror row are pending as ``cz_ota_drawn`` and ``cz_mirror_drawn``.
+   * - 28
+     - low
+     - ``ota_offset_mv`` was planned at 3 mV, twice the 1.5 mV that the offset
+       budget gives the OTA.
+     - The row is 1.5 mV.
+     - The row ``ota_offset_mv`` of the drawn OTA's own configuration.
+     - Not built yet, pending as ``cz_ota_drawn``.
+   * - 29
+     - low
+     - The search's wait after a range change was sized from the typical 13
+       us, while the 20 us row measured 17.9 us at ff_hot.
+     - The wait is sized from the row's limit.
+     - The transistor search bench at ff_hot.
+     - A range change settles in 8.037 to 17.84 us. The search is pending as
+       ``offset_search``.
+   * - 30
+     - low
+     - The supply row is the DAC's own figure, but the bridge's offset follows
+       vdd while the correction follows vref. At 10 mV of offset an 18 mV
+       change of supply moves the residual by one coarse LSB.
+     - A datasheet note, and AB-1 reruns the search after a supply change.
+     - The supply bench and the datasheet.
+     - Not built yet, pending as ``supply_rejection``.
+   * - 31
+     - low
+     - Dropping a drawn block's estimated wire loads would also drop the route
+       loads between blocks (pbias, pcas, c0 to c18), which lie in no block.
+     - The route loads stay as estimates in the top netlist until the
+       assembly's extraction replaces them, and an estimate below its
+       extracted value is raised.
+     - The assembly's comparison of extracted route capacitance with the
+       estimates.
+     - Not built yet, pending as ``assembly``.
+   * - 32
+     - high
+     - On the model bench's own transistor sweep at b224584 (0.5 us a code),
+       forming every code from the 20 basis codes missed by up to 0.038 LSB
+       (fine, tt) and 0.057 LSB over the samples, and basis codes held 0.5 us
+       each left code 15 0.5 LSB off in the fine range. Both are settling
+       tails, not a failure of superposition, so a 0.02 LSB row on that sweep
+       would fail on a correct design.
+     - The transfer bench holds each applied code 4 us or more, and
+       ``superposition_check_lsb`` stays at 0.02 LSB. The model bench's
+       ``superposition_error_lsb`` row, 0.1 LSB, bounds its own sweep's tails,
+       and the settling bench also prints the fine range's full-scale settling
+       time.
+     - The rows ``superposition_check`` (five nominal corners) and
+       ``superposition_error`` (five corners), and the settling bench's
+       ``settle_fine_us``.
+     - The direct codes differ from their formed values by 0.0004928 to
+       0.002942 LSB, and the model sweep's codes by 0.01905 to 0.07588 LSB.
+       The fine range settles in 0.1394 to 0.1849 us at the corners.
 .. generated: third table end
 
 The OTA change

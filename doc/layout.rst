@@ -134,9 +134,11 @@ probed under a layout fault.
 Building and checking
 ---------------------
 
-``make layout`` writes ``build/layout/cz_array.mag``, its generated device cells
-and ``cz_array.gds`` in about a second. ``make picture`` renders the GDS into
-``doc/cz_array_layout.png`` with KLayout. ``signoff run signoff/cz_array.toml
+``make build/layout/cz_array.mag`` writes the field, its generated device
+cells and ``cz_array.gds`` in about a second (``make layout`` draws every
+block). The drawing procedures that the three block scripts share are in
+``layout/draw.tcl``. ``make doc/cz_array_layout.png`` renders the GDS with
+KLayout. ``signoff run signoff/cz_array.toml
 --only drc,lvs,pex,faults`` checks the layout, and ``signoff extract
 signoff/cz_array.toml cz_array`` writes ``build/extracted/cz_array.spice``.
 

@@ -1,4 +1,4 @@
-.. written by scripts/yield.py (make yield) at commit 82133d61942d, do not edit
+.. written by scripts/yield.py (make yield) at commit 319598278237 with uncommitted changes to README.md, doc/design_review.rst, scripts/results.py, do not edit
 
 Offset-correction yield
 =======================
@@ -33,11 +33,11 @@ The columns of failing draws count each requirement on its own, so a draw can ap
 =======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
 Corner   Draws  Yield (%)  Missing code  DNL fail  INL fail  Correction fail  DNL median  DNL largest  Nominal correction (mV)  Nominal DNL
 =======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
-tt       10000  100.00     0             0         0         0                0.1770      0.4409       12.462                   0.0108
-ss_cold  10000  99.95      0             5         0         0                0.2230      0.5489       15.154                   0.0164
-ss_hot   10000  100.00     0             0         0         0                0.1590      0.4266       10.681                   0.0102
-ff_cold  10000  99.93      0             7         0         0                0.2250      0.5752       14.921                   0.0119
-ff_hot   10000  100.00     0             0         0         0                0.1591      0.4158       10.515                   0.0081
+tt       10000  100.00     0             0         0         0                0.1771      0.4409       12.454                   0.0110
+ss_cold  10000  99.95      0             5         0         0                0.2229      0.5488       15.140                   0.0167
+ss_hot   10000  100.00     0             0         0         0                0.1590      0.4266       10.677                   0.0103
+ff_cold  10000  99.93      0             7         0         0                0.2249      0.5753       14.907                   0.0121
+ff_hot   10000  100.00     0             0         0         0                0.1591      0.4158       10.512                   0.0082
 =======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
 
 The spreads drawn at each corner, relative to the nominal current, were these.
@@ -55,21 +55,21 @@ ff_hot   1.494             1.596           1.000        0.1301              0.14
 Model against transistors
 -------------------------
 
-The whole DAC on transistors, with the field extracted, ran 20 fixed-seed mismatch samples at tt in the sign-off run whose values are in ``/work/ciclone7/build/signoff/catchzero/spec/values.csv`` (signoff 1.6c, checkout at commit 91c7d0095593). All 22 committed circuit and bench files that its report hashes equal those of this commit.
+The whole DAC on transistors, with the field extracted, ran 20 fixed-seed mismatch samples at tt in the sign-off run whose values are in ``/tmp/ci_clone/build/signoff/catchzero/spec/values.csv`` (signoff 1.6c, checkout at commit cd8b0ba031c7). All 23 committed circuit and bench files that its report hashes equal those of this commit.
 
 The table holds each sample's largest \|DNL\| in LSB against the model's 10,000 draws at tt. The last column is the share of draws above the largest transistor sample.
 
 ===========  ===================  =============  ================  ==========  ====================  ==============  ===============
 Range        Median, transistors  Median, model  90%, transistors  90%, model  Largest, transistors  Largest, model  Model above (%)
 ===========  ===================  =============  ================  ==========  ====================  ==============  ===============
-coarse       0.1707               0.1664         0.2891            0.2407      0.3062                0.4102          1.25
-fine         0.1891               0.1770         0.3151            0.2554      0.3262                0.4409          1.16
-worse range  0.1891               0.1770         0.3151            0.2554      0.3262                0.4409          1.16
+coarse       0.1526               0.1664         0.2246            0.2407      0.2551                0.4104          6.75
+fine         0.1613               0.1771         0.2343            0.2554      0.2759                0.4409          5.81
+worse range  0.1613               0.1771         0.2343            0.2554      0.2759                0.4409          5.81
 ===========  ===================  =============  ================  ==========  ====================  ==============  ===============
 
-The coarse full scale, V(255), had a spread (one standard deviation) of 0.0540 mV over the transistor samples and 0.0169 mV over the model draws at tt. The least nominal correction is 10.515 mV at ff_hot, 9.6 times the transistor spread above the limit.
+The coarse full scale, V(255), had a spread (one standard deviation) of 0.0729 mV over the transistor samples and 0.0169 mV over the model draws at tt. The least nominal correction is 10.512 mV at ff_hot, 7.0 times the transistor spread above the limit.
 
 Run
 ---
 
-The figures come from commit 82133d61942d with ``python3 scripts/yield.py --values /work/ciclone7/build/signoff/catchzero/spec/values.csv``, which took 5.1 minutes with at most 2 simulations at a time.
+The figures come from commit 319598278237 with uncommitted changes to README.md, doc/design_review.rst, scripts/results.py with ``python3 scripts/yield.py --values /tmp/ci_clone/build/signoff/catchzero/spec/values.csv``, which took 5.2 minutes with at most 2 simulations at a time.

@@ -67,68 +67,73 @@ and maximum figures, and `doc/yield.rst` gives the model's offset-correction
 yield.
 
 <!-- generated: results begin -->
-Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit dbc4483db26c, signoff 1.6c. `.ci/run` took 33 minutes on a clean clone.
+Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit cd8b0ba031c7, signoff 1.6c. `.ci/run` took 29.8 minutes and used 57.4 core-minutes on 2 cores on a clean clone.
 
 | Configuration | Row | Verdict | Worst, limit and where |
 |---|---|---|---|
-| catchzero | correction_typical | pass | 12.4621 mV (at least 12.2, at most 13.3) at tt |
-| catchzero | correction | pass | 10.5155 mV (at least 10) at ff_hot; 5 values from 10.515 to 15.154 |
+| catchzero | correction_typical | pass | 12.4545 mV (at least 12.2, at most 13.3) at tt |
+| catchzero | correction | pass | 10.5117 mV (at least 10) at ff_hot; 5 values from 10.512 to 15.14 |
 | catchzero | no_missing_codes | pass | 0 codes (at most 0) at tt sample 1; 20 values from 0 to 0 |
-| catchzero | dnl_coarse | pass | 0.30617 LSB (at most 0.5) at tt sample 18; 20 values from 0.098514 to 0.30617 |
-| catchzero | dnl_fine | pass | 0.326247 LSB (at most 0.5) at tt sample 18; 20 values from 0.08662 to 0.32625 |
-| catchzero | inl_coarse | pass | 0.38341 LSB (at most 1) at tt sample 20; 20 values from 0.15867 to 0.38341 |
-| catchzero | inl_fine | pass | 0.410322 LSB (at most 1) at tt sample 6; 20 values from 0.1703 to 0.41032 |
-| catchzero | full_scale_positive | pass | 12.3583 mV (at least 10, at most 16) at tt sample 18; 20 values from 12.358 to 12.572 |
-| catchzero | full_scale_negative | pass | -12.3583 mV (at least -16, at most -10) at tt sample 18; 20 values from -12.571 to -12.358 |
-| catchzero | range_ratio | pass | 3.9892 (at least 3.96, at most 4.04) at tt sample 6; 20 values from 3.9892 to 4.0049 |
-| catchzero | settling | pass | 0.1359 us (at most 5) at tt sample 13; 20 values from 0.0938 to 0.1359 |
-| catchzero | noise | pass | 0.76387 uV rms (at most 1) at ss_cold; 5 values from 0.72897 to 0.76387 |
-| catchzero | supply_current | pass | 26.0637 uA (at most 40) at tt |
-| catchzero | loop_stability | pass | 74.184 deg (at least 60) at ff_cold; 5 values from 74.184 to 90.784 |
-| catchzero | mirror_stability | pass | 64.7301 deg (at least 60) at ss_cold; 5 values from 64.73 to 74.136 |
-| catchzero | startup | pass | 33.3041 us (at most 100) at ff_hot; 5 values from 22.363 to 33.304 |
-| catchzero | model_agreement | pass | 0.055516 LSB (at most 0.25) at ff_hot; 5 values from 0.0061592 to 0.055516 |
+| catchzero | dnl_coarse | pass | 0.255069 LSB (at most 0.5) at tt sample 9; 20 values from 0.078678 to 0.25507 |
+| catchzero | dnl_fine | pass | 0.275891 LSB (at most 0.5) at tt sample 9; 20 values from 0.089912 to 0.27589 |
+| catchzero | inl_coarse | pass | 0.401213 LSB (at most 1) at tt sample 20; 20 values from 0.10926 to 0.40121 |
+| catchzero | inl_fine | pass | 0.434921 LSB (at most 1) at tt sample 20; 20 values from 0.12156 to 0.43492 |
+| catchzero | full_scale_positive | pass | 12.3342 mV (at least 10, at most 16) at tt sample 6; 20 values from 12.334 to 12.582 |
+| catchzero | full_scale_negative | pass | -12.3342 mV (at least -16, at most -10) at tt sample 6; 20 values from -12.582 to -12.334 |
+| catchzero | range_ratio | pass | 3.98912 (at least 3.96, at most 4.04) at tt sample 6; 20 values from 3.9891 to 4.0063 |
+| catchzero | settling | pass | 0.13564 us (at most 5) at tt sample 20; 20 values from 0.11469 to 0.13564 |
+| catchzero | noise | pass | 0.763329 uV rms (at most 1) at ss_cold; 5 values from 0.72881 to 0.76333 |
+| catchzero | supply_current | pass | 25.9792 uA (at most 40) at tt |
+| catchzero | loop_stability | pass | 74.7822 deg (at least 60) at ff_cold; 5 values from 74.782 to 91.161 |
+| catchzero | mirror_stability | pass | 64.6685 deg (at least 60) at ss_cold; 5 values from 64.668 to 74.106 |
+| catchzero | startup | pass | 33.2149 us (at most 100) at ff_hot; 5 values from 19.077 to 33.215 |
+| catchzero | model_agreement | pass | 0.0581755 LSB (at most 0.25) at ff_hot; 5 values from 0.019498 to 0.058175 |
 | catchzero | decoder_bench | pass | 0 (at most 0) at tt |
 | catchzero | decoder_reset | pass | 0 (at most 0) at tt |
 | catchzero | decoder_routing | pass | 0 (at most 0) at tt |
 | catchzero | decoder_setup | pass | 57.0225 ns (at least 0) at tt |
 | catchzero | decoder_hold | pass | 0.4083 ns (at least 0) at tt |
 | catchzero | no_missing_codes_corners | pass | 0 codes (at most 0) at tt; 5 values from 0 to 0 |
-| catchzero | dnl_coarse_corners | pass | 0.0291202 LSB (at most 0.5) at ff_hot; 5 values from 0.019285 to 0.02912 |
-| catchzero | dnl_fine_corners | pass | 0.0613267 LSB (at most 0.5) at ff_hot; 5 values from 0.015511 to 0.061327 |
-| catchzero | inl_coarse_corners | pass | 0.0241784 LSB (at most 1) at ff_hot; 5 values from 0.0121 to 0.024178 |
-| catchzero | inl_fine_corners | pass | 0.0557001 LSB (at most 1) at ff_hot; 5 values from 0.016261 to 0.0557 |
-| catchzero | full_scale_positive_corners | pass | 10.5155 mV (at least 10, at most 16) at ff_hot; 5 values from 10.515 to 15.155 |
-| catchzero | full_scale_negative_corners | pass | -10.5155 mV (at least -16, at most -10) at ff_hot; 5 values from -15.154 to -10.515 |
-| catchzero | range_ratio_corners | pass | 3.99902 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.999 to 3.9993 |
-| catchzero | settling_corners | pass | 0.14881 us (at most 5) at ff_hot; 5 values from 0.12244 to 0.14881 |
-| catchzero | noise_temperature_ends | pass | 0.86703 uV rms (at most 1) at ss_cold temp=85; 10 values from 0.64805 to 0.86703 |
-| catchzero | range_change | pass | 3.29866 mV (at most 3.5) at ff_cold; 5 values from 1.4821 to 3.2987 |
-| catchzero | range_change_settling | pass | 17.8561 us (at most 20) at ff_hot; 5 values from 8.0063 to 17.856 |
-| catchzero | model_dnl_coarse | pass | 0.0211365 LSB (at most 0.5) at ss_cold; 5 values from 0.011665 to 0.021136 |
-| catchzero | model_dnl_fine | pass | 0.0120007 LSB (at most 0.5) at ss_cold; 5 values from 0.009359 to 0.012001 |
-| catchzero | model_inl_coarse | pass | 0.0160227 LSB (at most 1) at ss_cold; 5 values from 0.0081113 to 0.016023 |
-| catchzero | model_inl_fine | pass | 0.00804783 LSB (at most 1) at ss_cold; 5 values from 0.0063447 to 0.0080478 |
-| catchzero | model_range_ratio | pass | 3.99915 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.9992 to 3.9995 |
-| catchzero | major_carry_glitch | pass | 48.4477 pV s (at most 60) at ff_hot; 5 values from 1.3234 to 48.448 |
-| catchzero | startup_fast_ramp | pass | 37.4164 us (at most 50) at ff_hot; 5 values from 22.784 to 37.416 |
-| catchzero | startup_slow_ramp | pass | 5.691 us (at most 10) at ff_hot; 5 values from 0.857 to 5.691 |
-| catchzero | vref_tracking | pass | 69.4787 ppm (at most 1000) at ss_hot; 5 values from 15.781 to 69.479 |
-| catchzero | vref_load | pass | 4.69699 uA (at most 6) at ss_cold; 5 values from 3.3982 to 4.697 |
+| catchzero | dnl_coarse_corners | pass | 0.0170976 LSB (at most 0.5) at ss_cold; 5 values from 0.0085145 to 0.017098 |
+| catchzero | dnl_fine_corners | pass | 0.0101042 LSB (at most 0.5) at ff_cold; 5 values from 0.0074761 to 0.010104 |
+| catchzero | inl_coarse_corners | pass | 0.0164273 LSB (at most 1) at ss_cold; 5 values from 0.00817 to 0.016427 |
+| catchzero | inl_fine_corners | pass | 0.00910929 LSB (at most 1) at ff_cold; 5 values from 0.0061807 to 0.0091093 |
+| catchzero | full_scale_positive_corners | pass | 10.5116 mV (at least 10, at most 16) at ff_hot; 5 values from 10.512 to 15.14 |
+| catchzero | full_scale_negative_corners | pass | -10.5117 mV (at least -16, at most -10) at ff_hot; 5 values from -15.14 to -10.512 |
+| catchzero | range_ratio_corners | pass | 3.99898 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.999 to 3.9993 |
+| catchzero | settling_corners | pass | 0.152285 us (at most 5) at ff_hot; 5 values from 0.1259 to 0.15229 |
+| catchzero | superposition_check | pass | 0.00294235 LSB (at most 0.02) at ff_hot; 5 values from 0.00049278 to 0.0029423 |
+| catchzero | superposition_error | pass | 0.0758763 LSB (at most 0.1) at ss_hot; 5 values from 0.01905 to 0.075876 |
+| catchzero | noise_temperature_ends | pass | 0.866715 uV rms (at most 1) at ss_cold temp=85; 10 values from 0.64772 to 0.86672 |
+| catchzero | range_change | pass | 3.24808 mV (at most 3.5) at ff_cold; 5 values from 1.4699 to 3.2481 |
+| catchzero | range_change_settling | pass | 17.8442 us (at most 20) at ff_hot; 5 values from 8.0373 to 17.844 |
+| catchzero | model_dnl_coarse | pass | 0.0217928 LSB (at most 0.5) at ss_cold; 5 values from 0.012667 to 0.021793 |
+| catchzero | model_dnl_fine | pass | 0.0124257 LSB (at most 0.5) at ss_cold; 5 values from 0.0098736 to 0.012426 |
+| catchzero | model_inl_coarse | pass | 0.0162785 LSB (at most 1) at ss_cold; 5 values from 0.0081535 to 0.016279 |
+| catchzero | model_inl_fine | pass | 0.00844457 LSB (at most 1) at ss_cold; 5 values from 0.0069283 to 0.0084446 |
+| catchzero | model_range_ratio | pass | 3.99913 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.9991 to 3.9994 |
+| catchzero | major_carry_glitch | pass | 51.8827 pV s (at most 60) at ff_hot; 5 values from 6.1601 to 51.883 |
+| catchzero | startup_fast_ramp | pass | 37.3678 us (at most 50) at ff_hot; 5 values from 22.804 to 37.368 |
+| catchzero | startup_slow_ramp | pass | 5.594 us (at most 10) at ff_hot; 5 values from 0.868 to 5.594 |
+| catchzero | vref_tracking | pass | 71.7468 ppm (at most 1000) at ss_hot; 5 values from 15.796 to 71.747 |
+| catchzero | vref_load | pass | 4.68805 uA (at most 6) at ss_cold; 5 values from 3.3935 to 4.688 |
 | cz_array | array_dnl | pass | 0.336641 LSB (at most 0.5) at tt sample 11; 20 values from 0.10782 to 0.33664 |
 | cz_array | array_dnl_corners | pass | 0.01613 LSB (at most 0.5) at ss_cold; 5 values from 0.0079973 to 0.01613 |
+| cz_steer | steer_charge_fc | pass | 6.57286 fC (at most 7.25) at ff_hot; 5 values from 0.91274 to 6.5729 |
+| cz_vi | vi_ratio | pass | 3.98868 (at least 3.98, at most 4.02) at tt sample 6; 20 values from 3.9887 to 4.0066 |
+| cz_vi | vi_ratio_corners | pass | 3.99905 (at least 3.98, at most 4.02) at ss_hot; 5 values from 3.999 to 3.9993 |
 
 | Configuration | Check | Verdict | Items |
 |---|---|---|---|
-| catchzero | lock | pass | files: pass; limits: pass |
+| catchzero | lock | n/a |  |
 | catchzero | logic | n/a |  |
 | catchzero | liberty | n/a |  |
 | catchzero | arcs | n/a |  |
 | catchzero | reference | n/a |  |
 | catchzero | rebuilt | pass | xschem/cz_mirror.sch: pass; xschem/cz_mirror.sym: pass; xschem/cz_array.sch: pass; xschem/cz_array.sym: pass; xschem/cz_steer.sch: pass; xschem/cz_steer.sym: pass |
 | catchzero | goals | n/a |  |
-| catchzero | faults | pass | thermometer_off_by_one: pass; swapped_sense_taps: pass; swapped_ota_inputs: pass; binary_cell_unit_short: pass |
-| cz_array | lock | pass | files: pass; limits: pass |
+| catchzero | faults | pass | swapped_sense_taps: pass; swapped_ota_inputs: pass; binary_cell_unit_short: pass; thermometer_off_by_one: pass; thermometer_gate_takes_lower_bit: pass |
+| cz_array | lock | n/a |  |
 | cz_array | drc | pass | cz_array: pass |
 | cz_array | lvs | pass | cz_array: pass |
 | cz_array | pex | pass | cz_array: pass |
@@ -136,11 +141,31 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | cz_array | rebuilt | n/a |  |
 | cz_array | goals | n/a |  |
 | cz_array | faults | pass | unit_on_neighbour_track: pass |
+| cz_steer | lock | n/a |  |
+| cz_steer | drc | pass | cz_steer: pass |
+| cz_steer | lvs | pass | cz_steer: pass |
+| cz_steer | pex | pass | cz_steer: pass |
+| cz_steer | lef | n/a |  |
+| cz_steer | rebuilt | n/a |  |
+| cz_steer | goals | n/a |  |
+| cz_steer | faults | n/a |  |
+| cz_vi | lock | n/a |  |
+| cz_vi | drc | pass | cz_vi: pass |
+| cz_vi | lvs | pass | cz_vi: pass |
+| cz_vi | pex | pass | cz_vi: pass |
+| cz_vi | lef | n/a |  |
+| cz_vi | rebuilt | n/a |  |
+| cz_vi | goals | n/a |  |
+| cz_vi | faults | n/a |  |
 
 | Configuration | Figure | Value |
 |---|---|---|
 | cz_array | cz_array.area_um2 | 37587.6 |
 | cz_array | cz_array.wiring_fF | 10607.1 |
+| cz_steer | cz_steer.area_um2 | 515.04 |
+| cz_steer | cz_steer.wiring_fF | 119.82 |
+| cz_vi | cz_vi.area_um2 | 10236.1 |
+| cz_vi | cz_vi.wiring_fF | 202.446 |
 <!-- generated: results end -->
 
 ## Pins
