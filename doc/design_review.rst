@@ -13,7 +13,7 @@ Review of the plan
 ------------------
 
 .. generated: first table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit cd8b0ba031c7, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit c11598e954d6, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        rows cost 25 runs each.
      - Each sweep and transient kept short, faults aimed at short benches.
      - The CI run time, recorded in the README.
-     - ``.ci/run`` took 29.8 minutes on a clean clone.
+     - ``.ci/run`` took 27.9 minutes on a clean clone.
    * - 10
      - low
      - A pfet_01v8 input pair at a 0.1 V common mode leaves the OTA tail about
@@ -125,7 +125,7 @@ Review after the first build
 ----------------------------
 
 .. generated: second table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit cd8b0ba031c7, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit c11598e954d6, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +224,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        short ``model_transfer`` bench (about half a minute a corner) instead
        of the model's own transistor sweep.
      - The CI time in the README. ``transfer`` prints its time steps.
-     - ``.ci/run`` took 29.8 minutes. The transfer sweep takes 2687 time steps
+     - ``.ci/run`` took 27.9 minutes. The transfer sweep takes 2687 time steps
        (coarse) at tt. The model fault is caught.
    * - 20
      - medium
@@ -263,7 +263,7 @@ are not built yet name their key in ``signoff/pending``, and ``make results``
 stops if that key is not on the list.
 
 .. generated: third table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit cd8b0ba031c7, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit c11598e954d6, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +301,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - ``.ci/run`` prints its core-minutes and wall minutes at its end.
        ``ci_cpu`` stays in signoff/pending until a clean run uses 120
        core-minutes or less.
-     - ``.ci/run`` used 57.4 core-minutes in 29.8 wall minutes on a clean
+     - ``.ci/run`` used 53.5 core-minutes in 27.9 wall minutes on a clean
        clone.
    * - 25
      - high

@@ -537,3 +537,9 @@ to more than the run's 57.4 core-minutes. The faults rerun 18 runs in all.
      - 0.5
 
 In all, 66.2 core-minutes in 186 runs, 18 of them fault reruns (the command's last line).
+
+The last run, ``.ci/run`` on a clean clone of commit c11598e (the settling
+bench's fine-range figures under names of their own) with the same two
+cores, used 53.5 core-minutes in 27.9 wall minutes and passed, and the same
+command over its folders gives 63.0 core-minutes in 186 runs, 18 of them
+fault reruns.

@@ -1,4 +1,4 @@
-.. written by scripts/yield.py (make yield) at commit 319598278237 with uncommitted changes to README.md, doc/design_review.rst, scripts/results.py, do not edit
+.. written by scripts/yield.py (make yield) at commit d7d6fb1b7cae with uncommitted changes to README.md, doc/design_review.rst, do not edit
 
 Offset-correction yield
 =======================
@@ -55,7 +55,7 @@ ff_hot   1.494             1.596           1.000        0.1301              0.14
 Model against transistors
 -------------------------
 
-The whole DAC on transistors, with the field extracted, ran 20 fixed-seed mismatch samples at tt in the sign-off run whose values are in ``/tmp/ci_clone/build/signoff/catchzero/spec/values.csv`` (signoff 1.6c, checkout at commit cd8b0ba031c7). All 23 committed circuit and bench files that its report hashes equal those of this commit.
+The whole DAC on transistors, with the field extracted, ran 20 fixed-seed mismatch samples at tt in the sign-off run whose values are in ``/tmp/ci_clone2/build/signoff/catchzero/spec/values.csv`` (signoff 1.6c, checkout at commit c11598e954d6). All 23 committed circuit and bench files that its report hashes equal those of this commit.
 
 The table holds each sample's largest \|DNL\| in LSB against the model's 10,000 draws at tt. The last column is the share of draws above the largest transistor sample.
 
@@ -72,4 +72,4 @@ The coarse full scale, V(255), had a spread (one standard deviation) of 0.0729 m
 Run
 ---
 
-The figures come from commit 319598278237 with uncommitted changes to README.md, doc/design_review.rst, scripts/results.py with ``python3 scripts/yield.py --values /tmp/ci_clone/build/signoff/catchzero/spec/values.csv``, which took 5.2 minutes with at most 2 simulations at a time.
+The figures come from commit d7d6fb1b7cae with uncommitted changes to README.md, doc/design_review.rst with ``python3 scripts/yield.py --values /tmp/ci_clone2/build/signoff/catchzero/spec/values.csv``, which took 5.3 minutes with at most 2 simulations at a time.

@@ -67,7 +67,7 @@ and maximum figures, and `doc/yield.rst` gives the model's offset-correction
 yield.
 
 <!-- generated: results begin -->
-Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit cd8b0ba031c7, signoff 1.6c. `.ci/run` took 29.8 minutes and used 57.4 core-minutes on 2 cores on a clean clone.
+Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit c11598e954d6, signoff 1.6c. `.ci/run` took 27.9 minutes and used 53.5 core-minutes on 2 cores on a clean clone.
 
 | Configuration | Row | Verdict | Worst, limit and where |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # catchzero datasheet
 
-Written by `make datasheet` (scripts/datasheet.py and scripts/plots.py) from the sign-off run of `.ci/run` at commit cd8b0ba031c7, signoff 1.6c.
+Written by `make datasheet` (scripts/datasheet.py and scripts/plots.py) from the sign-off run of `.ci/run` at commit c11598e954d6, signoff 1.6c.
 
 catchzero is an 8-bit differential current-steering DAC that cancels the
 offset of a resistive pressure bridge ahead of the gain-40 PGA of the AB-1
@@ -204,7 +204,7 @@ and the histogram gives each draw's largest DNL of the worse range.
 | ff_cold | 10000 | 99.93 % | 0 | 7 | 0 | 0 | 0.2249 LSB | 0.5753 LSB |
 | ff_hot | 10000 | 100 % | 0 | 0 | 0 | 0 | 0.1591 LSB | 0.4158 LSB |
 
-The yield files say: written by scripts/yield.py (make yield), do not edit. commit 319598278237 with uncommitted changes to README.md, doc/design_review.rst, scripts/results.py. command: python3 scripts/yield.py --values /tmp/ci_clone/build/signoff/catchzero/spec/values.csv.
+The yield files say: written by scripts/yield.py (make yield), do not edit. commit d7d6fb1b7cae with uncommitted changes to README.md, doc/design_review.rst. command: python3 scripts/yield.py --values /tmp/ci_clone2/build/signoff/catchzero/spec/values.csv.
 
 ![Largest DNL of each draw](datasheet_yield_dnl.png)
 
