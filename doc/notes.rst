@@ -395,6 +395,17 @@ and the netlist now holds the extracted cz_vi (with twice as many resistors)
 and cz_steer. The worst DNL moved from sample 18 (0.306 LSB coarse) to
 sample 9 (0.255 LSB), and sample 18 now reads 0.225 LSB.
 
+Settling figures under one name in both ranges
+----------------------------------------------
+
+The first settling bench with the fine range measured both ranges in one
+loop, so its measures (``v_full``, ``half_lsb_uv`` and the rest) were printed
+twice under the same names. The rows were not touched, since ``settle_us``
+and ``settle_fine_us`` came out once each, but the datasheet took the fine
+range's final value for the coarse waveform and its settling plot showed
+only the step (``make datasheet`` on the run of ``.ci/run`` at cd8b0ba). The
+fine range's measures now have names of their own.
+
 CPU on two cores
 ----------------
 
