@@ -7,7 +7,7 @@ from pathlib import Path
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 SCRIPT = "scripts/gen_array.py"
 
-UNIT_W = 2
+UNIT_W = 1.25
 UNIT_L = 16
 CASCODE_L = 0.5
 CASCODE_W_PER_UNIT = 0.5
@@ -145,6 +145,15 @@ def cascode(sheet, name, x, y, units, source, drain):
     sheet.mos("pfet_01v8", name, x, y, width, CASCODE_L, fingers, drain, "pcas", source, "vdd")
 
 
+def stack(sheet, suffix, x, y, units, drain, inner):
+    """One unit or a bus of units, each a source-side and a drain-side device in series."""
+    bus = "" if units == 1 else f"[{units - 1}:0]"
+    sheet.mos("pfet_01v8", f"Msource{suffix}{bus}", x, y, UNIT_W, UNIT_L, 1,
+              f"{inner}{bus}", "pbias", "vdd", "vdd")
+    sheet.mos("pfet_01v8", f"Mdrain{suffix}{bus}", x + 400, y, UNIT_W, UNIT_L, 1,
+              drain, "pbias", f"{inner}{bus}", "vdd")
+
+
 def array(folder):
     cells = cell_units()
     sheet = Schematic()
@@ -152,33 +161,35 @@ def array(folder):
             + [(f"c{i}", "out") for i in range(len(cells))])
     sheet.pins(pins)
 
-    sheet.text("2/16 unit, 32 um^2, keeps the fine-range current sigma near 2 %", 0, -200)
-    sheet.text("0.5 um of cascode width per unit holds the current density of the reference", 600, -200)
+    sheet.text(f"unit: two {number(UNIT_W)}/{number(UNIT_L)} in series, both gates on pbias", 0, -260)
+    sheet.text("the kit bins pfet_01v8 only up to L 20 um, so the long unit is a stack", 0, -230)
+    sheet.text("the stack's higher gm/ID lowers the current spread at the same gate area", 0, -200)
+    sheet.text("0.5 um of cascode width per unit holds the current density of the reference", 600, -170)
 
     # current cells
     for index, units in enumerate(cells):
         y = 200 * index
-        drain = f"drain{index}"
-        name = f"Munit{index}" if units == 1 else f"Munit{index}[{units - 1}:0]"
         sheet.text(f"cell {index}, {units} units", -300, y - 10)
-        sheet.mos("pfet_01v8", name, 0, y, UNIT_W, UNIT_L, 1, drain, "pbias", "vdd", "vdd")
-        cascode(sheet, f"Mcas{index}", 400, y, units, drain, f"c{index}")
+        stack(sheet, f"{index}", 0, y, units, f"drain{index}", f"inner{index}")
+        cascode(sheet, f"Mcas{index}", 800, y, units, f"drain{index}", f"c{index}")
 
     # reference units, the mirror input
     y = 200 * len(cells) + 200
     sheet.text("reference, 128 units into the mirror input", -300, y - 10)
-    sheet.mos("pfet_01v8", f"Mref[{REFERENCE_UNITS - 1}:0]", 0, y, UNIT_W, UNIT_L, 1, "dref", "pbias", "vdd", "vdd")
+    stack(sheet, "ref", 0, y, REFERENCE_UNITS, "dref", "inner_ref")
     per_cascode = REFERENCE_UNITS // REFERENCE_CASCODES
     width = CASCODE_W_PER_UNIT * per_cascode
     fingers = max(1, round(width / CASCODE_FINGER_W))
-    sheet.mos("pfet_01v8", f"Mcasref[{REFERENCE_CASCODES - 1}:0]", 400, y, width, CASCODE_L, fingers,
+    sheet.mos("pfet_01v8", f"Mcasref[{REFERENCE_CASCODES - 1}:0]", 800, y, width, CASCODE_L, fingers,
               "in", "pcas", "dref", "vdd")
 
-    # dummies
+    # dummies, both devices of every stack on vdd
     y += 300
     sheet.text("84 ring dummies around the 16 x 24 core and the spare site", -300, y - 10)
-    sheet.mos("pfet_01v8", f"Mdummy[{RING_DUMMIES + SPARE_UNITS - 1}:0]", 0, y, UNIT_W, UNIT_L, 1,
-              "vdd", "vdd", "vdd", "vdd")
+    count = RING_DUMMIES + SPARE_UNITS
+    for side, x in (("source", 0), ("drain", 400)):
+        sheet.mos("pfet_01v8", f"Mdummy_{side}[{count - 1}:0]", x, y, UNIT_W, UNIT_L, 1,
+                  "vdd", "vdd", "vdd", "vdd")
 
     sheet.write(folder / "cz_array.sch")
     write_symbol(folder / "cz_array.sym", pins)
