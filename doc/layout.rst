@@ -3,11 +3,17 @@ Current-cell field layout
 
 The current-cell field (``cz_array``) is drawn in Magic by
 ``layout/cz_array.tcl``, which reads the owner of every unit site from
-``layout/cz_array.placement``. The core holds 384 pfet_01v8 units (W 2 um,
-L 16 um) in 16 rows and 24 columns: 255 cell units, the 128 reference units of
-the mirror input and one spare. A ring of 84 dummies surrounds the core, and the
-19 cell cascodes and 8 reference cascodes sit at the right edge. The kit's
-device generator draws every transistor, and the script draws the wiring.
+``layout/cz_array.placement``. The core holds 384 units in 16 rows and 24
+columns: 255 cell units, the 128 reference units of the mirror input and one
+spare. A unit is a series stack of two pfet_01v8 (W 1.25 um, L 16 um each, the
+width one variable ``unit_w`` in the script), both gates on pbias: a
+source-side device from vdd to an inner node and a drain-side device from that
+node to the cell's drain. The kit's combined models bin pfet_01v8 only up to
+L 20 um, so the long unit is two devices, each with its own poly gate, and it
+extracts as two devices of L 16 um. A ring of 84 dummy stacks surrounds the
+core, and the 19 cell cascodes and 8 reference cascodes sit at the right edge.
+The kit's device generator draws every transistor, and the script draws the
+wiring. The field is 99.75 um by 619.04 um, 61,749 um^2.
 
 .. image:: cz_array_layout.png
    :alt: cz_array layout, core with dummy ring at left, collectors and cascodes at right
@@ -49,10 +55,13 @@ binary offsets.
    * - cell 18
      - +0.5, -0.5
 
-Units are turned so that L runs up the rows, which makes a row 17.4 um tall and
-a column 3.0 um wide. Source and drain alternate from row to row, and a site
-and its mirror site sit in rows of opposite direction, so every unary cell has
-8 units conducting up and 8 conducting down.
+Units are turned so that L runs up the rows, and the two devices of a stack sit
+end to end in one column, their diffusions 0.3 um apart. That makes a row
+34.28 um tall (two device lengths, the gap and the vdd rail or the drain gap)
+and a column 2.25 um wide (the diffusion and 1 um for the gate strip and the
+spacing to the next unit). Source and drain alternate from row to row, and a
+site and its mirror site sit in rows of opposite direction, so every unary cell
+has 8 units conducting up and 8 conducting down.
 
 Wiring
 ------
@@ -62,13 +71,21 @@ the sources of rows 0 and 1 (counting the bottom ring row as 0), 2 and 3, and
 so on, face to face, and a metal1 vdd rail between them joins both rows. The
 drains of the other row pairs face each other with nothing between them.
 
-Every core row carries 21 metal2 lines over the unit gates at a 0.6 um pitch:
-one drain track for each of the 19 cells and one for dref, with pbias in the
-middle. A unit reaches its own drain track through a metal1 stub from its drain
-strip and one via, and its gate reaches the pbias line through a via on its gate
-strip. Every track runs over the whole row, so each drain net picks up the same
-wiring in every row. At the right edge, one vertical metal3 collector for each
-drain net picks up its 16 tracks and feeds its cascodes through a metal4 link.
+Inside a unit, a metal1 strap across the gap between the two devices joins the
+source-side device's drain strip to the drain-side device's source strip. That
+is the inner node, which stays inside the unit and has no track. Beside the
+strap, a short metal1 link joins the two gate strips.
+
+Every core row carries 21 metal2 lines over the gates of its drain-side devices
+at a 0.6 um pitch: one drain track for each of the 19 cells and one for dref,
+with pbias in the middle. The drain-side device is the lower one in even rows
+and the upper one in odd rows, so the tracks move with it, and no drain stub
+crosses the inner strap. A unit reaches its own drain track through a metal1
+stub from its drain strip and one via, and its gates reach the pbias line
+through one via on the drain-side gate strip. Every track runs over the whole
+row, so each drain net picks up the same wiring in every row. At the right
+edge, one vertical metal3 collector for each drain net picks up its 16 tracks
+and feeds its cascodes through a metal4 link.
 
 .. list-table::
    :header-rows: 1
@@ -90,9 +107,10 @@ drain net picks up its 16 tracks and feeds its cascodes through a metal4 link.
 
 No poly or metal runs from one site to the next, apart from vdd and the metal2
 lines that pass over without a via. A dummy therefore never picks up pbias or a
-drain (finding 18 of the design review). Each dummy and the spare have their
-drain strapped to their source and their gate tied to both, all on vdd, which
-LVS drops as shorted dummies.
+drain (finding 18 of the design review). Each dummy stack and the spare have
+their drain, inner node and source strapped together and both gates tied to
+them, all on vdd, so each of their two devices has every terminal on vdd, as
+the schematic's Mdummy_source and Mdummy_drain have.
 
 The n-tap columns sit outside each ring column and in a gap widened by 1.2 um
 between tile columns, because Magic's full rules require every p-diffusion to

@@ -5,23 +5,47 @@ set sites [read_placement [pwd]/layout/cz_array.placement]
 source [pwd]/layout/draw.tcl
 open_cell cz_array
 
-# Unit after a 90 degree clockwise turn, in um from its origin: diffusion from
-# x = -1.18 to 0.82, source and drain strips across its ends out to |y| = 8.26,
-# gate strip at x = 1.025 to 1.255 up to |y| = 7.98.
-set unit [make_device pfet_01v8 {w 2 l 16 nf 1 guard 0 topc 1 botc 0}]
+# A unit is a series stack of two pfet_01v8 of W unit_w and L unit_l (as
+# scripts/gen_array.py sizes them), both gates on pbias: a source-side device
+# from vdd to an inner node and a drain-side device from that node to the
+# cell's drain track. Each device is the kit's generated cell, turned 90 degrees
+# clockwise so that L runs along y. Turned, in um from its origin: diffusion
+# from x = unit_x - unit_w / 2 to unit_x + unit_w / 2, a source or drain strip
+# of metal1 across each end from |y| = unit_l / 2 + 0.03 to unit_l / 2 + 0.26
+# (diffusion to unit_l / 2 + 0.29), and a metal1 gate strip from
+# x = unit_x + unit_w / 2 + 0.205 to + 0.435 up to |y| = unit_l / 2 - 0.02,
+# on poly that ends at |y| = unit_l / 2 and x = unit_x + unit_w / 2 + 0.485.
+set unit_w 1.25
+set unit_l 16
+set unit [make_device pfet_01v8 [list w $unit_w l $unit_l nf 1 guard 0 topc 1 botc 0]]
 set unit_x -0.18
-set unit_left -1.18
-set unit_right 1.33
-set strip_outer 8.26
-set gate_x 1.14
-set gate_end 7.98
+set unit_left [expr {$unit_x - $unit_w / 2.0}]
+set unit_right [expr {$unit_x + $unit_w / 2.0 + 0.51}]
+set strip_inner [expr {$unit_l / 2.0 + 0.03}]
+set strip_outer [expr {$unit_l / 2.0 + 0.26}]
+set diff_end [expr {$unit_l / 2.0 + 0.29}]
+set gate_x [expr {$unit_x + $unit_w / 2.0 + 0.32}]
+set gate_end [expr {$unit_l / 2.0 - 0.02}]
+
+# The two devices of a stack sit end to end, their diffusions 0.3 um apart
+# (0.27 um is the least), and a metal1 strap across the gap joins the drain
+# strip of one to the source strip of the other: the inner node. Their gate
+# strips are joined by metal1 beside the strap, so that one via reaches pbias.
+# Each gate is its own poly, so each extracts as a device of L unit_l.
+set stack_gap 0.3
+set stack_half [expr {$diff_end + $stack_gap / 2}]
+set stack_outer [expr {$stack_half + $strip_outer}]
 
 # Field pitch and edges
 # Columns are counted from the left ring column (0) to the right ring column (25).
 # An n-tap column sits in a wider gap between tile columns and outside each ring
 # column, to keep every p-diffusion within 15 um of a tap (LU.3).
-set pitch_x 3.0
-set pitch_y 17.4
+# A column leaves 1 um beside the diffusion for the gate strip and the spacing
+# to the next unit. A row is a stack, with a 1.1 um vdd rail between the source
+# strips of two rows (0.15 um over each) or 0.82 um between two drain ends.
+set pitch_x [expr {$unit_w + 1.0}]
+set rail_inner [expr {$stack_half + $unit_l / 2.0 + 0.15}]
+set pitch_y [expr {2 * $rail_inner + 1.1}]
 set columns 24
 set rows 16
 set tap_gap 1.2
@@ -47,12 +71,19 @@ set pcas_x [expr {$cascode_x + 2.5}]
 set in_x [expr {$cascode_x + 4.0}]
 set port_x [expr {$cascode_x + 5.5}]
 
-# Drain nets get tracks 0 to 9 and 11 to 20, pbias the middle one
+# Drain nets get tracks 0 to 9 and 11 to 20, pbias the middle one. The tracks
+# run over the drain-side device, so that no drain stub crosses the inner strap:
+# centred on the lower device of an even row and on the upper one of an odd row.
 set nets {}
 for {set cell 0} {$cell < 19} {incr cell} {
     lappend nets drain$cell
 }
 lappend nets dref
+proc drain_y {row} {
+    global pitch_y stack_half
+    set drain_side [expr {$row % 2 == 0 ? -1 : 1}]
+    return [expr {$row * $pitch_y + $drain_side * $stack_half}]
+}
 proc track_y {index} {
     if {$index >= 10} {
         incr index
@@ -71,40 +102,47 @@ proc collector_x {index} {
 for {set row 0} {$row <= $rows + 1} {incr row} {
     set y [expr {$row * $pitch_y}]
     set drain_side [expr {$row % 2 == 0 ? -1 : 1}]
+    set drain_y [drain_y $row]
     for {set column 0} {$column <= $columns + 1} {incr column} {
         set x [column_x $column]
-        place $unit $x $y 90
+        place $unit $x [expr {$y - $stack_half}] 90
+        place $unit $x [expr {$y + $stack_half}] 90
+        # inner strap, and the two gate strips joined
+        rect metal1 [expr {$x + $unit_left}] [expr {$y - $stack_half + $strip_inner}] \
+            [expr {$x + $unit_x + $unit_w / 2.0}] [expr {$y + $stack_half - $strip_inner}]
+        rect metal1 [expr {$x + $gate_x - 0.115}] [expr {$y - $stack_half + $gate_end}] \
+            [expr {$x + $gate_x + 0.115}] [expr {$y + $stack_half - $gate_end}]
 
         set owner S
         if {$row >= 1 && $row <= $rows && $column >= 1 && $column <= $columns} {
             set owner [lindex $sites [expr {$row - 1}] [expr {$column - 1}]]
         }
 
-        # Dummies and the spare get source, drain and gate on vdd and no via
-        # to pbias or a drain track.
+        # Dummies and the spare get source, inner node, drain and gate on vdd
+        # and no via to pbias or a drain track.
         if {$owner eq "S"} {
-            rect metal1 [expr {$x + $unit_x - 0.16}] [expr {$y - $strip_outer}] \
-                [expr {$x + $unit_x + 0.16}] [expr {$y + $strip_outer}]
-            rect metal1 [expr {$x + 0.6}] [expr {$y + $gate_end - 0.18}] \
-                [expr {$x + $gate_x + 0.115}] [expr {$y + $strip_outer}]
+            rect metal1 [expr {$x + $unit_x - 0.16}] [expr {$y - $stack_outer}] \
+                [expr {$x + $unit_x + 0.16}] [expr {$y + $stack_outer}]
+            rect metal1 [expr {$x + $unit_x}] [expr {$y + $stack_half + $gate_end - 0.18}] \
+                [expr {$x + $gate_x + 0.115}] [expr {$y + $stack_outer}]
             continue
         }
 
         set net [expr {$owner eq "R" ? 19 : $owner}]
-        set track [expr {$y + [track_y $net]}]
-        set strip [expr {$y + $drain_side * $strip_outer}]
+        set track [expr {$drain_y + [track_y $net]}]
+        set strip [expr {$drain_y + $drain_side * $strip_outer}]
         rect metal1 [expr {$x + $unit_x - 0.16}] [expr {min($strip, $track - 0.19)}] \
             [expr {$x + $unit_x + 0.16}] [expr {max($strip, $track + 0.19)}]
         via via1 [expr {$x + $unit_x}] $track
-        via via1 [expr {$x + $gate_x}] $y
+        via via1 [expr {$x + $gate_x}] $drain_y
     }
 }
 
 # Drain tracks and the pbias line over each core row
 set track_start [expr {[column_x 1] - 0.8}]
-set core_end [expr {[column_x $columns] + 1.5}]
+set core_end [expr {[column_x $columns] + $unit_right + 0.2}]
 for {set row 1} {$row <= $rows} {incr row} {
-    set y [expr {$row * $pitch_y}]
+    set y [drain_y $row]
     foreach net $nets index [lsearch -all $nets *] {
         set track [expr {$y + [track_y $index]}]
         set end [collector_x $index]
@@ -122,7 +160,7 @@ set vdd_left [expr {$left_tap - 1.2}]
 set rail_end [expr {$cascode_tap + 0.5}]
 for {set row 0} {$row <= $rows} {incr row 2} {
     set y [expr {$row * $pitch_y}]
-    rect metal1 $vdd_left [expr {$y + 8.15}] $rail_end [expr {$y + $pitch_y - 8.15}]
+    rect metal1 $vdd_left [expr {$y + $rail_inner}] $rail_end [expr {$y + $pitch_y - $rail_inner}]
 }
 rect metal1 $vdd_left $field_bottom $left_tap $field_top
 foreach x [list $left_tap [tap_x 7] [tap_x 13] [tap_x 19] $right_tap $cascode_tap] {
@@ -200,8 +238,8 @@ foreach {net width fingers output} $cascodes {
 set cascode_top [expr {$y - $step + 3.5}]
 
 # Collectors gather each drain net's tracks and feed its cascode
-set first_track [expr {$pitch_y + [track_y 0]}]
-set last_track [expr {$rows * $pitch_y + [track_y 19]}]
+set first_track [expr {[drain_y 1] + [track_y 0]}]
+set last_track [expr {[drain_y $rows] + [track_y 19]}]
 foreach net $nets index [lsearch -all $nets *] {
     set ys [concat [dict get $source_y $index] $first_track $last_track]
     set x [collector_x $index]

@@ -33,7 +33,7 @@ block alone. The OTA and the mirror are still simulated as schematics.
 
 | Block | Script | Layout | Own row |
 |---|---|---|---|
-| cz_array, current-cell field | `layout/cz_array.tcl`, `layout/cz_array.placement` | 255 cell units, 128 reference units and one spare in a point-symmetric core of 16 by 24 pfet units (W 2 um, L 16 um), ringed by dummies, cascodes at the right edge | `array_dnl` (`signoff/cz_array.toml`) |
+| cz_array, current-cell field | `layout/cz_array.tcl`, `layout/cz_array.placement` | 255 cell units, 128 reference units and one spare in a point-symmetric core of 16 by 24 units, each a series stack of two pfet_01v8 (W 1.25 um, L 16 um each, inner node strapped inside the unit), ringed by dummy stacks, cascodes at the right edge; 99.75 um by 619.04 um, 61,749 um^2 | `array_dnl` (`signoff/cz_array.toml`) |
 | cz_vi, V-to-I converter | `layout/cz_vi.tcl`, `layout/cz_vi.placement` | the string's segment halves in the middle as ABCD DCBA between the divider's halves, a dummy stripe at each end, Kelvin sense wires, follower and switches above, bias resistor apart | `vi_ratio` (`signoff/cz_vi.toml`) |
 | cz_steer, steering switches | `layout/cz_steer.tcl` | 19 lvt pairs in one row in cell order between dummy pairs, outp and outn rails along the row, gate lines to the decoder's side | `steer_charge_fc` (`signoff/cz_steer.toml`) |
 
