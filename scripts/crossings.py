@@ -8,6 +8,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import generated  # noqa: E402
+
 CROSSINGS = [
     ("ss_res_high_cold", "ss, high resistance, 1.62 V, -40 C"),
     ("ff_res_low_hot", "ff, low resistance, 1.98 V, 85 C"),
@@ -150,15 +154,11 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/crossings.rst")
     args = parser.parse_args(argv)
 
-    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"],
-                            capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    if not commit:
-        print("crossings: not in a git checkout", file=sys.stderr)
+    try:
+        commit = generated.require_committed(Path.cwd(), [args.out], "make crossings")
+    except generated.GeneratedError as error:
+        print(f"crossings: {error}", file=sys.stderr)
         return 1
-    if dirty:
-        commit += " with uncommitted changes"
 
     figures, rows = {}, []
     try:
@@ -174,6 +174,12 @@ def main(argv=None):
 
     missing = [(bench, corner) for corner, _ in CROSSINGS for _, bench, _, _ in COLUMNS
                if (bench, corner) not in figures]
+    try:
+        if generated.require_committed(Path.cwd(), [args.out], "make crossings") != commit:
+            raise generated.GeneratedError(f"the checkout moved from commit {commit} during the runs")
+    except generated.GeneratedError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
     Path(args.out).write_text(table(figures, rows, commit, "make crossings"))
     print(f"crossings: wrote {args.out}")
     if missing:

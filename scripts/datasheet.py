@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import generated  # noqa: E402
 import plots  # noqa: E402
 import results  # noqa: E402
 
@@ -22,6 +23,8 @@ BRIDGE_OHM = 2.5e3
 YIELD_HEADER = ["corner", "draws", "yield_pct", "missing_code_draws", "dnl_fail_draws", "inl_fail_draws",
                 "correction_fail_draws", "dnl_median_lsb", "dnl_max_lsb"]
 YIELD_DNL_HEADER = ["corner", "dnl_low_lsb", "dnl_high_lsb", "draws"]
+PLOTS = ("datasheet_transfer.png", "datasheet_linearity.png", "datasheet_noise.png", "datasheet_settling.png",
+         "datasheet_glitch.png", "datasheet_yield_dnl.png")
 BLOCK_MARKER = re.compile(r"^%%(\w+)%%$", re.M)
 STRETCH_MISSED = re.compile(r"stretch row (\w+), missed on the \w+: (.*)")
 
@@ -214,6 +217,13 @@ def read_yield(yield_path, histogram_path):
     histogram_comments, bins = read_table(histogram_path, YIELD_DNL_HEADER, [str, float, float, int], what)
     if histogram_comments != comments:
         raise DatasheetError(f"{histogram_path} and {yield_path} name different runs in their '#' lines")
+
+    # the datasheet quotes these lines, so a yield written before the files were checked is refused here too
+    named = generated.absolute_paths("\n".join(comments))
+    if named:
+        raise DatasheetError(f"{yield_path} names a path of the machine it ran on ({named[0]}): run make yield again")
+    if any("uncommitted" in comment for comment in comments):
+        raise DatasheetError(f"{yield_path} was written with uncommitted changes: run make yield again")
     histogram = {}
     for number, row in bins:
         where = f"{histogram_path}:{number}"
@@ -597,14 +607,8 @@ def write_plots(sheet, yield_data, folder):
                                    "v_back": sheet.values("glitch.v_back")[where]} for where in places},
                           stamp, path)
 
-    drawings = {
-        "datasheet_transfer.png": transfer,
-        "datasheet_linearity.png": linearity,
-        "datasheet_noise.png": noise,
-        "datasheet_settling.png": settling,
-        "datasheet_glitch.png": glitch,
-        "datasheet_yield_dnl.png": lambda path: plots.yield_plot(comments, histogram, path),
-    }
+    drawings = dict(zip(PLOTS, (transfer, linearity, noise, settling, glitch,
+                                lambda path: plots.yield_plot(comments, histogram, path))))
     folder = Path(folder)
     for name, draw in drawings.items():
         try:
@@ -683,11 +687,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        sheet = Sheet(args.build, args.checkout or args.build.resolve().parent, args.command)
+        sheet = Sheet(args.build, args.checkout or args.build.resolve().parent,
+                      generated.shown_argument(args.command, ROOT))
         yield_data = read_yield(args.yield_csv, args.yield_dnl)
+        outputs = [args.output] + [args.output.parent / name for name in PLOTS]
+        written = generated.top_of(args.output.parent) or args.output.parent
+        for checkout in dict.fromkeys(path.resolve() for path in (written, sheet.checkout)):
+            generated.require_committed(checkout, outputs, "make datasheet")
         figures = write_plots(sheet, yield_data, args.output.parent)
         write(sheet, args.template, yield_data, figures, args.output)
-    except DatasheetError as error:
+    except (DatasheetError, generated.GeneratedError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"datasheet: {args.output} and {len(figures)} plots written from commit {sheet.commit}")

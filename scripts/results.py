@@ -5,12 +5,15 @@ import argparse
 import csv
 import json
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import generated  # noqa: E402
+
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 PLACEHOLDER = re.compile(r"\{(\w+):([^{}]+)\}")
 CI_USED = re.compile(r"CI used ([\d.]+) core-minutes (?:in|and) ([\d.]+) wall minutes(?: on (\d+) cores)?")
@@ -261,24 +264,27 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     checkout = args.build.resolve().parent
-    commit = subprocess.run(["git", "-C", str(checkout), "rev-parse", "--short=12", "HEAD"],
-                            capture_output=True, text=True).stdout.strip()
-    if not commit:
-        print(f"results: {checkout} is not a git checkout", file=sys.stderr)
+    outputs = [Path("README.md"), Path("doc/design_review.rst")]
+    try:
+        generated.require_committed(Path.cwd(), outputs, "make results")
+        commit = generated.require_committed(checkout, outputs, "make results")
+    except generated.GeneratedError as error:
+        print(f"results: {error}", file=sys.stderr)
         return 1
+    command = generated.shown_argument(args.command, checkout)
 
     try:
         run = Run(args.build, args.ci_log)
         with open("doc/findings.toml", "rb") as handle:
             findings = tomllib.load(handle)["finding"]
         version = run.reports["catchzero"].get("version", "")
-        stamp = (f"Written by `make results` (scripts/results.py) from the run of `{args.command}` "
+        stamp = (f"Written by `make results` (scripts/results.py) from the run of `{command}` "
                  f"at commit {commit}, signoff {version}.")
         # every table is filled before any is written, so a missing value leaves both files as they were
-        blocks = [(Path("README.md"), "results", readme_table(run, stamp))]
+        blocks = [(outputs[0], "results", readme_table(run, stamp))]
         for table in dict.fromkeys(finding["table"] for finding in findings):
             rows = [finding for finding in findings if finding["table"] == table]
-            blocks.append((Path("doc/design_review.rst"), f"{table} table",
+            blocks.append((outputs[1], f"{table} table",
                            stamp.replace("`", "``") + "\n\n" + review_table(rows, run)))
         for path, name, block in blocks:
             splice(path, name, block)

@@ -21,8 +21,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 import bench  # noqa: E402
+import generated  # noqa: E402
 import transfer  # noqa: E402
 
 # loaded under another name, since "array" is also a standard module
@@ -193,12 +195,8 @@ def describe_run(values_path):
         ours = ROOT / name
         if not ours.is_file() or hashlib.sha256(ours.read_bytes()).hexdigest() != digest:
             differing.append(name)
-    try:
-        shown = values_path.relative_to(ROOT)
-    except ValueError:
-        shown = values_path
-    return {"path": str(shown), "version": version, "commit": commit, "compared": len(committed),
-            "differing": differing}
+    return {"path": generated.shown_path(values_path, ROOT), "version": version, "commit": commit,
+            "compared": len(committed), "differing": differing}
 
 
 def git_commit(folder=ROOT):
@@ -206,16 +204,12 @@ def git_commit(folder=ROOT):
     return result.stdout.strip() if result.returncode == 0 else None
 
 
-def own_commit():
-    """This checkout's commit, and the files that differ from it other than the outputs."""
-    commit = git_commit()
-    if commit is None:
-        raise YieldError("not in a git checkout, so the outputs cannot name their commit")
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT,
-                            capture_output=True, text=True, check=True).stdout
-    changed = [line[3:] for line in status.splitlines()
-               if line[3:] not in {f"doc/{name}" for name in OUTPUTS}]
-    return commit if not changed else f"{commit} with uncommitted changes to {', '.join(changed)}"
+def own_commit(doc):
+    """This checkout's commit, which must hold every file but the outputs as committed."""
+    try:
+        return generated.require_committed(ROOT, [doc / name for name in OUTPUTS], "make yield")
+    except generated.GeneratedError as error:
+        raise YieldError(str(error))
 
 
 # field spreads
@@ -735,7 +729,7 @@ def main(argv=None):
                         "corner, in place of a new one")
     args = parser.parse_args(argv)
     started = time.monotonic()
-    command = " ".join(["python3", "scripts/yield.py", *(argv if argv is not None else sys.argv[1:])])
+    command = generated.command_line("scripts/yield.py", argv if argv is not None else sys.argv[1:], ROOT)
 
     try:
         if args.draws < 1:
@@ -745,7 +739,8 @@ def main(argv=None):
         run = describe_run(args.values)
         if not OSDI.is_file():
             raise YieldError(f"{OSDI} is missing; run make model")
-        commit = own_commit()
+        doc = (ROOT / args.doc).resolve()
+        commit = own_commit(doc)
 
         folder = (ROOT / args.folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
@@ -790,7 +785,9 @@ def main(argv=None):
                 "draws": len(tt),
             }
 
-        doc = (ROOT / args.doc).resolve()
+        # the tree may have changed during the draws, and the outputs name this commit
+        if own_commit(doc) != commit:
+            raise YieldError(f"the checkout moved from commit {commit} during the run, so nothing was written")
         doc.mkdir(parents=True, exist_ok=True)
         header = provenance(commit, command) + [f"# not run at {name}: {reason}" for name, reason in failed.items()]
         write_yield_csv(doc / "yield.csv", header, summaries)

@@ -240,6 +240,11 @@ so they come after it:
     make yield
     make datasheet
 
+Each of them, like `make results` and `make crossings`, names the run by its
+commit and command alone, and stops with a message if tracked files other
+than its own outputs have uncommitted changes. Commit the yield files before
+`make datasheet`, which reads them.
+
 `.ci/run` builds everything from source, runs `signoff run` whole on every
 configuration and the tests, and prints `signoff/pending`. The whole DAC
 gets every core, and the drawn blocks' configurations run one after another
