@@ -154,28 +154,82 @@ wiring. The estimated wire loads are gone from the schematic. Inside the
 block the extraction gives less than they did (5 fF on gate against 20 fF,
 11 fF on t4 against 20 fF, 13 fF on vset against 30 fF).
 
-The block's own row, ``vi_ratio``, runs ``benches/vi_ratio.sp``: the
+The block's own row, ``vi_ratio``, runs ``benches/vi_ratio.sp``. It holds the
 extracted block with the OTA's schematic closing the loop, vref through
-1 kOhm, the sense gates driven through 1 kOhm and the mirror input node held
-at vdd - 0.6 V. It takes the coarse and fine currents from two operating
-points and prints their ratio.
+1 kOhm and the sense gates driven through 1 kOhm. The block's output, the
+mirror input node, is loaded as in the DAC, by the schematics of the field's
+128 reference units with their cascodes and of the mirror's active input (the
+native follower to pbias with its sink and compensation, and the cascode
+bias). The field's cell outputs go through the steering switches, set to code
+0, into the bridge's four 5 kOhm arms. A 0 V source between the field and the
+block carries the reference current, and the bench takes the coarse and fine
+currents from two operating points and prints their ratio.
+
+Until commit 6b9e95d the bench held the mirror input node at vdd - 0.6 V with
+an ideal source instead (finding 38 of the design review). The table gives
+both, the held node from ``.ci/run`` at commit cd8b0ba and the loaded node
+from ``signoff run -j 2 signoff/cz_vi.toml`` at commit 6b9e95d, the second
+with the field's unit as a stack of two 1.25/16 devices.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Result
+     - Node held at vdd - 0.6 V
+     - Node loaded by the mirror input
    * - vi_ratio_corners, five corners, nominal
      - 3.98 to 4.02
      - 3.99905 (ss_hot) to 3.99927 (ff_cold)
+     - 3.99903 (ff_hot) to 3.99931 (ff_cold)
    * - vi_ratio, 20 samples at tt
      - 3.98 to 4.02
      - 3.98868 to 4.00663, sigma 0.11%
+     - 3.98868 to 4.00663, sigma 0.11%
 
-The nominal ratio sits 0.02% low because the OTA's finite gain leaves about
-18 uV on the coarse tap's 0.1 V. The coarse current is 2.50 uA at tt and runs
-from 2.11 uA (ff_hot) to 3.04 uA (ss_cold).
+The ratio hardly moves, because the follower's current does not follow its
+drain voltage while it stays saturated. The nominal ratio sits 0.02% low
+because the OTA's finite gain leaves about 18 uV on the coarse tap's 0.1 V.
+The coarse current is 2.50 uA at tt and runs from 2.11 uA (ff_hot) to
+3.04 uA (ss_cold).
+
+What the load does change is the follower's headroom. The mirror input sits
+at pbias plus the native follower's gate-source voltage, which is lower in the
+coarse range, where the reference units carry four times the current, and
+lowest at ss_cold. The bench prints it (``in_coarse_v``, ``in_fine_v``) with
+the follower's drain-source voltage (``vds_follower_coarse_mv``,
+``vds_follower_fine_mv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mirror input, coarse (V)
+     - Mirror input, fine (V)
+     - Follower drain-source, coarse (mV)
+   * - tt
+     - 1.054
+     - 1.177
+     - 656
+   * - ss_cold
+     - 0.800
+     - 0.906
+     - 401
+   * - ss_hot
+     - 0.997
+     - 1.139
+     - 598
+   * - ff_cold
+     - 1.108
+     - 1.208
+     - 709
+   * - ff_hot
+     - 1.294
+     - 1.430
+     - 895
+
+With the node held at vdd - 0.6 V the follower kept about 620 mV at ss_cold,
+so the old bench overstated that margin by about 220 mV.
 
 Noise with the extracted block
 ------------------------------

@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The plan was reviewed before any circuit was drawn, the first build was
-reviewed again, and the plan's next steps after the brief were reviewed once
-more. Each finding is kept here with the test or run that now covers it, or
+reviewed again, the plan's next steps after the brief were reviewed once
+more, and the landed project was reviewed after cz_vi and cz_steer were
+drawn. Each finding is kept here with the test or run that now covers it, or
 with the pending key under which a later step will build it. The findings
 and their covering runs are kept in ``doc/findings.toml``, and ``make
 results`` writes the tables from the last sign-off run, so every result names
@@ -398,6 +399,19 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        0.002942 LSB, and the model sweep's codes by 0.01905 to 0.07588 LSB.
        The fine range settles in 0.1394 to 0.1849 us at the corners.
 .. generated: third table end
+
+Review after cz_vi and cz_steer were drawn
+------------------------------------------
+
+The fourth review ran the landed project with three leaves drawn at held-back
+cases and crossings, and read the plan's sections on the unit's size and the
+correction's temperature drift. Findings 34, 36 and 37 concern the offset
+search, which is not built yet, so they name the search's benches that will
+cover them and the key ``offset_search`` in ``signoff/pending``. Like the
+others, the table is written by ``make results`` from a whole sign-off run.
+
+.. generated: fourth table begin
+.. generated: fourth table end
 
 The OTA change
 --------------

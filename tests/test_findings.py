@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import results  # noqa: E402
 
-FINDINGS = tomllib.loads((ROOT / "doc" / "findings.toml").read_text())["finding"]
+FINDINGS_TEXT = (ROOT / "doc" / "findings.toml").read_text()
+FINDINGS = tomllib.loads(FINDINGS_TEXT)["finding"]
 CI_LOG = "171 passed in 3.91s\nCI used 97.3 core-minutes in 58.1 wall minutes\n"
 
 
@@ -86,8 +87,9 @@ def run_results(checkout):
 
 
 def test_findings_are_numbered_in_order_and_complete():
-    assert [finding["number"] for finding in FINDINGS] == list(range(1, 33))
+    assert [finding["number"] for finding in FINDINGS] == list(range(1, 42))
     assert {finding["number"] for finding in FINDINGS if finding["table"] == "third"} == set(range(23, 33))
+    assert {finding["number"] for finding in FINDINGS if finding["table"] == "fourth"} == set(range(33, 42))
     for finding in FINDINGS:
         assert {"table", "number", "severity", "case", "fix", "covered", "result"} <= set(finding)
         assert finding["severity"] in ("high", "medium", "low")
@@ -105,6 +107,44 @@ def test_third_table_is_written_from_a_run(tmp_path):
     assert "{" not in third
     readme = (checkout / "README.md").read_text()
     assert "`.ci/run` took 58.1 minutes and used 97.3 core-minutes on a clean clone." in readme
+
+
+def test_fourth_table_is_written_from_a_run(tmp_path):
+    checkout = make_checkout(tmp_path)
+    assert run_results(checkout) == 0
+    review = (checkout / "doc" / "design_review.rst").read_text()
+    fourth = review.split("generated: fourth table begin")[1].split("generated: fourth table end")[0]
+    assert re.search(r"^   \* - 33$", fourth, re.M) and re.search(r"^   \* - 41$", fourth, re.M)
+    assert "pending as ``offset_search``" in fourth
+    assert "The lock check is pass for the whole DAC" in fourth
+    assert "{" not in fourth
+
+
+def test_fourth_table_rows_and_figures_are_configured():
+    rows, figures = set(), set()
+    for path in (ROOT / "signoff").glob("*.toml"):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            rows.add(row["name"])
+            figures.add(row.get("figure"))
+    for kind, argument in placeholders([finding for finding in FINDINGS if finding["table"] == "fourth"]):
+        key = argument.partition("@")[0]
+        if kind == "row":
+            assert key in rows
+        elif kind in ("min", "max", "absmax", "range", "at"):
+            assert key in figures
+
+
+def test_results_refuse_a_tree_with_uncommitted_changes(tmp_path, capsys):
+    checkout = make_checkout(tmp_path)
+    (checkout / "README.md").write_text((checkout / "README.md").read_text() + "\nan output may differ\n")
+    before = (checkout / "doc" / "design_review.rst").read_text()
+    (checkout / "doc" / "findings.toml").write_text(FINDINGS_TEXT + "\n# an edit\n")
+    assert run_results(checkout) == 1
+    assert "uncommitted changes to doc/findings.toml" in capsys.readouterr().err
+    assert (checkout / "doc" / "design_review.rst").read_text() == before
+
+    (checkout / "doc" / "findings.toml").write_text(FINDINGS_TEXT)
+    assert run_results(checkout) == 0
 
 
 @pytest.mark.parametrize("missing, message", [
