@@ -13,7 +13,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "measure"))
 
+import drift  # noqa: E402
 import plots  # noqa: E402
 import results  # noqa: E402
 
@@ -438,6 +440,43 @@ class Sheet:
                          f"{number(max(load.values()))} uA |")
         return "\n".join(lines)
 
+    def temperature_series(self):
+        """Unit currents of both ranges and the coarse correction at code 255, each by temperature."""
+        def lookup(name):
+            return self.typical(f"temperature.{name}")
+
+        try:
+            units = {scale: drift.series(lookup, f"unit_{scale}_na") for scale in drift.RANGES}
+            return units, drift.series(lookup, "correction_mv")
+        except drift.DriftError as error:
+            raise DatasheetError(f"temperature bench: {error}")
+
+    def temperature_text(self):
+        units, correction = self.temperature_series()
+        lsb = self.typical("transfer.lsb_coarse_uv")
+        try:
+            coefficients = {scale: drift.coefficient_ppm(units[scale]) for scale in drift.RANGES}
+            change = drift.change_lsb(correction, lsb)
+        except drift.DriftError as error:
+            raise DatasheetError(f"temperature bench: {error}")
+
+        lines = ["| Temperature | Unit current, coarse | Unit current, fine | Correction at code 255, coarse |",
+                 "|---|---|---|---|"]
+        for temperature in drift.TEMPERATURES:
+            lines.append(f"| {temperature} C | {number(units['coarse'][temperature])} nA | "
+                         f"{number(units['fine'][temperature])} nA | {number(correction[temperature])} mV |")
+        coldest, hottest = min(drift.TEMPERATURES), max(drift.TEMPERATURES)
+        centre = sum(drift.TEMPERATURES) / len(drift.TEMPERATURES)
+        millivolts = correction[hottest] - correction[coldest]
+        lines += ["", f"The least-squares slope over the six points, divided by the fit's value at its "
+                      f"centre ({number(centre)} C), is {number(coefficients['coarse'])} ppm/K in the coarse "
+                      f"range and {number(coefficients['fine'])} ppm/K in the fine range. From {coldest} C to "
+                      f"{hottest} C the correction at code 255 changes by {number(millivolts)} mV, which is "
+                      f"{number(change)} coarse LSB of {number(lsb)} uV (the transfer bench's coarse step at tt, "
+                      f"27 C). These figures come from the `temperature` bench of the sign-off run of "
+                      f"`{self.command}` at commit {self.commit}."]
+        return "\n".join(lines)
+
     def corner_table(self):
         lines = ["| Corner | Process | vdd | Temperature | Resistors and capacitors |", "|---|---|---|---|---|"]
         for corner in self.configs["catchzero"]["corner"]:
@@ -597,19 +636,24 @@ def write_plots(sheet, yield_data, folder):
                                    "v_back": sheet.values("glitch.v_back")[where]} for where in places},
                           stamp, path)
 
+    def temperature(path):
+        units, _ = sheet.temperature_series()
+        plots.temperature_plot(units, {scale: drift.coefficient_ppm(units[scale]) for scale in units}, stamp, path)
+
     drawings = {
         "datasheet_transfer.png": transfer,
         "datasheet_linearity.png": linearity,
         "datasheet_noise.png": noise,
         "datasheet_settling.png": settling,
         "datasheet_glitch.png": glitch,
+        "datasheet_temperature.png": temperature,
         "datasheet_yield_dnl.png": lambda path: plots.yield_plot(comments, histogram, path),
     }
     folder = Path(folder)
     for name, draw in drawings.items():
         try:
             draw(folder / name)
-        except (DatasheetError, plots.PlotError) as error:
+        except (DatasheetError, plots.PlotError, drift.DriftError) as error:
             raise DatasheetError(f"{name}: {error}")
     return list(drawings)
 
@@ -638,6 +682,7 @@ def write(sheet, template, yield_data, figures, output):
         "power": sheet.characteristics(SECTIONS["power"]),
         "model": sheet.characteristics(sheet.model_entries()),
         "vref": sheet.vref_table(),
+        "temperature": sheet.temperature_text(),
         "yield": yield_table(table),
         "yield_run": "The yield files say: " + " ".join(comment.rstrip(".") + "." for comment in comments),
         "extracted": sheet.extracted_text(),

@@ -163,6 +163,31 @@ def glitch_plot(waveforms, figures, stamp, path):
     finish(figure, stamp, path)
 
 
+def temperature_plot(units, coefficients, stamp, path):
+    """units maps each range to {temperature: unit current in nA}, coefficients each range to its ppm/K."""
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0))
+    for axis, scale in zip(axes, ("coarse", "fine")):
+        points = sorted(units[scale].items())
+        if len(points) < 2:
+            raise PlotError(f"{scale} range: fewer than two temperatures")
+        temperatures = [temperature for temperature, _ in points]
+        values = [value for _, value in points]
+
+        # the least-squares line through the mean at the mean temperature
+        centre = sum(temperatures) / len(temperatures)
+        mean = sum(values) / len(values)
+        slope = coefficients[scale] * 1e-6 * mean
+        axis.plot(temperatures, values, color="black", marker="o", markersize=4, linestyle="none", label="bench")
+        axis.plot(temperatures, [mean + slope * (temperature - centre) for temperature in temperatures],
+                  color="tab:red", linewidth=0.8, linestyle="--", label=f"fit, {coefficients[scale]:.0f} ppm/K")
+        axis.set_title(f"{scale} range", fontsize=9)
+        axis.set_xlabel("temperature (C)")
+        axis.set_ylabel("unit current (nA)")
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+    finish(figure, stamp, path)
+
+
 def yield_plot(comments, histogram, path):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner, bins in histogram.items():

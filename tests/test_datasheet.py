@@ -46,6 +46,16 @@ FIGURES = {
                        "inl_fine_lsb": corner_values(0.006, 0.008, 0.006),
                        "range_ratio": corner_values(3.9994, 3.9993, 3.9992)},
 }
+# unit currents falling 500 ppm/K about 22.5 C, so code 255 falls 0.796875 mV from -40 C to 85 C
+TEMPERATURE_UNIT_NA = {"coarse": 20.0, "fine": 5.0}
+FIGURES["temperature"] = {}
+for temperature in (-40, -15, 10, 35, 60, 85):
+    name = f"m{-temperature}" if temperature < 0 else f"{temperature}"
+    share = 1 - 500e-6 * (temperature - 22.5)
+    for scale, unit in TEMPERATURE_UNIT_NA.items():
+        FIGURES["temperature"][f"unit_{scale}_na_{name}"] = {"tt": unit * share}
+    FIGURES["temperature"][f"correction_mv_{name}"] = {"tt": 255 * 2.5e3 * 20e-9 * share * 1e3}
+
 for level in (1100, 1200, 1300):
     FIGURES["reference"][f"fs_{level}_mv"] = corner_values(12.75 * level / 1200, 15 * level / 1200, 10.5 * level / 1200)
     FIGURES["reference"][f"fs_per_vref_{level}"] = corner_values(10.625, 12.5, 8.75)
@@ -230,6 +240,23 @@ def test_steps_and_unit_currents_from_the_sweep_ends(tmp_path):
     assert sheet.values("transfer.lsb_coarse_uv")["ss_cold"] == pytest.approx(120.0)
 
 
+def test_temperature_drift_from_the_six_points(tmp_path):
+    sheet = sheet_of(make_build(tmp_path))
+    text = sheet.temperature_text()
+    assert "| -40 C | 20.62 nA | 5.156 nA | 13.15 mV |" in text
+    assert "is -500 ppm/K in the coarse range and -500 ppm/K in the fine range" in text
+    assert "changes by -0.7969 mV, which is -7.969 coarse LSB of 100 uV" in text
+    assert "centre (22.5 C)" in text
+
+
+def test_temperature_drift_without_its_figures_fails(tmp_path):
+    sheet = sheet_of(make_build(tmp_path, drop=("temperature.unit_fine_na_60",)))
+    with pytest.raises(datasheet.DatasheetError, match="no figure temperature.unit_fine_na_60"):
+        sheet.temperature_text()
+    with pytest.raises(datasheet.DatasheetError, match="datasheet_temperature.png: no figure"):
+        datasheet.write_plots(sheet, yield_data(), tmp_path)
+
+
 def test_limits_join_rows_and_mark_pending(tmp_path):
     sheet = sheet_of(make_build(tmp_path))
     assert sheet.limit_text("correct.range_mv") == "12.2 to 13.3 at tt; ≥ 10"
@@ -283,6 +310,8 @@ def test_whole_datasheet_from_a_made_up_run(tmp_path):
     assert "| cz_decoder | 2500 um² die, 612.5 um² of cells |" in text
     assert "| ff_hot | 1000 | 99.4 % | 0 | 6 | 0 | 0 | 0.26 LSB | 0.6 LSB |" in text
     assert "The stretch row `dnl_coarse_stretch` (catchzero) is missed: 0.3 LSB." in text
+    assert "![Unit current against temperature](datasheet_temperature.png)" in text
+    assert "| 85 C | 19.38 nA | 4.844 nA | 12.35 mV |" in text
     assert "%%" not in text
     for name in names:
         assert (output.parent / name).stat().st_size > 1000

@@ -209,6 +209,7 @@ results include.
 | `benches/` | ngspice testbenches, one a figure group |
 | `measure/transfer.py` | every code formed from the basis codes, and DNL, INL, full scale and range ratio from them |
 | `measure/array.py` | DNL of the current-cell field alone, from its cell currents (`array` bench) |
+| `measure/drift.py` | unit currents of both ranges and the correction at code 255 from -40 C to 85 C, and their coefficient (`temperature` bench) |
 | `measure/wrdata.py` | the shared reader of ngspice's wrdata files, and end-point DNL and INL |
 | `signoff/` | sign-off configurations (`catchzero.toml`, and `cz_array.toml`, `cz_vi.toml` and `cz_steer.toml` for the drawn blocks alone), the locked limits and the pending list |
 | `scripts/run_times.py` | core-minutes of each bench and fault of a sign-off run, from its run folders |

@@ -128,6 +128,26 @@ source, over the five corners:
 
 %%vref%%
 
+## Temperature drift
+
+The unit current is the 0.1 V from the vref divider over one segment of the
+res_high_po string, so it follows that resistor's temperature coefficient,
+and the correction at a fixed code falls as the chip warms. The `temperature`
+bench runs the whole DAC at tt and 1.8 V at six temperatures from -40 C to
+85 C, on the same netlists as the other benches. At each temperature it holds
+code 0 and then code 255 for 1.5 us in each range, and takes the unit current
+from the settled bridge voltages as (V(255) - V(0)) / (255 x 2 x 2.5 kOhm).
+
+%%temperature%%
+
+![Unit current against temperature](datasheet_temperature.png)
+
+A correction found at one temperature is therefore off by that much at the
+other end of the range. AB-1 should rerun the offset search, or step the code,
+once the temperature has moved far enough for the change to exceed the
+residual it accepts. The bridge's own offset has a temperature coefficient of
+its own, which adds to this at the bridge.
+
 ## Yield
 
 The Verilog-A model runs over many mismatch draws at each corner. The table
