@@ -29,7 +29,7 @@ XMfollower vdd in pbias 0 sky130_fd_pr__nfet_03v3_nvt L=0.8 W=0.42 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-XMsink pbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=4 W=6 nf=3
+XMsink pbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=4 W=10 nf=5
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0

@@ -32,7 +32,7 @@ Rrange range_drive range 1k
 xdut vdd_dac 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range outp outn catchzero
 
 .control
-save outp outn xdut.in xdut.xvi.t4
+save outp outn xdut.in xdut.xvi.t4 xdut.pbias
 tran 0.2u 60u
 let vdiff = v(outp) - v(outn)
 let follower_vds = v(xdut.in) - v(xdut.xvi.t4)
@@ -42,6 +42,7 @@ meas tran v_full avg vdiff from=36u to=40u
 meas tran v_zero_after avg vdiff from=56u to=60u
 meas tran vds_follower avg follower_vds from=36u to=40u
 meas tran vds_follower_low avg follower_vds from=16u to=20u
+meas tran vds_sink avg v(xdut.pbias) from=36u to=40u
 
 let negative = -v_zero_before
 if -v_zero_after < negative
@@ -65,5 +66,7 @@ echo "full_mv = $&full_mv"
 echo "zero_before_mv = $&zero_before_mv"
 echo "zero_after_mv = $&zero_after_mv"
 echo "vds_follower_mv = $&vds_follower_mv"
+let vds_sink_mv = vds_sink * 1e3
+echo "vds_sink_mv = $&vds_sink_mv"
 .endc
 .end

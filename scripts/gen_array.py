@@ -205,8 +205,9 @@ def mirror(folder):
     x = 0
     sheet.mos("nfet_03v3_nvt", "Mfollower", x, 0, 0.42, 0.8, 1, "vdd", "inbuf", "pbias", "vss")
     sheet.text("native, about 0.4 V Vgs keeps the input cascodes saturated", x + 60, -40)
-    sheet.mos("nfet_01v8", "Msink", x, 200, 6, 4, 3, "pbias", "nbias", "vss", "vss")
-    sheet.text("three fingers of the 2/4 nbias diode sink 3 uA to slew the gate line in the fine range", x + 60, 190)
+    sheet.mos("nfet_01v8", "Msink", x, 200, 10, 4, 5, "pbias", "nbias", "vss", "vss")
+    sheet.text("five fingers of the 2/4 nbias diode sink 5 uA", x + 60, 170)
+    sheet.text("the follower's gm at 5 uA keeps the gate line pole above the loop's crossover", x + 60, 190)
 
     # cascode bias
     x = 1200
@@ -219,10 +220,10 @@ def mirror(folder):
 
     # compensation of the active input
     x = 2400
-    sheet.resistor("Rcomp", x, -200, 0.35, 100, "in", "comp", "vss")
+    sheet.resistor("Rcomp", x, -200, 0.35, 110, "in", "comp", "vss")
     for plate in range(9):
         sheet.mim(f"Ccomp{plate}", x + 120 * plate, 100, 30, 1, "comp", "vdd")
-    sheet.text("100 kOhm and 16 pF put a zero on the gate line pole near 90 kHz", x + 40, -210)
+    sheet.text("110 kOhm and 16 pF put a zero near 90 kHz, below the gate line pole", x + 40, -210)
 
     # wire loads
     sheet.capacitor("C_wire_pbias", 3600, 0, "0.2p", "pbias", "vss")
