@@ -79,6 +79,9 @@ xswitch18 c18 bridge switch_drop
 
 xdut vdd pbias pcas in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 cz_array
 
+
+* KLU solver
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

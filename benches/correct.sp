@@ -31,6 +31,9 @@ Rrange range_drive range 1k
 
 xdut vdd_dac 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range outp outn catchzero
 
+
+* KLU solver
+.options klu
 .control
 save outp outn xdut.in xdut.xvi.t4 xdut.pbias
 tran 0.2u 60u

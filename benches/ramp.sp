@@ -37,6 +37,9 @@ xdut vdd_dac 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range outp o
 * bridge pole for well over 100 us after the fast ramp.
 .options method=gear
 
+
+* KLU solver
+.options klu
 .control
 save outp outn
 set started = 1

@@ -35,6 +35,9 @@ xdut vdd_dac 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range outp o
 * The fine range is a datasheet figure, so mismatch samples skip it.
 .csparam mismatch = {MC_MM_SWITCH}
 
+
+* KLU solver
+.options klu
 .control
 save outp outn xdut.pbias
 

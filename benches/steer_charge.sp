@@ -72,6 +72,9 @@ xdut vdd outp_pin outn_pin
 * a few nA, and that integrates to tenths of a femtocoulomb over the window.
 .options reltol=1e-6 abstol=1e-15
 
+
+* KLU solver
+.options klu
 .control
 save i(Vsense_p) i(Vsense_n) vdd gp7 gn7 outp outn c7
 tran 10p 1u 0 0.5n

@@ -40,6 +40,9 @@ Rbridge_pb outp 0 5k
 Rbridge_nt vbridge outn 5k
 Rbridge_nb outn 0 5k
 
+
+* KLU solver
+.options klu
 .control
 set num_threads=1
 save i(Vbranch) vset vsense in xdut.t4

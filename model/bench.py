@@ -19,6 +19,10 @@ CELLS = 19
 RANGES = ("coarse", "fine")
 CODE_BITS = 8
 
+# transistor run: the basis codes, then five codes that check their sum, each held 4 us
+DIRECT = (255, 170, 127, 85, 15)
+HOLD_US = 4.001
+
 # output step for the cells' conductance, and the settled share of a step
 CONDUCTANCE_STEP = 0.05
 SETTLED = 0.05
@@ -171,17 +175,8 @@ wrdata range.dat current
     ])
 
 
-def sweep_deck(corner, title, device):
-    """Every code of both ranges, one every 0.5 us, into the bridge, as the transfer bench."""
-    codes = []
-    for bit in range(CODE_BITS):
-        delay = 0.05 if bit == 0 else 2 ** (bit - 1) - 0.45
-        codes.append(f"Vcode{bit} bit{bit} 0 PULSE(0 {{vdd}} {delay:g}u 1n 1n {2 ** bit / 2:g}u {2 ** bit:g}u)")
-        codes.append(f"Rcode{bit} bit{bit} code{bit} 1k")
-    return "\n".join([
-        f"* {title}",
-        device,
-        OPTIONS,
+def bridge_lines():
+    return [
         "Vbridge vbridge 0 {vdd}",
         "Vsupply vdd_dac 0 {vdd}",
         "Vref vref_source 0 {vref}",
@@ -192,10 +187,29 @@ def sweep_deck(corner, title, device):
         "Rbridge_nb outn 0 5k",
         "Cpga_p outp 0 5p",
         "Cpga_n outn 0 5p",
+    ]
+
+
+def range_lines():
+    return ["Vrange range_select 0 0",
+            "Brange range_drive 0 V = {vdd} * v(range_select)",
+            "Rrange range_drive range 1k"]
+
+
+def sweep_deck(corner, title, device):
+    """Every code of both ranges, one every 0.5 us, into the bridge."""
+    codes = []
+    for bit in range(CODE_BITS):
+        delay = 0.05 if bit == 0 else 2 ** (bit - 1) - 0.45
+        codes.append(f"Vcode{bit} bit{bit} 0 PULSE(0 {{vdd}} {delay:g}u 1n 1n {2 ** bit / 2:g}u {2 ** bit:g}u)")
+        codes.append(f"Rcode{bit} bit{bit} code{bit} 1k")
+    return "\n".join([
+        f"* {title}",
+        device,
+        OPTIONS,
+        *bridge_lines(),
         *codes,
-        "Vrange range_select 0 0",
-        "Brange range_drive 0 V = {vdd} * v(range_select)",
-        "Rrange range_drive range 1k",
+        *range_lines(),
         """
 .control
 set wr_singlescale
@@ -212,6 +226,68 @@ foreach rangebit 0 1
   setscale code
   let vdiff = v(outp) - v(outn)
   wrdata {$rangename}.dat vdiff
+end
+.endc
+.end
+""",
+    ])
+
+
+def code_slots():
+    return list(transfer.BASIS) + list(DIRECT)
+
+
+def bit_waveform(bit, slots, hold_us):
+    """PWL of one code pin: slot j's code from j * hold to (j + 1) * hold, with 1 ns edges."""
+    points = [(0.0, 0)]
+    level = 0
+    for index, code in enumerate(slots):
+        new = code >> bit & 1
+        if new != level:
+            start = index * hold_us * 1e-6
+            points += [(start, level), (start + 1e-9, new)]
+            level = new
+    return "PWL(" + " ".join(f"{time:.10g} {'{vdd}' if value else 0}" for time, value in points) + ")"
+
+
+def basis_deck(corner, title, device):
+    """The basis codes and five direct codes of both ranges, each held 4 us, as the transfer bench."""
+    slots = code_slots()
+    codes = []
+    for bit in range(CODE_BITS):
+        codes.append(f"Vcode{bit} bit{bit} 0 {bit_waveform(bit, slots, HOLD_US)}")
+        codes.append(f"Rcode{bit} bit{bit} code{bit} 1k")
+    stop = len(slots) * HOLD_US
+    return "\n".join([
+        f"* {title}",
+        device,
+        OPTIONS,
+        *bridge_lines(),
+        *codes,
+        *range_lines(),
+        f"""
+.control
+set wr_singlescale
+save outp outn code0 code1 code2 code3 code4 code5 code6 code7
+foreach rangebit 0 1
+  alter Vrange dc = $rangebit
+  set rangename = coarse
+  if $rangebit = 1
+    set rangename = fine
+  end
+  tran {HOLD_US}u {stop:.4f}u 0 0.1u
+
+  * each slot is read at the end of its hold, its code read back from the pins
+  linearize
+  let last = length(time) - 1
+  let half = {corner.vdd:g} / 2
+  let pins = (v(code0) gt half) + 2 * (v(code1) gt half) + 4 * (v(code2) gt half)
+  let pins = pins + 8 * (v(code3) gt half) + 16 * (v(code4) gt half) + 32 * (v(code5) gt half)
+  let pins = pins + 64 * (v(code6) gt half) + 128 * (v(code7) gt half)
+  let code = pins[1,last]
+  let vdiff = v(outp)[1,last] - v(outn)[1,last]
+  setscale code
+  wrdata {{$rangename}}.dat vdiff
 end
 .endc
 .end
@@ -357,37 +433,47 @@ def model_sweep(corner, parameters_path):
 
 def transistor_sweep(corner):
     folder = corner.folder / "transistor_sweep"
-    run(folder, "sweep", sweep_deck(corner, "catchzero transistors: code sweep of both ranges",
+    run(folder, "sweep", basis_deck(corner, "catchzero transistors: basis and direct codes of both ranges",
                                     transistor_device(corner, ROOT / "catchzero.spice")))
     return folder
 
 
+def transistor_tables(transistor_folder):
+    """Each range's table of applied codes, checked for the basis and the direct codes."""
+    tables = {}
+    for name in RANGES:
+        table = transfer.read_table(transistor_folder / f"{name}.dat")
+        if sorted(table) != sorted(code_slots()):
+            raise ModelError(f"transistor run, {name} range: applied codes differ from the slots")
+        tables[name] = table
+    return tables
+
+
 # figures
 
-def agreement(model_folder, transistor_folder):
-    """Largest |V_model - V_transistor| over every code, in each range's transistor LSB."""
+def agreement(model_folder, tables):
+    """Largest |V_model - V_transistor| over every code, the transistors' codes formed from their basis."""
     figures = {}
     for name in RANGES:
         model = transfer.read_sweep(model_folder / f"{name}.dat")
-        transistor = transfer.read_sweep(transistor_folder / f"{name}.dat")
+        transistor = transfer.form(tables[name])
         lsb = (transistor[-1] - transistor[0]) / (len(transistor) - 1)
         if not lsb > 0:
-            raise ModelError(f"transistor sweep, {name} range: span is not positive")
+            raise ModelError(f"transistor run, {name} range: span is not positive")
         figures[f"error_{name}_lsb"] = max(abs(m - t) for m, t in zip(model, transistor)) / lsb
     figures["error_lsb"] = max(figures["error_coarse_lsb"], figures["error_fine_lsb"])
     return figures
 
 
-def superposition(transistor_folder):
-    """Largest |swept - formed| over every code, forming each range from the sweep's own basis codes."""
+def superposition(tables):
+    """Largest |applied - formed| over the direct codes of the transistor run, each range in its own LSB."""
     figures = {}
     for name in RANGES:
-        swept = transfer.read_sweep(transistor_folder / f"{name}.dat")
-        lsb = (swept[-1] - swept[0]) / (len(swept) - 1)
+        formed = transfer.form(tables[name])
+        lsb = (formed[-1] - formed[0]) / (len(formed) - 1)
         if not lsb > 0:
-            raise ModelError(f"transistor sweep, {name} range: span is not positive")
-        table = dict(enumerate(swept))
-        figures[f"superposition_error_{name}_lsb"] = transfer.superposition_error(table, transfer.form(table), lsb)
+            raise ModelError(f"transistor run, {name} range: span is not positive")
+        figures[f"superposition_error_{name}_lsb"] = transfer.superposition_error(tables[name], formed, lsb)
     figures["superposition_error_lsb"] = max(figures["superposition_error_coarse_lsb"],
                                              figures["superposition_error_fine_lsb"])
     return figures
@@ -420,9 +506,9 @@ def main(argv=None):
 
         figures = parameter_figures(parameters)
         if args.mode == "agreement":
-            transistors = transistor_sweep(corner)
-            figures.update(agreement(model_folder, transistors))
-            figures.update(superposition(transistors))
+            tables = transistor_tables(transistor_sweep(corner))
+            figures.update(agreement(model_folder, tables))
+            figures.update(superposition(tables))
         else:
             figures.update(transfer.measure_sweeps(model_folder / "coarse.dat", model_folder / "fine.dat"))
     except (ModelError, transfer.TransferError) as error:

@@ -163,8 +163,9 @@ def array(folder):
 
     sheet.text(f"unit: two {number(UNIT_W)}/{number(UNIT_L)} in series, both gates on pbias", 0, -260)
     sheet.text("the kit bins pfet_01v8 only up to L 20 um, so the long unit is a stack", 0, -230)
-    sheet.text("the stack's higher gm/ID lowers the current spread at the same gate area", 0, -200)
-    sheet.text("0.5 um of cascode width per unit holds the current density of the reference", 600, -170)
+    sheet.text("the long stack runs at a lower gm/ID, so its current spread is lower at the same gate area", 0, -200)
+    sheet.text("40 um^2 is the least that holds the worst DNL of 20 samples under 0.225 LSB in both ranges", 0, -170)
+    sheet.text("0.5 um of cascode width per unit holds the current density of the reference", 800, -140)
 
     # current cells
     for index, units in enumerate(cells):

@@ -60,7 +60,8 @@ is always on and only changes sides. Its runs without mismatch also apply
 codes 15, 85, 127, 170 and 255 directly, and `superposition_check` holds
 their difference from the formed values.
 The `model_*` rows judge the Verilog-A model, characterised at each corner,
-and `model_agreement` compares it with its own transistor sweep. The
+and `model_agreement` compares it with its own transistor run, formed from
+the basis codes as the `transfer` bench forms its transfer. The
 `decoder_*` rows come from the decoder's testbench, reset test and OpenROAD
 flow. The datasheet (`doc/datasheet.md`) gives the same run as minimum, typical
 and maximum figures, and `doc/yield.rst` gives the model's offset-correction
