@@ -60,7 +60,11 @@ nfet_03v3_nvt follower (W 0.42 um, L 0.8 um) with a gate-source voltage of
 0.33 V to 0.43 V keeps the node between 0.86 V and 1.47 V, so every cascode
 keeps 0.15 V or more. The V-to-I follower keeps 0.46 V or more above the
 0.4 V string top at the signed corners, but only 256 mV at sf and -40 C, which
-the crossings run holds.
+the crossings run holds. With the stacked unit and the 5 uA sink it keeps
+253 mV there (``make crossings`` at commit e204c73). pbias is about 55 mV
+lower with the stack, so we take the difference to be made up by the native
+follower's gate-source voltage at the larger sink current, which was not
+measured on its own.
 
 Cascode bias resistor too short
 -------------------------------
