@@ -14,7 +14,7 @@ Review of the plan
 ------------------
 
 .. generated: first table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit c11598e954d6, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 024aa96c3264, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        pbias), which lifts the input node to about 1.2 V.
      - ``correct`` and ``transfer`` at every corner. ``correct`` prints the
        follower's drain-source voltage (``vds_follower_mv``).
-     - The follower keeps at least 467.2 (ss_cold) mV drain-source. Coarse
+     - The follower keeps at least 475.8 (ss_cold) mV drain-source. Coarse
        full scale is 10.51 to 15.14 mV at the corners.
    * - 2
      - medium
@@ -54,15 +54,16 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        input driving the line.
      - ``settling`` in both directions at every corner and with 20 samples. It
        prints ``pbias_kick_mv``.
-     - The largest pbias kick is 0.006578 (ff_hot) mV. Settling takes 0.1259
-       to 0.1523 us at the corners and 0.1147 to 0.1356 us over 20 samples.
+     - The largest pbias kick is 0.006107 (ff_cold) mV. Settling takes 0.1263
+       to 0.1524 us at the corners and 0.103 to 0.1346 us over 20 samples.
    * - 4
      - medium
      - In the fine range a plain follower slews the gate line with 0.64 uA and
        starts up in about 120 us.
-     - The buffer's 3 uA sink slews the line.
+     - The buffer's sink slews the line (3 uA at first, 5 uA since the unit
+       became a two-device stack).
      - ``startup`` in both ranges at every corner, the figure being the worse.
-     - The worse range settles in 19.08 to 33.21 us (longest 33.21 (ff_hot)
+     - The worse range settles in 23.86 to 26.81 us (longest 26.81 (ss_hot)
        us).
    * - 5
      - medium
@@ -72,26 +73,28 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - ``full_scale_positive`` and ``full_scale_negative`` at every corner and
        with 20 samples. ``transfer`` prints the OTA offset
        (``ota_offset_mv``).
-     - Coarse full scale is 10.51 to 15.14 mV at the corners and 12.33 to
-       12.58 mV over 20 samples. The largest OTA offset of the samples is
-       -0.8166 (tt sample 16) mV.
+     - Coarse full scale is 10.51 to 15.14 mV at the corners and 12.36 to 12.6
+       mV over 20 samples. The largest OTA offset of the samples is -0.8166
+       (tt sample 16) mV.
    * - 6
      - medium
      - The supply row read the source that also feeds the bridge (360 uA).
      - The bridge has its own source, and the DAC's vdd pin goes through its
        own 0 V source.
      - ``supply`` reads ``i(Vidd)`` only.
-     - The DAC's own pin draws 25.98 uA at tt.
+     - The DAC's own pin draws 28.09 uA at tt.
    * - 7
      - medium
      - At gm/ID of 16 to 22 a 16 um^2 unit gives a worst fine DNL of about
        0.48 LSB.
-     - Unit of 32 um^2 (W 2 um, L 16 um).
+     - Unit of 32 um^2 (W 2 um, L 16 um) at first, now two 1.25/16 devices in
+       series (40 um^2).
      - ``dnl_fine`` and ``dnl_coarse`` with 20 samples, with the field
        extracted. ``array_dnl`` on the field alone.
-     - DNL over 20 samples is 0.07868 to 0.2551 LSB (coarse) and 0.08991 to
-       0.2759 LSB (fine). The stretch rows of 0.25 LSB stay pending. The field
-       alone gives 0.1078 to 0.3366 LSB.
+     - DNL over 20 samples is 0.07837 to 0.1824 LSB (coarse) and 0.09658 to
+       0.216 LSB (fine). The stretch rows, 0.25 LSB, read 0.07837 to 0.1824
+       LSB (coarse) and 0.09658 to 0.216 LSB (fine). The field alone gives
+       0.1055 to 0.3385 LSB.
    * - 8
      - medium
      - The range ratio budget used 0.9% of its 1%.
@@ -99,7 +102,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        built of the array's own unit.
      - ``range_ratio`` at every corner and with 20 samples. ``loop`` prints
        the OTA gain (``ota_gain_db``).
-     - The ratio is 3.989 to 4.006 over 20 samples and 3.999 to 3.999 at the
+     - The ratio is 3.987 to 4.008 over 20 samples and 3.999 to 4 at the
        corners. The OTA gain is at least 85.77 (ss_hot) dB.
    * - 9
      - medium
@@ -107,7 +110,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        rows cost 25 runs each.
      - Each sweep and transient kept short, faults aimed at short benches.
      - The CI run time, recorded in the README.
-     - ``.ci/run`` took 27.9 minutes on a clean clone.
+     - ``.ci/run`` took 61.5 minutes on a clean clone.
    * - 10
      - low
      - A pfet_01v8 input pair at a 0.1 V common mode leaves the OTA tail about
@@ -126,7 +129,7 @@ Review after the first build
 ----------------------------
 
 .. generated: second table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit c11598e954d6, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 024aa96c3264, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +159,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        field changes its load.
      - Locked row ``mirror_stability`` (60 degrees, every corner).
      - ``loop`` at every corner with the field extracted.
-     - The mirror loop's margin is 64.67 to 74.11 deg.
+     - The mirror loop's margin is 61 to 73.01 deg.
    * - 13
      - medium
      - A range change at code 200 threw the bridge voltage the wrong way by
@@ -168,8 +171,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        rows ``range_change`` and ``range_change_settling`` hold what the
        design reaches, and the aim of one coarse LSB stays pending.
      - ``range_change`` at every corner, both directions.
-     - The excursion is 1.47 to 3.248 mV (aim 0.1 mV, missed and pending) and
-       settling takes 8.037 to 17.84 us.
+     - The excursion is 0.8056 to 2.677 mV (aim 0.1 mV, missed and pending)
+       and settling takes 8.756 to 17.6 us.
    * - 14
      - medium
      - The first corner pairing did not bound full scale (15.21 mV at ss with
@@ -186,7 +189,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        ss with high resistance and -40 C in the crossings.
      - ``noise_temperature_ends``. ``make crossings`` (the Crossings
        document).
-     - Noise at both temperature ends is 0.6477 to 0.8667 uV rms. The start-up
+     - Noise at both temperature ends is 0.6153 to 0.8361 uV rms. The start-up
        figure at the crossing is in the Crossings document.
    * - 16
      - medium
@@ -196,8 +199,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        unary cells.
      - The placement test. Full scale at every corner with the field
        extracted.
-     - Full scale with the field extracted is 10.51 to 15.14 mV. Tests: 245
-       passed.
+     - Full scale with the field extracted is 10.51 to 15.14 mV. Tests: 287
+       passed, 4 xfailed.
    * - 17
      - medium
      - The first tile rule left unary cells 0.4 to 0.6 unit rows off centre
@@ -206,7 +209,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        tile pairs.
      - tests/test_placement.py: every unary cell's and the reference's
        centroid within 0.01 pitch of the core centre, binary offsets printed.
-     - Tests: 245 passed.
+     - Tests: 287 passed, 4 xfailed.
    * - 18
      - low
      - Gate poly along the columns would turn ring dummies and the spare into
@@ -225,7 +228,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        short ``model_transfer`` bench (about half a minute a corner) instead
        of the model's own transistor sweep.
      - The CI time in the README. ``transfer`` prints its time steps.
-     - ``.ci/run`` took 27.9 minutes. The transfer sweep takes 2687 time steps
+     - ``.ci/run`` took 61.5 minutes. The transfer sweep takes 2683 time steps
        (coarse) at tt. The model fault is caught.
    * - 20
      - medium
@@ -250,7 +253,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - The notes give the sf figure, and sf is in the crossings.
      - ``make crossings`` (the Crossings document). ``correct`` prints
        ``vds_follower_mv``.
-     - At the signed corners the follower keeps at least 467.2 (ss_cold) mV.
+     - At the signed corners the follower keeps at least 475.8 (ss_cold) mV.
        The sf figure is in the Crossings document.
 .. generated: second table end
 
@@ -264,7 +267,7 @@ are not built yet name their key in ``signoff/pending``, and ``make results``
 stops if that key is not on the list.
 
 .. generated: third table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit c11598e954d6, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 024aa96c3264, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -290,8 +293,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        copy of the decoder's transistor netlist take a lower-nibble bit.
      - The fault ``thermometer_gate_takes_lower_bit`` in CI's fault check,
        aimed at the row ``superposition_check``.
-     - The direct codes differ from their formed values by 0.0004928 to
-       0.002942 LSB, and the fault is caught.
+     - The direct codes differ from their formed values by 0.0005162 to
+       0.002851 LSB, and the fault is caught.
    * - 24
      - high
      - The CPU budget left out that a fault reruns its row at every corner. A
@@ -302,7 +305,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - ``.ci/run`` prints its core-minutes and wall minutes at its end.
        ``ci_cpu`` stays in signoff/pending until a clean run uses 120
        core-minutes or less.
-     - ``.ci/run`` used 53.5 core-minutes in 27.9 wall minutes on a clean
+     - ``.ci/run`` used 116.4 core-minutes in 61.5 wall minutes on a clean
        clone.
    * - 25
      - high
@@ -344,8 +347,9 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        comes with ``cz_ota_drawn`` and the mirror row with
        ``cz_mirror_drawn``.
      - The coarse-to-fine ratio of cz_vi is 3.989 to 4.007 and the steering
-       charge is 0.9127 to 6.573 fC. Tests: 245 passed. The OTA quad and the
-       mirror row are pending as ``cz_ota_drawn`` and ``cz_mirror_drawn``.
+       charge is 0.9127 to 6.573 fC. Tests: 287 passed, 4 xfailed. The OTA
+       quad and the mirror row are pending as ``cz_ota_drawn`` and
+       ``cz_mirror_drawn``.
    * - 28
      - low
      - ``ota_offset_mv`` was planned at 3 mV, twice the 1.5 mV that the offset
@@ -359,7 +363,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        us, while the 20 us row measured 17.9 us at ff_hot.
      - The wait is sized from the row's limit.
      - The transistor search bench at ff_hot.
-     - A range change settles in 8.037 to 17.84 us. The search is pending as
+     - A range change settles in 8.756 to 17.6 us. The search is pending as
        ``offset_search``.
    * - 30
      - low
@@ -389,15 +393,17 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        would fail on a correct design.
      - The transfer bench holds each applied code 4 us or more, and
        ``superposition_check_lsb`` stays at 0.02 LSB. The model bench's
-       ``superposition_error_lsb`` row, 0.1 LSB, bounds its own sweep's tails,
-       and the settling bench also prints the fine range's full-scale settling
-       time.
+       ``superposition_error_lsb`` row, 0.1 LSB, bounded its own sweep's tails
+       until that bench's transistor run, too, was cut to the basis codes and
+       five direct codes held 4 us each; the row now holds those direct codes
+       at the model bench's looser tolerance. The settling bench also prints
+       the fine range's full-scale settling time.
      - The rows ``superposition_check`` (five nominal corners) and
        ``superposition_error`` (five corners), and the settling bench's
        ``settle_fine_us``.
-     - The direct codes differ from their formed values by 0.0004928 to
-       0.002942 LSB, and the model sweep's codes by 0.01905 to 0.07588 LSB.
-       The fine range settles in 0.1394 to 0.1849 us at the corners.
+     - The direct codes differ from their formed values by 0.0005162 to
+       0.002851 LSB, and the model bench's direct codes by 0.005945 to 0.02671
+       LSB. The fine range settles in 0.1395 to 0.185 us at the corners.
 .. generated: third table end
 
 Review after cz_vi and cz_steer were drawn
@@ -411,6 +417,145 @@ cover them and the key ``offset_search`` in ``signoff/pending``. Like the
 others, the table is written by ``make results`` from a whole sign-off run.
 
 .. generated: fourth table begin
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 024aa96c3264, signoff 1.6c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 22 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - 33
+     - high
+     - A unit 1.5 times larger makes the gate line 1.5 times larger. With
+       nothing else changed, ``mirror_stability`` drops from 64.7 degrees to
+       about 56 to 58 degrees at ss_cold, and wherever the OTA's slew or the
+       step across the compensation resistor sets pbias's slope, the
+       range-change excursion grows with the units' gate area, from 3.25 mV to
+       about 4.9 mV at ff_cold against 3.5 mV. A larger sink restores the
+       margin but raises the excursion, and a larger compensation slows
+       ``range_change_settling`` past 20 us.
+     - The unit's spread is lowered by gm/ID at the same gate area first (a
+       series stack of two devices within the follower's and the unit's
+       headroom, see finding 41), and area is added only if that falls short.
+       The unit shape, the sink, the compensation and the range-change slope
+       are settled in one schematic sweep of the four rows at their worst
+       corners before the field is redrawn, with the slope bounded at its
+       source if needed.
+     - The rows ``mirror_stability``, ``range_change``,
+       ``range_change_settling`` and ``startup_fast_ramp`` at every corner
+       with the redrawn field extracted. The schematic sweep goes into the
+       design notes.
+     - The mirror loop's margin is 61 to 73.01 deg. A range change throws the
+       bridge voltage 0.8056 to 2.677 mV the wrong way and settles in 8.756 to
+       17.6 us, and a fast supply ramp starts up in 23.99 to 30.6 us.
+   * - 34
+     - medium
+     - The plan let CI grow to 150 core-minutes once the assembly and the
+       search were in, easing its own budget of 120, and priced the search's
+       model check on a grid of 0.1 fine LSB over 32 mV, about 13,000 ngspice
+       searches for each draw and corner.
+     - The budget stays at 120 core-minutes. The search's model check runs the
+       search's RTL in Icarus against each draw's code table, at bridge
+       offsets just either side of every decision threshold, which is exact
+       and takes well under a core-minute.
+     - The core-minutes that ``.ci/run`` prints on a clean clone. The search's
+       model bench (``search_model``), once the search is built.
+     - ``.ci/run`` used 116.4 core-minutes on a clean clone. The search is not
+       built yet, pending as ``offset_search``.
+   * - 35
+     - low
+     - The plan sized the OTA for an offset sigma of 1 mV, while
+       ``ota_offset_mv`` holds 1.5 mV on each of 20 samples. Such an OTA
+       passes that with a probability of 0.866^20, about 6%.
+     - The OTA is sized for 0.5 mV rms. The OTA as built measures 0.42 mV rms,
+       and 0.82 mV at worst over 20 samples at tt.
+     - ``ota_offset_mv`` over 20 samples and at every corner, in the drawn
+       OTA's own configuration.
+     - The row comes with the drawn OTA, pending as ``cz_ota_drawn``.
+   * - 36
+     - low
+     - The search's slack rows were planned at one corner only, so hold at the
+       fast corner would go unchecked.
+     - The rows are printed once from the flow's own timing at the kit's slow
+       and fast Liberty corners with the 5% derate, as the decoder's flow
+       does.
+     - The search's flow bench (``search_flow``) and its failure, setup and
+       hold rows, once the search is built.
+     - Not built yet, pending as ``offset_search``.
+   * - 37
+     - low
+     - A fixed half step is exact at one corner only. At ss_cold with low
+       resistance a coarse step is 16.3 counts, so a 7-count half step is 0.43
+       LSB, and a step whose DNL is above 0.43 LSB leaves more than 1 LSB of
+       residual although its DNL row holds.
+     - Each range's search ends by sampling its final code and the code above,
+       and keeps the one nearer mid-scale. That bounds the residual by half
+       the actual step plus half a count at every corner.
+     - The search's model bench (``search_model``) over mismatch draws at
+       ss_cold, with the worst-DNL draw among them, once the search is built.
+     - Not built yet, pending as ``offset_search``.
+   * - 38
+     - low
+     - The ``vi_ratio`` bench held cz_vi's output, the mirror input, with an
+       ideal source at vdd - 0.6 V instead of loading it with the next stage.
+     - The bench loads cz_vi's output with the field's 128 reference units and
+       their cascodes and with the mirror's active input, as in the DAC, from
+       their schematics until they are drawn. The cell outputs go through the
+       steering switches into the bridge, and a 0 V source between the field
+       and cz_vi carries the reference current.
+     - ``vi_ratio`` (20 samples at tt) and ``vi_ratio_corners`` (five corners)
+       in cz_vi's own configuration.
+     - The coarse-to-fine ratio is 3.989 to 4.007 over 20 samples and 3.999 to
+       3.999 at the corners.
+   * - 39
+     - low
+     - The yield document, which is generated, named a path of the machine
+       that it ran on and said that it was written with uncommitted changes to
+       other files.
+     - Every generator of a committed document names the run by its commit and
+       command, gives a path argument relative to the project's root or by its
+       file name, and stops with a message when tracked files other than its
+       own outputs have uncommitted changes.
+     - tests/test_generated.py reads the generated part of every committed
+       document and fails on an absolute path or on uncommitted changes, and
+       checks itself on a made-up document that must fail and one that must
+       pass. ``make yield`` and then ``make datasheet`` on a clean tree
+       rewrite the yield files and the datasheet, whose present versions the
+       test marks as expected failures until then.
+     - Tests: 287 passed, 4 xfailed.
+   * - 40
+     - low
+     - The README's results table gave ``lock n/a`` for every configuration,
+       because the run that it came from had no shared lock beside its clone.
+     - The table comes from a clean run with the shared lock beside the clone,
+       as CI has it.
+     - ``make results`` after such a run. The lock column of the README's
+       results table.
+     - The lock check is pass for the whole DAC, pass for cz_array, pass for
+       cz_vi and pass for cz_steer.
+   * - 41
+     - medium
+     - The plan's fallback units of 2/24 and 1/32 cannot be simulated, because
+       the kit's combined model set, which the sign-off uses, bins pfet_01v8
+       only up to L = 20 um. On the field's schematic at tt over 20 samples, a
+       1.6/20 unit (the same 32 um^2 at a W/L 1.56 times lower) left the fine
+       DNL where it was (0.205 against 0.206 LSB rms), because the fine range
+       sits in weak inversion, while two 1/16 in series gave 0.133 LSB coarse
+       and 0.172 LSB fine, and 2.4/20 (48 um^2) gave 0.157 and 0.168.
+     - The unit is a series stack with the least gate area that meets the
+       target (about 40 um^2, two 1.25/16), and its area grows only as far as
+       the fine range needs.
+     - The ``array`` bench's 20 samples on the new unit (``array_dnl``). The
+       stretch rows ``dnl_coarse_stretch`` and ``dnl_fine_stretch`` on the
+       whole DAC.
+     - The field alone gives 0.1055 to 0.3385 LSB over 20 samples. The stretch
+       rows read 0.07837 to 0.1824 LSB (coarse) and 0.09658 to 0.216 LSB
+       (fine) over 20 samples, against 0.25 LSB.
 .. generated: fourth table end
 
 The OTA change

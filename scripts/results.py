@@ -17,6 +17,7 @@ import generated  # noqa: E402
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 PLACEHOLDER = re.compile(r"\{(\w+):([^{}]+)\}")
 CI_USED = re.compile(r"CI used ([\d.]+) core-minutes (?:in|and) ([\d.]+) wall minutes(?: on (\d+) cores)?")
+STRETCH = re.compile(r"^stretch row (\w+), ([^:]+): (.+)$")
 CI_TOOK = re.compile(r"CI took (\d+) minutes")
 
 
@@ -84,6 +85,18 @@ class Run:
                 continue
             detail = next((other for other in items if other["name"].startswith(name + "/")), None)
             rows.append((name, entry, detail))
+        return rows
+
+    def stretch_rows(self, config):
+        """The stretch rows, which the report gives as notes of its spec check."""
+        rows = []
+        for note in self.reports[config]["checks"]["spec"].get("notes", []):
+            if not note.startswith("stretch row "):
+                continue
+            match = STRETCH.match(note)
+            if not match:
+                raise ResultsError(f"{config}: unparsed stretch note: {note}")
+            rows.append(match.groups())
         return rows
 
     def figure(self, key, scope):
@@ -201,6 +214,8 @@ def readme_table(run, stamp):
                 verdict += " (pending)"
             text = (detail or entry)["text"].replace("|", "/")
             lines.append(f"| {config} | {name} | {verdict} | {text} |")
+        for name, state, text in run.stretch_rows(config):
+            lines.append(f"| {config} | {name} | stretch, {state} | {text.replace('|', '/')} |")
 
     lines += ["", "| Configuration | Check | Verdict | Items |", "|---|---|---|---|"]
     for config in run.configs:

@@ -68,65 +68,65 @@ and maximum figures, and `doc/yield.rst` gives the model's offset-correction
 yield.
 
 <!-- generated: results begin -->
-Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit c11598e954d6, signoff 1.6c. `.ci/run` took 27.9 minutes and used 53.5 core-minutes on 2 cores on a clean clone.
+Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit 024aa96c3264, signoff 1.6c. `.ci/run` took 61.5 minutes and used 116.4 core-minutes on 2 cores on a clean clone.
 
 | Configuration | Row | Verdict | Worst, limit and where |
 |---|---|---|---|
-| catchzero | correction_typical | pass | 12.4545 mV (at least 12.2, at most 13.3) at tt |
-| catchzero | correction | pass | 10.5117 mV (at least 10) at ff_hot; 5 values from 10.512 to 15.14 |
+| catchzero | correction_typical | pass | 12.4553 mV (at least 12.2, at most 13.3) at tt |
+| catchzero | correction | pass | 10.5122 mV (at least 10) at ff_hot; 5 values from 10.512 to 15.141 |
 | catchzero | no_missing_codes | pass | 0 codes (at most 0) at tt sample 1; 20 values from 0 to 0 |
-| catchzero | dnl_coarse | pass | 0.255069 LSB (at most 0.5) at tt sample 9; 20 values from 0.078678 to 0.25507 |
-| catchzero | dnl_fine | pass | 0.275891 LSB (at most 0.5) at tt sample 9; 20 values from 0.089912 to 0.27589 |
-| catchzero | inl_coarse | pass | 0.401213 LSB (at most 1) at tt sample 20; 20 values from 0.10926 to 0.40121 |
-| catchzero | inl_fine | pass | 0.434921 LSB (at most 1) at tt sample 20; 20 values from 0.12156 to 0.43492 |
-| catchzero | full_scale_positive | pass | 12.3342 mV (at least 10, at most 16) at tt sample 6; 20 values from 12.334 to 12.582 |
-| catchzero | full_scale_negative | pass | -12.3342 mV (at least -16, at most -10) at tt sample 6; 20 values from -12.582 to -12.334 |
-| catchzero | range_ratio | pass | 3.98912 (at least 3.96, at most 4.04) at tt sample 6; 20 values from 3.9891 to 4.0063 |
-| catchzero | settling | pass | 0.13564 us (at most 5) at tt sample 20; 20 values from 0.11469 to 0.13564 |
-| catchzero | noise | pass | 0.763329 uV rms (at most 1) at ss_cold; 5 values from 0.72881 to 0.76333 |
-| catchzero | supply_current | pass | 25.9792 uA (at most 40) at tt |
-| catchzero | loop_stability | pass | 74.7822 deg (at least 60) at ff_cold; 5 values from 74.782 to 91.161 |
-| catchzero | mirror_stability | pass | 64.6685 deg (at least 60) at ss_cold; 5 values from 64.668 to 74.106 |
-| catchzero | startup | pass | 33.2149 us (at most 100) at ff_hot; 5 values from 19.077 to 33.215 |
-| catchzero | model_agreement | pass | 0.0581755 LSB (at most 0.25) at ff_hot; 5 values from 0.019498 to 0.058175 |
+| catchzero | dnl_coarse | pass | 0.182447 LSB (at most 0.5) at tt sample 4; 20 values from 0.078372 to 0.18245 |
+| catchzero | dnl_fine | pass | 0.215971 LSB (at most 0.5) at tt sample 4; 20 values from 0.096576 to 0.21597 |
+| catchzero | inl_coarse | pass | 0.299286 LSB (at most 1) at tt sample 6; 20 values from 0.10291 to 0.29929 |
+| catchzero | inl_fine | pass | 0.361332 LSB (at most 1) at tt sample 19; 20 values from 0.13069 to 0.36133 |
+| catchzero | full_scale_positive | pass | 12.3569 mV (at least 10, at most 16) at tt sample 20; 20 values from 12.357 to 12.598 |
+| catchzero | full_scale_negative | pass | -12.3569 mV (at least -16, at most -10) at tt sample 20; 20 values from -12.598 to -12.357 |
+| catchzero | range_ratio | pass | 3.98682 (at least 3.96, at most 4.04) at tt sample 6; 20 values from 3.9868 to 4.0078 |
+| catchzero | settling | pass | 0.13464 us (at most 5) at tt sample 20; 20 values from 0.10303 to 0.13464 |
+| catchzero | noise | pass | 0.734004 uV rms (at most 1) at ss_hot; 5 values from 0.69798 to 0.734 |
+| catchzero | supply_current | pass | 28.0938 uA (at most 40) at tt |
+| catchzero | loop_stability | pass | 74.8858 deg (at least 60) at ff_cold; 5 values from 74.886 to 91.216 |
+| catchzero | mirror_stability | pass | 60.9975 deg (at least 60) at ss_cold; 5 values from 60.998 to 73.007 |
+| catchzero | startup | pass | 26.8103 us (at most 100) at ss_hot; 5 values from 23.858 to 26.81 |
+| catchzero | model_agreement | pass | 0.00989989 LSB (at most 0.25) at ss_hot; 5 values from 0.0045789 to 0.0098999 |
 | catchzero | decoder_bench | pass | 0 (at most 0) at tt |
 | catchzero | decoder_reset | pass | 0 (at most 0) at tt |
 | catchzero | decoder_routing | pass | 0 (at most 0) at tt |
 | catchzero | decoder_setup | pass | 57.0225 ns (at least 0) at tt |
 | catchzero | decoder_hold | pass | 0.4083 ns (at least 0) at tt |
 | catchzero | no_missing_codes_corners | pass | 0 codes (at most 0) at tt; 5 values from 0 to 0 |
-| catchzero | dnl_coarse_corners | pass | 0.0170976 LSB (at most 0.5) at ss_cold; 5 values from 0.0085145 to 0.017098 |
-| catchzero | dnl_fine_corners | pass | 0.0101042 LSB (at most 0.5) at ff_cold; 5 values from 0.0074761 to 0.010104 |
-| catchzero | inl_coarse_corners | pass | 0.0164273 LSB (at most 1) at ss_cold; 5 values from 0.00817 to 0.016427 |
-| catchzero | inl_fine_corners | pass | 0.00910929 LSB (at most 1) at ff_cold; 5 values from 0.0061807 to 0.0091093 |
-| catchzero | full_scale_positive_corners | pass | 10.5116 mV (at least 10, at most 16) at ff_hot; 5 values from 10.512 to 15.14 |
-| catchzero | full_scale_negative_corners | pass | -10.5117 mV (at least -16, at most -10) at ff_hot; 5 values from -15.14 to -10.512 |
-| catchzero | range_ratio_corners | pass | 3.99898 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.999 to 3.9993 |
-| catchzero | settling_corners | pass | 0.152285 us (at most 5) at ff_hot; 5 values from 0.1259 to 0.15229 |
-| catchzero | superposition_check | pass | 0.00294235 LSB (at most 0.02) at ff_hot; 5 values from 0.00049278 to 0.0029423 |
-| catchzero | superposition_error | pass | 0.0758763 LSB (at most 0.1) at ss_hot; 5 values from 0.01905 to 0.075876 |
-| catchzero | noise_temperature_ends | pass | 0.866715 uV rms (at most 1) at ss_cold temp=85; 10 values from 0.64772 to 0.86672 |
-| catchzero | range_change | pass | 3.24808 mV (at most 3.5) at ff_cold; 5 values from 1.4699 to 3.2481 |
-| catchzero | range_change_settling | pass | 17.8442 us (at most 20) at ff_hot; 5 values from 8.0373 to 17.844 |
-| catchzero | model_dnl_coarse | pass | 0.0217928 LSB (at most 0.5) at ss_cold; 5 values from 0.012667 to 0.021793 |
-| catchzero | model_dnl_fine | pass | 0.0124257 LSB (at most 0.5) at ss_cold; 5 values from 0.0098736 to 0.012426 |
-| catchzero | model_inl_coarse | pass | 0.0162785 LSB (at most 1) at ss_cold; 5 values from 0.0081535 to 0.016279 |
-| catchzero | model_inl_fine | pass | 0.00844457 LSB (at most 1) at ss_cold; 5 values from 0.0069283 to 0.0084446 |
-| catchzero | model_range_ratio | pass | 3.99913 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.9991 to 3.9994 |
-| catchzero | major_carry_glitch | pass | 51.8827 pV s (at most 60) at ff_hot; 5 values from 6.1601 to 51.883 |
-| catchzero | startup_fast_ramp | pass | 37.3678 us (at most 50) at ff_hot; 5 values from 22.804 to 37.368 |
-| catchzero | startup_slow_ramp | pass | 5.594 us (at most 10) at ff_hot; 5 values from 0.868 to 5.594 |
-| catchzero | vref_tracking | pass | 71.7468 ppm (at most 1000) at ss_hot; 5 values from 15.796 to 71.747 |
+| catchzero | dnl_coarse_corners | pass | 0.0250345 LSB (at most 0.5) at ss_cold; 5 values from 0.010016 to 0.025035 |
+| catchzero | dnl_fine_corners | pass | 0.00851696 LSB (at most 0.5) at ff_cold; 5 values from 0.0063391 to 0.008517 |
+| catchzero | inl_coarse_corners | pass | 0.0240814 LSB (at most 1) at ss_cold; 5 values from 0.0096237 to 0.024081 |
+| catchzero | inl_fine_corners | pass | 0.00762542 LSB (at most 1) at ff_cold; 5 values from 0.005116 to 0.0076254 |
+| catchzero | full_scale_positive_corners | pass | 10.5121 mV (at least 10, at most 16) at ff_hot; 5 values from 10.512 to 15.141 |
+| catchzero | full_scale_negative_corners | pass | -10.5121 mV (at least -16, at most -10) at ff_hot; 5 values from -15.141 to -10.512 |
+| catchzero | range_ratio_corners | pass | 3.99919 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.9992 to 3.9996 |
+| catchzero | settling_corners | pass | 0.152383 us (at most 5) at ff_hot; 5 values from 0.12628 to 0.15238 |
+| catchzero | superposition_check | pass | 0.00285116 LSB (at most 0.02) at ff_hot; 5 values from 0.00051622 to 0.0028512 |
+| catchzero | superposition_error | pass | 0.0267121 LSB (at most 0.1) at ff_hot; 5 values from 0.0059449 to 0.026712 |
+| catchzero | noise_temperature_ends | pass | 0.836071 uV rms (at most 1) at ss_cold temp=85; 10 values from 0.61535 to 0.83607 |
+| catchzero | range_change | pass | 2.67655 mV (at most 3.5) at ss_cold; 5 values from 0.80561 to 2.6766 |
+| catchzero | range_change_settling | pass | 17.5968 us (at most 20) at ff_hot; 5 values from 8.7563 to 17.597 |
+| catchzero | model_dnl_coarse | pass | 0.0296447 LSB (at most 0.5) at ss_cold; 5 values from 0.014184 to 0.029645 |
+| catchzero | model_dnl_fine | pass | 0.0109122 LSB (at most 0.5) at ss_cold; 5 values from 0.0083103 to 0.010912 |
+| catchzero | model_inl_coarse | pass | 0.0238791 LSB (at most 1) at ss_cold; 5 values from 0.0095748 to 0.023879 |
+| catchzero | model_inl_fine | pass | 0.00768686 LSB (at most 1) at ss_cold; 5 values from 0.0059286 to 0.0076869 |
+| catchzero | model_range_ratio | pass | 3.99933 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.9993 to 3.9997 |
+| catchzero | major_carry_glitch | pass | 51.884 pV s (at most 60) at ff_hot; 5 values from 6.1713 to 51.884 |
+| catchzero | startup_fast_ramp | pass | 30.6008 us (at most 50) at ss_hot; 5 values from 23.992 to 30.601 |
+| catchzero | startup_slow_ramp | pass | 6.543 us (at most 10) at ss_hot; 5 values from 1.413 to 6.543 |
+| catchzero | vref_tracking | pass | 289.194 ppm (at most 1000) at ss_hot; 5 values from 118.47 to 289.19 |
 | catchzero | vref_load | pass | 4.68805 uA (at most 6) at ss_cold; 5 values from 3.3935 to 4.688 |
-| cz_array | array_dnl | pass | 0.336641 LSB (at most 0.5) at tt sample 11; 20 values from 0.10782 to 0.33664 |
-| cz_array | array_dnl_corners | pass | 0.01613 LSB (at most 0.5) at ss_cold; 5 values from 0.0079973 to 0.01613 |
+| cz_array | array_dnl | pass | 0.338501 LSB (at most 0.5) at tt sample 1; 20 values from 0.10548 to 0.3385 |
+| cz_array | array_dnl_corners | pass | 0.0233153 LSB (at most 0.5) at ss_cold; 5 values from 0.0093794 to 0.023315 |
 | cz_steer | steer_charge_fc | pass | 6.57286 fC (at most 7.25) at ff_hot; 5 values from 0.91274 to 6.5729 |
 | cz_vi | vi_ratio | pass | 3.98868 (at least 3.98, at most 4.02) at tt sample 6; 20 values from 3.9887 to 4.0066 |
-| cz_vi | vi_ratio_corners | pass | 3.99905 (at least 3.98, at most 4.02) at ss_hot; 5 values from 3.999 to 3.9993 |
+| cz_vi | vi_ratio_corners | pass | 3.99898 (at least 3.98, at most 4.02) at ff_hot; 5 values from 3.999 to 3.9993 |
 
 | Configuration | Check | Verdict | Items |
 |---|---|---|---|
-| catchzero | lock | n/a |  |
+| catchzero | lock | pass | files: pass; limits: pass |
 | catchzero | logic | n/a |  |
 | catchzero | liberty | n/a |  |
 | catchzero | arcs | n/a |  |
@@ -134,7 +134,7 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | catchzero | rebuilt | pass | xschem/cz_mirror.sch: pass; xschem/cz_mirror.sym: pass; xschem/cz_array.sch: pass; xschem/cz_array.sym: pass; xschem/cz_steer.sch: pass; xschem/cz_steer.sym: pass |
 | catchzero | goals | n/a |  |
 | catchzero | faults | pass | swapped_sense_taps: pass; swapped_ota_inputs: pass; binary_cell_unit_short: pass; thermometer_off_by_one: pass; thermometer_gate_takes_lower_bit: pass |
-| cz_array | lock | n/a |  |
+| cz_array | lock | pass | files: pass; limits: pass |
 | cz_array | drc | pass | cz_array: pass |
 | cz_array | lvs | pass | cz_array: pass |
 | cz_array | pex | pass | cz_array: pass |
@@ -142,7 +142,7 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | cz_array | rebuilt | n/a |  |
 | cz_array | goals | n/a |  |
 | cz_array | faults | pass | unit_on_neighbour_track: pass |
-| cz_steer | lock | n/a |  |
+| cz_steer | lock | pass | files: pass |
 | cz_steer | drc | pass | cz_steer: pass |
 | cz_steer | lvs | pass | cz_steer: pass |
 | cz_steer | pex | pass | cz_steer: pass |
@@ -150,7 +150,7 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | cz_steer | rebuilt | n/a |  |
 | cz_steer | goals | n/a |  |
 | cz_steer | faults | n/a |  |
-| cz_vi | lock | n/a |  |
+| cz_vi | lock | pass | files: pass |
 | cz_vi | drc | pass | cz_vi: pass |
 | cz_vi | lvs | pass | cz_vi: pass |
 | cz_vi | pex | pass | cz_vi: pass |
@@ -161,8 +161,8 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 
 | Configuration | Figure | Value |
 |---|---|---|
-| cz_array | cz_array.area_um2 | 37587.6 |
-| cz_array | cz_array.wiring_fF | 10607.1 |
+| cz_array | cz_array.area_um2 | 61749.2 |
+| cz_array | cz_array.wiring_fF | 14436.3 |
 | cz_steer | cz_steer.area_um2 | 515.04 |
 | cz_steer | cz_steer.wiring_fF | 119.82 |
 | cz_vi | cz_vi.area_um2 | 10236.1 |
