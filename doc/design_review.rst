@@ -92,9 +92,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - ``dnl_fine`` and ``dnl_coarse`` with 20 samples, with the field
        extracted. ``array_dnl`` on the field alone.
      - DNL over 20 samples is 0.07837 to 0.1824 LSB (coarse) and 0.09658 to
-       0.216 LSB (fine). The stretch rows, 0.25 LSB, read 0.07837 to 0.1824
-       LSB (coarse) and 0.09658 to 0.216 LSB (fine). The field alone gives
-       0.1055 to 0.3385 LSB.
+       0.216 LSB (fine), within the rows' 0.5 LSB and the stretch rows' 0.25
+       LSB. The field alone gives 0.1055 to 0.3385 LSB.
    * - 8
      - medium
      - The range ratio budget used 0.9% of its 1%.

@@ -118,6 +118,9 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | catchzero | startup_slow_ramp | pass | 6.543 us (at most 10) at ss_hot; 5 values from 1.413 to 6.543 |
 | catchzero | vref_tracking | pass | 289.194 ppm (at most 1000) at ss_hot; 5 values from 118.47 to 289.19 |
 | catchzero | vref_load | pass | 4.68805 uA (at most 6) at ss_cold; 5 values from 3.3935 to 4.688 |
+| catchzero | dnl_coarse_stretch | stretch, met on the schematic | 0.182447 LSB (at most 0.25) at tt sample 4; 20 values from 0.078372 to 0.18245 |
+| catchzero | dnl_fine_stretch | stretch, met on the schematic | 0.215971 LSB (at most 0.25) at tt sample 4; 20 values from 0.096576 to 0.21597 |
+| catchzero | temperature_drift | stretch, measured on the schematic | -487.609 ppm/K (no limit) at tt |
 | cz_array | array_dnl | pass | 0.338501 LSB (at most 0.5) at tt sample 1; 20 values from 0.10548 to 0.3385 |
 | cz_array | array_dnl_corners | pass | 0.0233153 LSB (at most 0.5) at ss_cold; 5 values from 0.0093794 to 0.023315 |
 | cz_steer | steer_charge_fc | pass | 6.57286 fC (at most 7.25) at ff_hot; 5 values from 0.91274 to 6.5729 |
