@@ -1,4 +1,4 @@
-.. written by scripts/yield.py (make yield) at commit d7d6fb1b7cae with uncommitted changes to README.md, doc/design_review.rst, do not edit
+.. written by scripts/yield.py (make yield) at commit 87cbdf8faf7c, do not edit
 
 Offset-correction yield
 =======================
@@ -33,11 +33,11 @@ The columns of failing draws count each requirement on its own, so a draw can ap
 =======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
 Corner   Draws  Yield (%)  Missing code  DNL fail  INL fail  Correction fail  DNL median  DNL largest  Nominal correction (mV)  Nominal DNL
 =======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
-tt       10000  100.00     0             0         0         0                0.1771      0.4409       12.454                   0.0110
-ss_cold  10000  99.95      0             5         0         0                0.2229      0.5488       15.140                   0.0167
-ss_hot   10000  100.00     0             0         0         0                0.1590      0.4266       10.677                   0.0103
-ff_cold  10000  99.93      0             7         0         0                0.2249      0.5753       14.907                   0.0121
-ff_hot   10000  100.00     0             0         0         0                0.1591      0.4158       10.512                   0.0082
+tt       10000  100.00     0             0         0         0                0.1583      0.3891       12.455                   0.0146
+ss_cold  10000  100.00     0             0         0         0                0.1930      0.4786       15.141                   0.0245
+ss_hot   10000  100.00     0             0         0         0                0.1403      0.3774       10.678                   0.0152
+ff_cold  10000  100.00     0             0         0         0                0.1966      0.4980       14.907                   0.0140
+ff_hot   10000  100.00     0             0         0         0                0.1416      0.3752       10.512                   0.0097
 =======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
 
 The spreads drawn at each corner, relative to the nominal current, were these.
@@ -45,31 +45,31 @@ The spreads drawn at each corner, relative to the nominal current, were these.
 =======  ================  ==============  ===========  ==================  ================  ===========
 Corner   Unit, coarse (%)  Unit, fine (%)  Correlation  Common, coarse (%)  Common, fine (%)  Correlation
 =======  ================  ==============  ===========  ==================  ================  ===========
-tt       1.678             1.790           1.000        0.1368              0.1569            0.348
-ss_cold  2.006             2.253           1.000        0.1516              0.1909            0.501
-ss_hot   1.484             1.593           1.000        0.1299              0.1428            0.245
-ff_cold  2.026             2.252           1.000        0.1523              0.1909            0.510
-ff_hot   1.494             1.596           1.000        0.1301              0.1432            0.253
+tt       1.270             1.600           0.997        0.1520              0.1715            0.387
+ss_cold  1.441             1.949           0.994        0.1596              0.1990            0.445
+ss_hot   1.140             1.406           0.997        0.1475              0.1561            0.321
+ff_cold  1.482             1.969           0.997        0.1612              0.2009            0.485
+ff_hot   1.168             1.420           0.998        0.1475              0.1575            0.348
 =======  ================  ==============  ===========  ==================  ================  ===========
 
 Model against transistors
 -------------------------
 
-The whole DAC on transistors, with the field extracted, ran 20 fixed-seed mismatch samples at tt in the sign-off run whose values are in ``/tmp/ci_clone2/build/signoff/catchzero/spec/values.csv`` (signoff 1.6c, checkout at commit c11598e954d6). All 23 committed circuit and bench files that its report hashes equal those of this commit.
+The whole DAC on transistors, with the field extracted, ran 20 fixed-seed mismatch samples at tt in the sign-off run whose values are in ``build/signoff/catchzero/spec/values.csv`` (signoff 1.6c, checkout at commit 024aa96c3264). All 23 committed circuit and bench files that its report hashes equal those of this commit.
 
 The table holds each sample's largest \|DNL\| in LSB against the model's 10,000 draws at tt. The last column is the share of draws above the largest transistor sample.
 
 ===========  ===================  =============  ================  ==========  ====================  ==============  ===============
 Range        Median, transistors  Median, model  90%, transistors  90%, model  Largest, transistors  Largest, model  Model above (%)
 ===========  ===================  =============  ================  ==========  ====================  ==============  ===============
-coarse       0.1526               0.1664         0.2246            0.2407      0.2551                0.4104          6.75
-fine         0.1613               0.1771         0.2343            0.2554      0.2759                0.4409          5.81
-worse range  0.1613               0.1771         0.2343            0.2554      0.2759                0.4409          5.81
+coarse       0.1045               0.1271         0.1737            0.1847      0.1824                0.3169          10.89
+fine         0.1426               0.1583         0.1939            0.2282      0.2160                0.3891          14.23
+worse range  0.1426               0.1583         0.1939            0.2282      0.2160                0.3891          14.23
 ===========  ===================  =============  ================  ==========  ====================  ==============  ===============
 
-The coarse full scale, V(255), had a spread (one standard deviation) of 0.0729 mV over the transistor samples and 0.0169 mV over the model draws at tt. The least nominal correction is 10.512 mV at ff_hot, 7.0 times the transistor spread above the limit.
+The coarse full scale, V(255), had a spread (one standard deviation) of 0.0700 mV over the transistor samples and 0.0188 mV over the model draws at tt. The least nominal correction is 10.512 mV at ff_hot, 7.3 times the transistor spread above the limit.
 
 Run
 ---
 
-The figures come from commit d7d6fb1b7cae with uncommitted changes to README.md, doc/design_review.rst with ``python3 scripts/yield.py --values /tmp/ci_clone2/build/signoff/catchzero/spec/values.csv``, which took 5.3 minutes with at most 2 simulations at a time.
+The figures come from commit 87cbdf8faf7c with ``python3 scripts/yield.py --values build/signoff/catchzero/spec/values.csv``, which took 9.0 minutes with at most 2 simulations at a time.
