@@ -521,12 +521,13 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        file name, and stops with a message when tracked files other than its
        own outputs have uncommitted changes.
      - tests/test_generated.py reads the generated part of every committed
-       document and fails on an absolute path or on uncommitted changes, and
-       checks itself on a made-up document that must fail and one that must
-       pass. ``make yield`` and then ``make datasheet`` on a clean tree
-       rewrite the yield files and the datasheet, whose present versions the
-       test marks as expected failures until then.
-     - Tests: 287 passed, 4 xfailed.
+       document and fails on an absolute path or on a generator's stamp of
+       uncommitted changes, and checks itself on made-up documents that must
+       fail and must pass.
+     - In the run, 287 passed, 4 xfailed: the four expected failures were the
+       old yield files and datasheet. ``make yield`` at commit 87cbdf8 and
+       ``make datasheet`` after it rewrote them from a clean tree, and the
+       expected failures left the test with them.
    * - 40
      - low
      - The README's results table gave ``lock n/a`` for every configuration,
