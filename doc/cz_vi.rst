@@ -236,7 +236,7 @@ Noise with the extracted block
 
 The poly resistors of the extracted block must still make noise, since the
 sensed segment and the divider are two of the largest lines of the noise
-budget. We ran ``signoff sim signoff/catchzero.toml noise`` at tt and
+budget. ``signoff sim signoff/catchzero.toml noise`` ran at tt and
 ss_cold on the tree that became commit 8779b0e, once before cz_vi's layout
 key was added to the main configuration,
 which simulates its schematic, and again after it, which simulates the

@@ -62,7 +62,7 @@ keeps 0.15 V or more. The V-to-I follower keeps 0.46 V or more above the
 0.4 V string top at the signed corners, but only 256 mV at sf and -40 C, which
 the crossings run holds. With the stacked unit and the 5 uA sink it keeps
 253 mV there (``make crossings`` at commit e204c73). pbias is about 55 mV
-lower with the stack, so we take the difference to be made up by the native
+lower with the stack; the difference is taken to be made up by the native
 follower's gate-source voltage at the larger sink current, which was not
 measured on its own.
 
@@ -559,6 +559,134 @@ cores, used 53.5 core-minutes in 27.9 wall minutes and passed, and the same
 command over its folders gives 63.0 core-minutes in 186 runs, 18 of them
 fault reruns.
 
+With the stacked unit and the redrawn field, ``.ci/run`` on a clean clone of
+commit 024aa96 with the same two cores (``taskset -c 0,1``, empty HOME) used
+116.4 core-minutes in 61.5 wall minutes and passed, within the 120 but with
+only 3.6 to spare. The table is ``python3 scripts/run_times.py`` over that
+run's four configuration folders; as above, a folder's time is its wall time
+while two runs share the two cores, so it adds up to more than the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench or fault
+     - Runs
+     - Core-minutes
+   * - catchzero
+     - correct
+     - 5
+     - 1.8
+   * - catchzero
+     - flow
+     - 1
+     - 0.8
+   * - catchzero
+     - glitch
+     - 5
+     - 2.2
+   * - catchzero
+     - logic
+     - 1
+     - 0.0
+   * - catchzero
+     - loop
+     - 5
+     - 3.4
+   * - catchzero
+     - model
+     - 5
+     - 9.7
+   * - catchzero
+     - model_transfer
+     - 5
+     - 4.6
+   * - catchzero
+     - noise
+     - 15
+     - 14.2
+   * - catchzero
+     - ramp
+     - 5
+     - 2.9
+   * - catchzero
+     - range_change
+     - 5
+     - 4.7
+   * - catchzero
+     - reference
+     - 5
+     - 1.6
+   * - catchzero
+     - settling
+     - 25
+     - 7.0
+   * - catchzero
+     - startup
+     - 5
+     - 1.1
+   * - catchzero
+     - supply
+     - 1
+     - 0.2
+   * - catchzero
+     - temperature
+     - 1
+     - 1.8
+   * - catchzero
+     - transfer
+     - 25
+     - 45.2
+   * - catchzero
+     - binary_cell_unit_short (fault)
+     - 5
+     - 6.9
+   * - catchzero
+     - swapped_ota_inputs (fault)
+     - 5
+     - 2.4
+   * - catchzero
+     - swapped_sense_taps (fault)
+     - 1
+     - 0.1
+   * - catchzero
+     - thermometer_gate_takes_lower_bit (fault)
+     - 5
+     - 12.9
+   * - catchzero
+     - thermometer_off_by_one (fault)
+     - 1
+     - 0.0
+   * - cz_array
+     - array
+     - 25
+     - 8.9
+   * - cz_array
+     - unit_on_neighbour_track (fault)
+     - 1
+     - 0.8
+   * - cz_vi
+     - vi_ratio
+     - 25
+     - 11.0
+   * - cz_steer
+     - steer_charge
+     - 5
+     - 0.6
+
+In all 144.8 core-minutes in 187 runs (18 of them fault reruns).
+
+Against the table above (commit cd8b0ba), three benches grew. The
+transfer bench (16.4 to 45.2) and its fault reruns simulate twice the
+field's unit devices now that each unit is two in series. ``vi_ratio`` (0.9
+to 11.0) now loads cz_vi with cz_mirror's input, as in the DAC, in place of
+an ideal source (finding 38). The noise bench grew from 2.1 to 14.2; its
+cause was not looked into. The rows still to be built (the OTA's offset over
+20 samples, the mirror's AC deck on the extracted blocks, the assembly's
+short ``correct`` runs) do not fit in the 3.6 core-minutes left, so time has
+to be won back before they land, the transfer and noise benches being the
+largest.
+
 Unit as a two-device stack
 --------------------------
 
@@ -566,8 +694,8 @@ With the 2/16 unit (32 um^2) the worst DNL of the 20 whole-DAC samples was
 0.255 LSB coarse and 0.276 LSB fine, over the 0.25 LSB stretch rows, and the
 model's yield was 99.93% at ff_cold. The kit's combined models bin pfet_01v8
 only up to L 20 um, so a longer unit is two devices in series with both gates
-on pbias. We swept the width of each device of a two-device stack (L 16 um
-each) on the field's schematic at tt over its 20 samples (``signoff sim
+on pbias. The width of each device of a two-device stack (L 16 um
+each) was swept on the field's schematic at tt over its 20 samples (``signoff sim
 signoff/cz_array.toml array --corner tt --schematic --samples 20`` on the
 tree of commit c31df2f with ``UNIT_W`` changed). The table gives the rms and
 the largest of each sample's worst DNL.
@@ -605,7 +733,7 @@ The fine range falls more slowly than the root of the area, because a wider
 device moves further into weak inversion. Against the old unit's 0.206 LSB
 fine rms (whose worst whole-DAC sample was 1.34 times that), 1.25/16 needs
 about 0.168 LSB or less for 0.225 LSB, so the stack of two 1.25/16 is the
-least gate area that we expected to reach the aim. On the whole DAC with the
+least gate area expected to reach the aim. On the whole DAC with the
 redrawn field extracted it gave 0.182 LSB coarse and 0.216 LSB fine as the
 worst of the 20 samples (``signoff sim signoff/catchzero.toml transfer
 --corner tt --samples 20`` at commit d1b17bd's tree).
@@ -616,8 +744,8 @@ Gate line for the larger unit
 The stack adds 25% of gate area to the gate line and lowers pbias by about
 55 mV at tt. With the old sink (3 uA) and compensation (100 kOhm, nine
 plates) the gate-line loop kept 57.9 degrees at ss_cold on the schematic,
-against 65.9 degrees for the old unit on the same bench. We swept the sink,
-the compensation resistor and the number of 30 um plates together at each
+against 65.9 degrees for the old unit on the same bench. The sink, the
+compensation resistor and the number of 30 um plates were swept together at each
 row's worst corner: ``mirror_stability`` at ss_cold, ``range_change`` at
 ff_cold, ``range_change_settling`` at ff_hot and ``startup_fast_ramp`` at
 ff_hot (``signoff sim signoff/catchzero.toml BENCH --corner CORNER`` on copies
@@ -726,7 +854,7 @@ six time constants to half an LSB. More plates or a larger resistor buy
 margin and cost that time in equal measure. A larger sink raises the gate
 line's pole with little cost in settling, and against the plan's estimate it
 lowered the excursion at ff_cold (2.05 mV at 4 uA against 2.72 mV at 3 uA,
-both with 120 kOhm). We did not look further into why. We took 5 uA, 110 kOhm and nine plates, which meets
+both with 120 kOhm); why was not looked into further. The point taken is 5 uA, 110 kOhm and nine plates, which meets
 all four rows with the field extracted. The supply current grows by 2 uA.
 The clamp on the mirror input and the OTA pull-up that the plan offers for
 the slope were not needed and were not tried.
