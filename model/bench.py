@@ -196,13 +196,8 @@ def range_lines():
             "Rrange range_drive range 1k"]
 
 
-def sweep_deck(corner, title, device):
-    """Every code of both ranges, one every 0.5 us, into the bridge."""
-    codes = []
-    for bit in range(CODE_BITS):
-        delay = 0.05 if bit == 0 else 2 ** (bit - 1) - 0.45
-        codes.append(f"Vcode{bit} bit{bit} 0 PULSE(0 {{vdd}} {delay:g}u 1n 1n {2 ** bit / 2:g}u {2 ** bit:g}u)")
-        codes.append(f"Rcode{bit} bit{bit} code{bit} 1k")
+def range_deck(title, device, codes, save, run):
+    """A deck of the bridge, the code sources and the range pin, with run done once in each range."""
     return "\n".join([
         f"* {title}",
         device,
@@ -210,27 +205,37 @@ def sweep_deck(corner, title, device):
         *bridge_lines(),
         *codes,
         *range_lines(),
-        """
+        f"""
 .control
 set wr_singlescale
-save outp outn
+save {save}
 foreach rangebit 0 1
   alter Vrange dc = $rangebit
   set rangename = coarse
   if $rangebit = 1
     set rangename = fine
   end
-  tran 0.5u 127.5u 0 0.1u
-  linearize
-  let code = time * 1e6 / 0.5
-  setscale code
-  let vdiff = v(outp) - v(outn)
-  wrdata {$rangename}.dat vdiff
+{run}
 end
 .endc
 .end
 """,
     ])
+
+
+def sweep_deck(corner, title, device):
+    """Every code of both ranges, one every 0.5 us, into the bridge."""
+    codes = []
+    for bit in range(CODE_BITS):
+        delay = 0.05 if bit == 0 else 2 ** (bit - 1) - 0.45
+        codes.append(f"Vcode{bit} bit{bit} 0 PULSE(0 {{vdd}} {delay:g}u 1n 1n {2 ** bit / 2:g}u {2 ** bit:g}u)")
+        codes.append(f"Rcode{bit} bit{bit} code{bit} 1k")
+    return range_deck(title, device, codes, "outp outn", """  tran 0.5u 127.5u 0 0.1u
+  linearize
+  let code = time * 1e6 / 0.5
+  setscale code
+  let vdiff = v(outp) - v(outn)
+  wrdata {$rangename}.dat vdiff""")
 
 
 def code_slots():
@@ -258,23 +263,7 @@ def basis_deck(corner, title, device):
         codes.append(f"Vcode{bit} bit{bit} 0 {bit_waveform(bit, slots, HOLD_US)}")
         codes.append(f"Rcode{bit} bit{bit} code{bit} 1k")
     stop = len(slots) * HOLD_US
-    return "\n".join([
-        f"* {title}",
-        device,
-        OPTIONS,
-        *bridge_lines(),
-        *codes,
-        *range_lines(),
-        f"""
-.control
-set wr_singlescale
-save outp outn code0 code1 code2 code3 code4 code5 code6 code7
-foreach rangebit 0 1
-  alter Vrange dc = $rangebit
-  set rangename = coarse
-  if $rangebit = 1
-    set rangename = fine
-  end
+    return range_deck(title, device, codes, "outp outn code0 code1 code2 code3 code4 code5 code6 code7", f"""\
   tran {HOLD_US}u {stop:.4f}u 0 0.1u
 
   * each slot is read at the end of its hold, its code read back from the pins
@@ -287,12 +276,7 @@ foreach rangebit 0 1
   let code = pins[1,last]
   let vdiff = v(outp)[1,last] - v(outn)[1,last]
   setscale code
-  wrdata {{$rangename}}.dat vdiff
-end
-.endc
-.end
-""",
-    ])
+  wrdata {{$rangename}}.dat vdiff""")
 
 
 def transistor_device(corner, top):
