@@ -4,6 +4,7 @@
 #   model       the Verilog-A model, compiled by OpenVAF
 #   logic       the decoder's testbench and reset test in Icarus
 #   flow        the decoder through the stock OpenROAD flow
+#   decoder-netlist  the flow, then its routed gates into netlist/ for committing
 #   main        the whole circuit in transient at tt
 #   test        pytest on the measurement scripts and the placement table
 #   crossings   short benches and the transfer sweep at the crossings, doc/crossings.rst
@@ -16,9 +17,9 @@ XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ANALOG_CELLS := cz_ota cz_vi cz_mirror cz_array cz_steer
 NETLISTS := $(patsubst %,build/spice/%.spice,$(ANALOG_CELLS)) build/spice/cz_decoder.spice \
-  build/spice/catchzero_loops.spice
+  build/spice/catchzero_loops.spice build/spice/catchzero_macro.spice
 
-.PHONY: all netlists decoder layout model logic flow picture main test signoff crossings results yield datasheet clean
+.PHONY: all netlists decoder decoder-netlist layout model logic flow picture main test signoff crossings results yield datasheet clean
 
 all: netlists
 
@@ -51,7 +52,7 @@ build/model/catchzero.osdi: model/catchzero.va
 	openvaf -o $@ $<
 
 # decoder testbenches and flow, as the logic and flow benches run them
-logic: build/spice/cz_decoder.spice
+logic:
 	logic/run.sh
 
 flow:
@@ -72,26 +73,48 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl $$(wildcard layout/%.placement)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
+# The macro reads a copy of the routed decoder, since the flow bench of a
+# sign-off run rebuilds build/flow while the macro's checks may be reading it.
+FLOW_RESULTS := build/flow/results/sky130hd/cz_decoder/base
+$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def &: rtl/cz_decoder.sv $(wildcard flow/*)
+	flow/run.sh
+
+build/layout/cz_decoder_routed.%: $(FLOW_RESULTS)/6_final.%
+	@mkdir -p build/layout
+	cp $< $@
+
+build/layout/catchzero.mag: $(patsubst %,build/layout/%.mag,$(filter-out catchzero,$(LAYOUTS))) \
+  build/layout/cz_decoder_routed.gds build/layout/cz_decoder_routed.def
+
 # pictures of the drawn blocks for doc/
 picture: $(patsubst %,doc/%_layout.png,$(LAYOUTS))
 
 # the switch row is long and flat, so a shorter picture keeps its file small
 PICTURE_HEIGHT_cz_steer := 300
+PICTURE_HEIGHT_cz_ota := 400
+PICTURE_HEIGHT_cz_mirror := 600
 
 doc/%_layout.png: build/layout/%.mag scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py --height $(or $(PICTURE_HEIGHT_$*),1400) build/layout/$*.gds $@
 
-build/synth/cz_decoder.json: rtl/cz_decoder.sv scripts/synth_decoder.tcl
-	@mkdir -p build/synth
-	TMPDIR=/tmp yosys -q -c scripts/synth_decoder.tcl
-
-build/spice/cz_decoder.spice: build/synth/cz_decoder.json scripts/decoder_spice.py
-	@mkdir -p build/spice
+# The benches simulate the flow's routed gates, committed in netlist/ so that a
+# build needs no flow. Rerun decoder-netlist after any change to the RTL or flow/.
+decoder-netlist: flow
 	$(PYTHON) scripts/decoder_spice.py
+
+build/spice/cz_decoder.spice: netlist/cz_decoder.spice
+	@mkdir -p build/spice
+	cp $< $@
 
 # the top level with both loops opened, for the loop bench
 build/spice/catchzero_loops.spice: catchzero.spice scripts/probe_loops.py build/spice/cz_ota.spice build/spice/cz_mirror.spice
 	$(PYTHON) scripts/probe_loops.py
+
+# the whole DAC as one cell for the macro's LVS: the leaves and the top level
+# without its estimated route loads
+build/spice/catchzero_macro.spice: catchzero.spice $(patsubst %,build/spice/%.spice,$(ANALOG_CELLS)) build/spice/cz_decoder.spice
+	cat $(filter build/spice/%,$^) > $@
+	grep -v '^C_route' catchzero.spice >> $@
 
 # the whole circuit at tt, printing its figures
 main: netlists layout model

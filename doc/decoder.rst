@@ -36,21 +36,69 @@ and the other 202 into ``outn``.
      - output
      - gates of the coarse and fine sense switches, high to close
 
-Yosys maps the RTL to 43 sky130_fd_sc_hd cells (``scripts/synth_decoder.tcl``),
-and ``scripts/decoder_spice.py`` writes that netlist as the SPICE subcircuit
-that every bench of the whole DAC simulates on the kit's transistors.
+Gate netlist
+------------
+
+The decoder has one gate netlist, the one that the OpenROAD flow routes (see
+Place and route below). The macro's layout holds it, the SPICE benches
+simulate it on the kit's transistors and the logic bench in Icarus, so the
+assembly's LVS can match the layout with a schematic that holds the benches'
+decoder. ``make decoder-netlist`` runs the flow and then
+``scripts/decoder_spice.py``, which reads the routed ``6_final.v`` and
+``6_final.def`` in ``build/flow/results/sky130hd/cz_decoder/base`` and writes
+two files that we commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+     - Read by
+   * - ``netlist/cz_decoder.v``
+     - the routed Verilog as the flow wrote it, under a generated header
+     - the ``logic`` bench
+   * - ``netlist/cz_decoder.spice``
+     - the same cells as a subcircuit of sky130_fd_sc_hd cells
+     - every SPICE bench, as ``build/spice/cz_decoder.spice``
+
+The build copies the SPICE file into ``build/spice``, so it needs no flow.
+After any change to the RTL or to ``flow/``, the two files must be written
+again with ``make decoder-netlist`` and committed.
+
+The routed netlist holds 54 cells with 310 devices: 45 logic gates and a
+buf_2 on each of the nine inputs. The flow buffers only the inputs, because a
+delay buffer on every pin added some 500 devices to each SPICE run, while
+with no buffers the flow wired outputs straight to input pins (``gn[15]`` to
+``code[3]``), which a subcircuit cannot hold. Where the flow joins an output
+to an inner net (``assign gn[15] = ...``), the SPICE file names that net after
+the port. The die also holds fill and tap cells, which have no devices and
+are left out of the SPICE file. Decap cells do have devices, and the script would keep
+them with their pins on the rails, but the sky130hd platform places none. In
+the SPICE file every instance keeps its routed name behind the ``X``, VPB and
+VNB are tied to ``vdd`` and ``vss``, and a bus bit such as ``code[3]``
+becomes ``code3``.
+
+``tests/test_decoder_netlist.py`` reads ``build/flow``, which the sign-off
+run's ``flow`` bench rebuilds from the RTL, and fails when it is missing. It
+checks that the committed SPICE and Verilog hold exactly the routed instances
+with their cell types (fill, tap and decap cells aside), and that both files
+are what the script writes from the routed netlist, so a netlist that was not
+written again after a change fails there.
+
+The flow gave the same netlist on every run we tried. Four runs from clean,
+one of them in a fresh clone, wrote the same ``6_final.v`` and ``6_final.def``
+byte for byte, and the two GDS files that we compared hold the same geometry.
 
 Testbench and reset test
 ------------------------
 
 The ``logic`` bench runs ``logic/run.sh``, which compiles two testbenches in
 Icarus (``iverilog -g2012``) and runs them. Each holds the RTL and the gate
-netlist side by side. The gates are written as Verilog from the same Yosys
-netlist (``build/synth/cz_decoder.json``) that the SPICE subcircuit comes from,
-and simulate with the kit's functional cell models without delays. The script
-refuses a netlist older than the RTL, because the gates would then not be the
-ones that the SPICE benches simulate. It fails when a compile or a run fails or
-a figure is missing.
+netlist side by side. The gates are the committed routed Verilog
+(``netlist/cz_decoder.v``), whose module is renamed ``cz_decoder_gate_level``
+so that it can sit beside the RTL's, and they simulate with the kit's
+functional cell models without delays. The script fails when a compile or a
+run fails or a figure is missing.
 
 The self-checking testbench (``logic/cz_decoder_tb.sv``) applies all 512 code
 and range inputs. Its reference model fills the cells in order, 16 units to
@@ -66,17 +114,23 @@ test that sees no X could not catch one. It then reaches each of the 512 inputs
 from unknown inputs and counts every output bit that is X or Z once the inputs
 are known. It prints ``unknowns``, summed over the RTL and the gates.
 
-At commit 49c19bc, ``signoff sim signoff/catchzero.toml logic --corner tt``
+On the routed netlist, ``signoff sim signoff/catchzero.toml logic --corner tt``
 printed ``failures = 0`` and ``unknowns = 0``, with 80 of 80 outputs unknown at
 power-up.
 
 The planted fault ``thermometer_off_by_one`` compares with ``>=`` where the
 thermometer needs ``>``, so every code below 240 selects one unary cell too
-many. The testbench then prints ``failures = 1920`` (240 codes in two ranges,
-on both views, ``gp`` and ``gn``), as ``logic/run.sh`` printed on a copy of
-commit f9580a2 with the patch applied, after
-``make -B build/spice/cz_decoder.spice``. The sign-off run's own fault check
-applies the same patch, and its verdict is in the README's results.
+many. It changes the RTL and not the committed gates, so only the RTL view
+fails. On a copy of the tree with the patch applied, ``logic/run.sh`` printed
+``failures = 960`` (240 codes in two ranges, ``gp`` and ``gn``). The sign-off
+run's own fault check applies the same patch, and its verdict is in the
+README's results.
+
+The fault ``thermometer_gate_takes_lower_bit`` patches
+``build/spice/cz_decoder.spice`` alone. The a21oi that drives ``gp5`` then
+reads code3 in place of code5, so unary cell 5 follows both nibbles. The logic
+bench does not see it, and it is aimed at ``superposition_check`` in the
+transfer bench.
 
 Place and route
 ---------------
@@ -84,8 +138,11 @@ Place and route
 The ``flow`` bench runs ``flow/run.sh``, which takes the decoder through the
 stock OpenROAD flow for sky130hd with ``flow/config.mk`` and
 ``flow/constraint.sdc``. Every output goes under ``build/flow``. The flow
-synthesises the RTL itself, into 49 cells on a 50 um by 50 um die, so the
-routed netlist is its own and not the 43 cells that the SPICE benches simulate.
+synthesises the RTL itself and places its 54 cells on a 60 um by 50 um die,
+as wide as the switch row's gate pads. ``flow/pins.tcl`` fixes every pin: the
+38 gate pins on the bottom edge above their switch pads, the code and range
+pins on the right edge and the sense pins on the left, where the macro's
+straight wires meet them.
 It repairs against the slow Liberty at -40 C and 1.60 V and the fast one at
 -40 C and 1.95 V with 0.05 ns of hold margin, and takes about a minute on one
 core.
@@ -96,7 +153,7 @@ DAC settling time (5 us), since a search waits for the bridge voltage before
 its next step, and 100 ns is 2% of that. Input and output delays of 20 ns stand
 for AB-1's register and route and for margin at the switches, with minimum
 delays of 0. The inputs are driven by a buf_2, and each output is loaded with
-50 fF for a switch gate and its route. A derate of 5% (0.95 early, 1.05 late)
+20 fF for a switch gate (W 3 um, L 0.5 um) and its short route in the macro. A derate of 5% (0.95 early, 1.05 late)
 applies to every cell and wire delay. With minimum delays of 0 the hold slack
 is simply the shortest path through the decoder.
 

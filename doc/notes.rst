@@ -870,3 +870,52 @@ signoff/catchzero.toml transfer --corner tt --samples 0`` at commit d1b17bd
 and at 6be4cc3). Dropping the 2,231 extracted capacitors below 0.1 fF saved
 about 8% and dropping the 170 dummy devices about 12%, so the time is in the
 devices' own evaluation.
+
+Decoder netlist from the flow
+-----------------------------
+
+The benches now simulate the flow's routed gates, so the flow's choices reach
+every SPICE run. As first set up, the flow put a delay buffer
+(clkdlybuf4s15_1) on each of its 49 ports, which added about 500 devices to
+every run of the whole DAC. With port buffering off, the flow wired six
+outputs straight to input pins (gn15 to code3, for example), which a SPICE
+subcircuit cannot express. The flow now buffers the nine inputs with buf_2
+and loads each output with 20 fF (a switch gate and its short route) in
+place of 50 fF, which had the resizer upsize gates and add buffer trees. The
+decoder is 54 cells and 310 devices, against 43 cells and 196 devices in the
+project's own synthesis before, and ``scripts/decoder_spice.py`` now takes
+an output port that the flow joined to an inner net.
+
+OTA and mirror layouts
+----------------------
+
+The OTA's offset bench first closed its loop with an unbounded gain of 1e4,
+and 3 of 20 samples settled at a false operating point with inn near 1.4 kV.
+The drive is now bounded to 0.2 V around inp with a tanh. The kit's guard
+rings with contacts on all four sides put their corner contacts too close
+(240 mcon spacing errors in the OTA, the same in the mirror), so the rings
+take contacts on two sides and are joined by metal1 bars. Metal1 plates over
+the OTA's dummies made the ring metal wider than 3 um, which brings in the
+wide-metal spacing at the gate contacts; narrow ties fixed it. In the mirror,
+the eight sink units first shared their guard rings by overlapping them,
+and the overlapping cells' contact cuts did not line up, so each unit now has
+its own ring on a 4.3 um pitch. A notch where the cascode sink's drain stub
+met the pcas trunk broke the metal3 width rule until the two wires overlapped.
+
+Macro assembly
+--------------
+
+The code wires first started at the decoder's pin centres and were open in
+LVS: the router's own wire covers only the inner end of a pin (0.14 um of
+the 0.8 um pin on the right edge), so the macro's wires now start at that
+end. The gate wires then reached 0.94 um into the die and came within
+0.14 um of the router's metal2, which DRC caught, so they stop 0.5 um in.
+The V-to-I block's vss stub first landed on a guard ring that reaches vss
+only through the substrate, which the LVS check names, and now lands on the
+block's vss rail at its label. Two pins of the upside-down V-to-I block
+(vref and vset) were first placed with their y mirrored the wrong way and
+were open.
+
+The macro reads a copy of the routed decoder (``build/layout/cz_decoder_routed.gds``
+and ``.def``), because the whole DAC's ``flow`` bench rebuilds
+``build/flow`` while the macro's checks may be reading it in the same CI run.

@@ -17,8 +17,16 @@ export SLOW_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
-# The decoder is about 50 cells, and the die is sized for its 49 pins
-export DIE_AREA = 0 0 50 50
-export CORE_AREA = 5.52 5.44 44.62 43.52
+# The die is as wide as the switch row's 38 gate pads, which its gate pins
+# face one for one (flow/pins.tcl)
+export DIE_AREA = 0 0 60 50
+export CORE_AREA = 5.52 5.44 54.74 43.52
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
+
+# The benches, the layout and its LVS share the routed netlist, so only the
+# inputs get a buffer, the smallest one: a delay buffer on every pin added
+# some 500 transistors to every SPICE run. An input buffer still keeps the
+# outputs that follow a code bit off the input pins.
+export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
 
 export NUM_CORES = 1

@@ -17,9 +17,10 @@ set_input_delay -min 0 -clock code_clock [all_inputs]
 set_output_delay -max [expr {0.2 * $period}] -clock code_clock [all_outputs]
 set_output_delay -min 0 -clock code_clock [all_outputs]
 
-# AB-1 drive, and a steering switch gate of about 15 fF with its route
+# AB-1 drive, and a steering switch gate of about 15 fF (W 3 um, L 0.5 um)
+# with its short route in the macro
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.05 [all_outputs]
+set_load 0.02 [all_outputs]
 
 # 5% derate on every cell and wire delay
 set_timing_derate -early 0.95

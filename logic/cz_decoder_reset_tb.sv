@@ -1,4 +1,4 @@
-// Reset test of cz_decoder from power-up, RTL and synthesised gates side by side
+// Reset test of cz_decoder from power-up, RTL and routed gates side by side
 
 `timescale 1ns / 1ps
 

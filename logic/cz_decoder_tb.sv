@@ -1,4 +1,4 @@
-// Self-checking testbench of cz_decoder, RTL and synthesised gates side by side
+// Self-checking testbench of cz_decoder, RTL and routed gates side by side
 
 `timescale 1ns / 1ps
 

@@ -19,6 +19,7 @@ import drift  # noqa: E402
 import generated  # noqa: E402
 import plots  # noqa: E402
 import results  # noqa: E402
+import route_caps  # noqa: E402
 
 MODEL_BENCHES = ("model", "model_transfer")
 BRIDGE_OHM = 2.5e3
@@ -151,9 +152,14 @@ def layout_of(config, cell):
 
 
 def drawn_blocks(configs):
-    """Blocks with a configuration of their own of kind analog that draws them."""
-    return [name for name, config in configs.items()
-            if config["kind"] == "analog" and layout_of(config, name)]
+    """Configurations of kind analog that draw their cell, with that cell's name."""
+    drawn = {}
+    for name, config in configs.items():
+        cells = config["library"].get("cells", [])
+        cell = cells[0] if name not in cells and len(cells) == 1 else name
+        if config["kind"] == "analog" and layout_of(config, cell):
+            drawn[name] = cell
+    return drawn
 
 
 def git(checkout, *arguments, binary=False):
@@ -497,13 +503,14 @@ class Sheet:
 
     def drawn_area(self, block):
         """A drawn block's area from its own sign-off report."""
-        entry = self.run.reports[block].get("figures", {}).get(f"{block}.area_um2")
+        cell = self.drawn[block]
+        entry = self.run.reports[block].get("figures", {}).get(f"{cell}.area_um2")
         if entry is None:
-            raise DatasheetError(f"the {block} report has no figure {block}.area_um2: "
+            raise DatasheetError(f"the {block} report has no figure {cell}.area_um2: "
                                  f"run signoff run signoff/{block}.toml whole")
         value = entry["value"] if isinstance(entry, dict) else entry
         if not isinstance(value, (int, float)) or value <= 0:
-            raise DatasheetError(f"the {block} report gives {block}.area_um2 as {value!r}")
+            raise DatasheetError(f"the {block} report gives {cell}.area_um2 as {value!r}")
         return value
 
     def area_table(self):
@@ -511,7 +518,8 @@ class Sheet:
         lines = ["| Block | Area | From |", "|---|---|---|"]
         for block in library + [block for block in self.drawn if block not in library]:
             if block in self.drawn:
-                lines.append(f"| {block} | {number(self.drawn_area(block))} um² | layout, Magic |")
+                what = "the whole macro, layout, Magic" if self.drawn[block] == "catchzero" else "layout, Magic"
+                lines.append(f"| {self.drawn[block]} | {number(self.drawn_area(block))} um² | {what} |")
             elif block == "cz_decoder":
                 die = self.typical("flow.die_area_um2")
                 cells = self.typical("flow.cell_area_um2")
@@ -544,15 +552,27 @@ class Sheet:
     def layouts(self):
         """Each drawn block's picture with the make command and the commit that drew it."""
         parts = []
-        for block in self.drawn:
-            picture = f"doc/{block}_layout.png"
+        for cell in self.drawn.values():
+            picture = f"doc/{cell}_layout.png"
             if not (self.checkout / picture).is_file():
                 raise DatasheetError(f"{picture} is missing: make {picture}")
             commit = (git(self.checkout, "log", "-1", "--format=%h", "--", picture) or "").strip()
             made = f"at commit {commit}" if commit else "and is not committed yet"
-            parts.append(f"![{block} layout]({block}_layout.png)\n\n"
-                         f"The {block} picture was made by `make {picture}` (scripts/layout_png.py) {made}.")
+            parts.append(f"![{cell} layout]({cell}_layout.png)\n\n"
+                         f"The {cell} picture was made by `make {picture}` (scripts/layout_png.py) {made}.")
         return "\n\n".join(parts) if parts else "No block is drawn yet."
+
+    def route_table(self):
+        """Route capacitance of the extracted macro against the top level's estimates."""
+        if "catchzero_macro" not in self.drawn:
+            return "The macro is not assembled in this run, so no route is extracted yet."
+        try:
+            rows = route_caps.compare(self.build / "signoff" / "catchzero_macro" / "netlists" / "catchzero.spice",
+                                      self.build / "signoff" / "catchzero" / "netlists",
+                                      self.checkout / "catchzero.spice")
+        except route_caps.RouteError as error:
+            raise DatasheetError(str(error))
+        return route_caps.table(rows)
 
     def extracted_text(self):
         """Which blocks the whole DAC's benches simulate from their layouts."""
@@ -692,6 +712,7 @@ def write(sheet, template, yield_data, figures, output):
         "area": sheet.area_table(),
         "drawn_rows": sheet.drawn_rows(),
         "layouts": sheet.layouts(),
+        "routes": sheet.route_table(),
         "open": sheet.open_items(),
     }
     try:

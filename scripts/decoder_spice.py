@@ -1,16 +1,22 @@
 #!/usr/bin/env python3
-"""Turn the synthesized cz_decoder netlist into a SPICE subcircuit of sky130_fd_sc_hd cells."""
+"""Write the OpenROAD flow's routed cz_decoder as the committed Verilog and SPICE netlists."""
 
 import argparse
-import json
 import os
 import re
 import sys
+from pathlib import Path
 
-DEFAULT_NETLIST = "build/synth/cz_decoder.json"
-DEFAULT_OUTPUT = "build/spice/cz_decoder.spice"
+ROOT = Path(__file__).resolve().parents[1]
+DEFAULT_FLOW = "build/flow/results/sky130hd/cz_decoder/base"
+FINAL_VERILOG = "6_final.v"
+FINAL_DEF = "6_final.def"
+DEFAULT_VERILOG = "netlist/cz_decoder.v"
+DEFAULT_SPICE = "netlist/cz_decoder.spice"
+COMMAND = "make decoder-netlist"
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELL_PREFIX = "sky130_fd_sc_hd__"
+MODULE = "cz_decoder"
 
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 TIE_OUTPUTS = {"HI", "LO"}
@@ -24,13 +30,19 @@ PORTS = (
     + ["sense_c", "sense_f"]
 )
 
+TOKEN = re.compile(r"\\\S+|[A-Za-z_][\w$]*|\d+'[bodhBODH][0-9a-fA-FxXzZ_]+|\d+|\S")
+
 
 class NetlistError(Exception):
     pass
 
 
-def read_cell_pins(path):
-    cells = {}
+# kit library
+
+def read_library(path):
+    """Pins of every cell of the kit's SPICE file, and whether it holds any device."""
+    pins, devices = {}, {}
+    cell = None
     with open(path) as handle:
         lines = handle.read().splitlines()
     joined = []
@@ -41,85 +53,273 @@ def read_cell_pins(path):
             joined.append(line)
     for line in joined:
         fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt":
-            cells[fields[1]] = fields[2:]
-    return cells
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) >= 2:
+            cell = fields[1]
+            pins[cell] = fields[2:]
+            devices[cell] = False
+        elif keyword == ".ends":
+            cell = None
+        elif cell and not keyword.startswith(("*", ".")):
+            devices[cell] = True
+    return pins, devices
 
 
-def port_names(module):
-    """SPICE name of every port bit, code[1] becoming code1."""
-    names = {}
-    for name, port in module["ports"].items():
-        if len(port["bits"]) != 1:
-            raise NetlistError(f"port {name} is a bus, run splitnets -ports")
-        bit = re.fullmatch(r"([A-Za-z_]\w*)\[(\d+)\]", name)
-        names[port["bits"][0]] = f"{bit.group(1)}{bit.group(2)}" if bit else name
-    if sorted(names.values()) != sorted(PORTS[2:]):
-        missing = sorted(set(PORTS[2:]) - set(names.values()))
-        extra = sorted(set(names.values()) - set(PORTS[2:]))
+# routed Verilog
+
+def plain_name(name):
+    """An escaped Verilog identifier without its backslash."""
+    return name[1:] if name.startswith("\\") else name
+
+
+def statements(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    current = []
+    for token in TOKEN.findall(text):
+        if token == ";":
+            yield current
+            current = []
+        elif token == "endmodule":
+            if current:
+                raise NetlistError(f"statement without ';' before endmodule: {' '.join(current)}")
+            yield [token]
+        else:
+            current.append(token)
+
+
+def bit_name(tokens, position):
+    """One net reference at position, as (name, next position): net, bus[3] or nothing."""
+    if tokens[position] == ")":
+        return None, position
+    name = tokens[position]
+    if not re.fullmatch(r"\\\S+|[A-Za-z_][\w$]*", name):
+        raise NetlistError(f"connection {name} is not a net, map constants to tie cells")
+    position += 1
+    if tokens[position] == "[":
+        index = tokens[position + 1]
+        if tokens[position + 2] != "]" or not index.isdigit():
+            raise NetlistError(f"connection {name}[...] is not a single bit")
+        return f"{plain_name(name)}[{index}]", position + 3
+    return plain_name(name), position
+
+
+def read_verilog(path):
+    """Ports as bit names in order, and every instance as (name, cell, {pin: net})."""
+    ports, instances, assigns = [], [], []
+    module = None
+    for tokens in statements(Path(path).read_text()):
+        if not tokens:
+            continue
+        head = tokens[0]
+        if head == "module":
+            module = plain_name(tokens[1])
+        elif head == "endmodule":
+            break
+        elif module is None:
+            raise NetlistError(f"{path}: text before the module")
+        elif head in ("input", "output", "inout"):
+            width, names = 1, tokens[1:]
+            if names and names[0] == "[":
+                high, low = int(names[1]), int(names[3])
+                names = names[5:]
+                width = None
+            for name in (plain_name(name) for name in names if name != ","):
+                if width is None:
+                    step = 1 if high >= low else -1
+                    ports.extend(f"{name}[{index}]" for index in range(low, high + step, step))
+                else:
+                    ports.append(name)
+        elif head == "wire":
+            continue
+        elif head == "assign":
+            assigns.append(read_assign(path, tokens))
+        else:
+            instances.append(read_instance(path, tokens))
+    if module != MODULE:
+        raise NetlistError(f"{path}: module {module}, expected {MODULE}")
+    return ports, instances, assigns
+
+
+def read_assign(path, tokens):
+    """assign a = b, as (a, b), both single bits."""
+    words = tokens + [")"]
+    target, position = bit_name(words, 1)
+    if target is None or words[position] != "=":
+        raise NetlistError(f"{path}: cannot read the statement {' '.join(tokens)}")
+    source, position = bit_name(words, position + 1)
+    if source is None or position != len(tokens):
+        raise NetlistError(f"{path}: cannot read the statement {' '.join(tokens)}")
+    return target, source
+
+
+def read_instance(path, tokens):
+    cell, name = tokens[0], plain_name(tokens[1])
+    if tokens[2] != "(" or tokens[-1] != ")":
+        raise NetlistError(f"{path}: cannot read the statement {' '.join(tokens)}")
+    connections = {}
+    position = 3
+    while position < len(tokens) - 1:
+        if tokens[position] == ",":
+            position += 1
+            continue
+        if tokens[position] != "." or tokens[position + 2] != "(":
+            raise NetlistError(f"{path}: {name} has a connection by position")
+        pin = tokens[position + 1]
+        net, position = bit_name(tokens, position + 3)
+        if tokens[position] != ")":
+            raise NetlistError(f"{path}: {name} pin {pin} is not connected to one bit")
+        connections[pin] = net
+        position += 1
+    return name, cell, connections
+
+
+# routed DEF
+
+def read_def_components(path):
+    """Every placed instance of the routed DEF, name to cell type."""
+    text = Path(path).read_text()
+    section = re.search(r"^COMPONENTS\s+\d+\s*;(.*?)^END COMPONENTS", text, re.M | re.S)
+    if section is None:
+        raise NetlistError(f"{path} has no COMPONENTS section")
+    components = {}
+    for entry in section.group(1).split(";"):
+        fields = entry.split()
+        if len(fields) >= 3 and fields[0] == "-":
+            components[fields[1].replace("\\", "")] = fields[2]
+    return components
+
+
+# SPICE
+
+def spice_name(name):
+    """code[1] becomes code1, and any other character outside a word becomes _."""
+    bit = re.fullmatch(r"([A-Za-z_]\w*)\[(\d+)\]", name)
+    if bit:
+        return f"{bit.group(1)}{bit.group(2)}"
+    return re.sub(r"\W", "_", name)
+
+
+def convert(verilog_path, def_path, library_path):
+    """Subcircuit lines, and the count of each cell type left out for having no devices."""
+    ports, instances, assigns = read_verilog(verilog_path)
+    components = read_def_components(def_path)
+    pins, devices = read_library(library_path)
+
+    port_nodes = {port: spice_name(port) for port in ports}
+    if sorted(port_nodes.values()) != sorted(PORTS[2:]):
+        missing = sorted(set(PORTS[2:]) - set(port_nodes.values()))
+        extra = sorted(set(port_nodes.values()) - set(PORTS[2:]))
         raise NetlistError(f"port mismatch, missing {missing}, unexpected {extra}")
-    return names
 
+    # the routed DEF holds the same cells and the physical ones besides
+    logical = {name: cell for name, cell, _ in instances}
+    for name, cell in logical.items():
+        if components.get(name) != cell:
+            raise NetlistError(f"{name} ({cell}) of {verilog_path} is not placed so in {def_path}")
+    physical = {name: cell for name, cell in components.items() if name not in logical}
 
-def convert(netlist_path, library_path):
-    with open(netlist_path) as handle:
-        design = json.load(handle)
-    module = design["modules"].get("cz_decoder")
-    if module is None:
-        raise NetlistError(f"{netlist_path} has no module cz_decoder")
-    library = read_cell_pins(library_path)
-    names = port_names(module)
+    # An output port that the flow joined to an inner net takes that net's
+    # place. Two ports joined together would need a wire inside the
+    # subcircuit, which SPICE has no element for.
+    aliases = {}
+    for target, source in assigns:
+        if target not in port_nodes or source in port_nodes:
+            raise NetlistError(f"assign {target} = {source}: only a port joined to an inner net is taken")
+        if source in aliases:
+            raise NetlistError(f"assign {target} = {source}: {source} is already port {aliases[source]}")
+        aliases[source] = target
 
-    lines = []
-    for index, (instance, cell) in enumerate(module["cells"].items()):
-        kind = cell["type"]
-        if not kind.startswith(CELL_PREFIX) or kind not in library:
-            raise NetlistError(f"{instance}: {kind} is not a cell of {library_path}")
-        unknown = set(cell["connections"]) - set(library[kind])
+    nodes = {}
+
+    def node(net):
+        if net in aliases:
+            return port_nodes[aliases[net]]
+        if net in port_nodes:
+            return port_nodes[net]
+        spice = spice_name(net)
+        if nodes.setdefault(spice, net) != net or spice in PORTS:
+            raise NetlistError(f"nets {nodes[spice]} and {net} both become node {spice}")
+        return spice
+
+    lines, left_out, seen = [], {}, set()
+    for name, cell, connections in instances + [(name, cell, {}) for name, cell in physical.items()]:
+        if not cell.startswith(CELL_PREFIX) or cell not in pins:
+            raise NetlistError(f"{name}: {cell} is not a cell of {library_path}")
+        if not devices[cell]:
+            left_out[cell] = left_out.get(cell, 0) + 1
+            continue
+        unknown = set(connections) - set(pins[cell])
         if unknown:
-            raise NetlistError(f"{instance}: {kind} has no pin {sorted(unknown)}")
+            raise NetlistError(f"{name}: {cell} has no pin {sorted(unknown)}")
 
-        nodes = []
-        for pin in library[kind]:
-            bits = cell["connections"].get(pin, [])
+        terminals = []
+        for pin in pins[cell]:
             if pin in SUPPLY_PINS:
-                nodes.append(SUPPLY_PINS[pin])
-            elif len(bits) == 1 and isinstance(bits[0], int):
-                nodes.append(names.get(bits[0], f"n{bits[0]}"))
-            elif not bits and pin in TIE_OUTPUTS and kind.startswith(CELL_PREFIX + "conb"):
-                nodes.append(f"tie_open{index}")
-            elif bits:
-                raise NetlistError(f"{instance}: pin {pin} is tied to {bits}, map constants to tie cells")
+                terminals.append(SUPPLY_PINS[pin])
+            elif connections.get(pin):
+                terminals.append(node(connections[pin]))
+            elif pin in connections or (pin in TIE_OUTPUTS and cell.startswith(CELL_PREFIX + "conb")):
+                # an output that the flow left open, such as a tie cell's unused side
+                terminals.append(f"{spice_name(name)}_{pin}_open")
             else:
-                raise NetlistError(f"{instance}: pin {pin} is not connected")
-        lines.append(f"X{index} {' '.join(nodes)} {kind}")
+                raise NetlistError(f"{name}: pin {pin} of {cell} is not connected")
+
+        instance = "X" + spice_name(name)
+        if instance.lower() in seen:
+            raise NetlistError(f"two instances become {instance}")
+        seen.add(instance.lower())
+        lines.append(f"{instance} {' '.join(terminals)} {cell}")
 
     if not lines:
-        raise NetlistError(f"{netlist_path} has no cells")
-    return lines
+        raise NetlistError(f"{verilog_path} has no cells")
+    return lines, left_out
 
 
-def write_subckt(path, lines):
+def source_lines(flow, comment, sources):
+    shown = Path(os.path.relpath(Path(flow).resolve(), ROOT)).as_posix()
+    return [
+        f"{comment} Generated by `{COMMAND}` (scripts/decoder_spice.py) from {' and '.join(sources)},",
+        f"{comment} the OpenROAD flow's routed netlist in {shown}. Do not edit.",
+    ]
+
+
+def write_spice(path, flow, lines, left_out):
     header = [".subckt cz_decoder"]
     for start in range(0, len(PORTS), 12):
         header.append(("+ " if start else " ") + " ".join(PORTS[start:start + 12]))
     text = [
-        "* cz_decoder, sky130_fd_sc_hd cells from the Yosys netlist",
+        "* cz_decoder, the routed sky130_fd_sc_hd cells",
+        *source_lines(flow, "*", [FINAL_VERILOG, FINAL_DEF]),
+        f"* {len(lines)} cells with devices, {sum(left_out.values())} without devices left out "
+        f"({', '.join(cell.removeprefix(CELL_PREFIX) for cell in sorted(left_out))})",
         header[0] + header[1],
         *header[2:],
         *lines,
         ".ends cz_decoder",
         "",
     ]
+    write(path, "\n".join(text))
+
+
+def write_verilog(path, flow, verilog_path):
+    body = Path(verilog_path).read_text()
+    write(path, "\n".join(["// cz_decoder, the routed sky130_fd_sc_hd cells", *source_lines(flow, "//", [FINAL_VERILOG]), body]))
+
+
+def write(path, text):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     with open(path, "w") as handle:
-        handle.write("\n".join(text))
+        handle.write(text)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("netlist", nargs="?", default=DEFAULT_NETLIST)
-    parser.add_argument("output", nargs="?", default=DEFAULT_OUTPUT)
+    parser.add_argument("--flow", default=DEFAULT_FLOW, help="the flow's results folder")
+    parser.add_argument("--verilog", default=DEFAULT_VERILOG)
+    parser.add_argument("--spice", default=DEFAULT_SPICE)
     parser.add_argument("--library", help="standard-cell SPICE file of the kit")
     args = parser.parse_args()
 
@@ -130,12 +330,16 @@ def main():
             sys.exit("decoder_spice: PDK_ROOT is not set and no --library given")
         library = os.path.join(pdk_root, CELL_LIBRARY)
 
+    verilog = os.path.join(args.flow, FINAL_VERILOG)
+    routed = os.path.join(args.flow, FINAL_DEF)
     try:
-        lines = convert(args.netlist, library)
-    except (NetlistError, OSError, KeyError, ValueError) as error:
+        lines, left_out = convert(verilog, routed, library)
+    except (NetlistError, OSError, ValueError, IndexError) as error:
         sys.exit(f"decoder_spice: {error}")
-    write_subckt(args.output, lines)
-    print(f"decoder_spice: {len(lines)} cells written to {args.output}")
+    write_spice(args.spice, args.flow, lines, left_out)
+    write_verilog(args.verilog, args.flow, verilog)
+    print(f"decoder_spice: {len(lines)} cells written to {args.spice}, {sum(left_out.values())} without devices "
+          f"left out, and the routed Verilog to {args.verilog}")
 
 
 if __name__ == "__main__":

@@ -226,12 +226,6 @@ def mirror(folder):
         sheet.mim(f"Ccomp{plate}", x + 120 * plate, 100, 30, 1, "comp", "vdd")
     sheet.text("110 kOhm and 16 pF put a zero near 90 kHz, below the gate line pole", x + 40, -210)
 
-    # wire loads
-    sheet.capacitor("C_wire_pbias", 3600, 0, "0.2p", "pbias", "vss")
-    sheet.capacitor("C_wire_pcas", 3600, 200, "0.2p", "pcas", "vss")
-    sheet.capacitor("C_wire_in", 3600, 400, "0.1p", "in", "vss")
-    sheet.text("estimated wire loads", 3550, -80)
-
     sheet.write(folder / "cz_mirror.sch")
     write_symbol(folder / "cz_mirror.sym", pins)
 

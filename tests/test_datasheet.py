@@ -13,13 +13,15 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import datasheet  # noqa: E402
+import route_caps  # noqa: E402
 import plots  # noqa: E402
 import results  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLES = ("tt_sample_1", "tt_sample_2")
 STEP = {"coarse": 100e-6, "fine": 25e-6}
-AREAS = {"cz_array": 37587.6, "cz_vi": 4120.5, "cz_steer": 910.25}
+AREAS = {"cz_array": 37587.6, "cz_vi": 4120.5, "cz_steer": 910.25, "cz_ota": 27315.0, "cz_mirror": 12002.0,
+         "catchzero": 267430.0}
 
 
 # a made-up sign-off run
@@ -161,7 +163,7 @@ def make_build(tmp_path, pending=("model_agreement",), inputs=None, drop=(), che
             else:
                 items.append({"name": row["name"], "status": "pass", "text": "met"})
         report = {"version": "test", "inputs": inputs or {},
-                  "figures": {f"{config}.area_um2": AREAS.get(config, 1000.0)} if config in drawn else {},
+                  "figures": {f"{drawn[config]}.area_um2": AREAS.get(drawn[config], 1000.0)} if config in drawn else {},
                   "checks": {"spec": {"status": "open", "items": items,
                                       "notes": ["stretch row dnl_coarse_stretch, missed on the schematic: 0.3 LSB"]}}}
         folder = build / "signoff" / config
@@ -172,7 +174,21 @@ def make_build(tmp_path, pending=("model_agreement",), inputs=None, drop=(), che
                 "XM1 a b a a sky130_fd_pr__pfet_01v8 l=4 w=2 nf=1\n")
         (folder / "report.json").write_text(json.dumps(report))
         (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    route_netlists(build)
     return build
+
+
+def route_netlists(build):
+    """Extracted netlists with 10 fF on every route in each leaf and 30 fF more in the macro."""
+    leaves = build / "signoff" / "catchzero" / "netlists"
+    for leaf in ("cz_array", "cz_steer", "cz_mirror"):
+        nets = [net for net, holders in route_caps.LEAVES.items() if leaf in holders]
+        (leaves / f"{leaf}.spice").write_text(
+            "".join(f"Cw{index} {net} vdd 10f\n" for index, net in enumerate(nets)))
+    macro = build / "signoff" / "catchzero_macro" / "netlists"
+    macro.mkdir(parents=True, exist_ok=True)
+    (macro / "catchzero.spice").write_text(
+        "".join(f"C{index} {net} vdd 50f\n" for index, net in enumerate(route_caps.NETS)))
 
 
 DRAWN_CONFIG = """kind = "analog"
@@ -201,13 +217,14 @@ def make_checkout(tmp_path, configs=None):
     checkout = tmp_path / "checkout"
     shutil.copytree(ROOT / "signoff", checkout / "signoff")
     shutil.copy(ROOT / "README.md", checkout / "README.md")
+    shutil.copy(ROOT / "catchzero.spice", checkout / "catchzero.spice")
     for name, text in (configs or {}).items():
         (checkout / "signoff" / f"{name}.toml").write_text(text)
     (checkout / "doc").mkdir()
     names = results.configs_of(checkout)
     blocks = datasheet.drawn_blocks({name: datasheet.load_config(f"signoff/{name}.toml", checkout) for name in names})
-    for block in blocks:
-        shutil.copy(ROOT / "doc" / "cz_array_layout.png", checkout / "doc" / f"{block}_layout.png")
+    for cell in blocks.values():
+        shutil.copy(ROOT / "doc" / "cz_array_layout.png", checkout / "doc" / f"{cell}_layout.png")
     identity = ["-c", "user.name=catchzero tests", "-c", "user.email=tests@localhost"]
     for command in (["init", "-q"], ["add", "-A"], [*identity, "commit", "-q", "-m", "made-up checkout"]):
         subprocess.run(["git", "-C", str(checkout), *command], check=True, capture_output=True)
@@ -306,7 +323,11 @@ def test_whole_datasheet_from_a_made_up_run(tmp_path):
     assert "| cz_array | `array_dnl_corners` |" in text
     assert "![cz_array layout](cz_array_layout.png)" in text
     assert "made by `make doc/cz_array_layout.png`" in text
-    assert "| cz_ota | not drawn, 8 um² of devices |" in text
+    assert "| cz_ota | 27315 um² | layout, Magic |" in text
+    assert "| catchzero | 267430 um² | the whole macro, layout, Magic |" in text
+    assert "![catchzero layout](catchzero_layout.png)" in text
+    assert "| pbias | 500 fF | 30.0 fF | 50.0 fF | yes |" in text
+    assert "| c7 | 50 fF | 30.0 fF | 50.0 fF | yes |" in text
     assert "| cz_decoder | 2500 um² die, 612.5 um² of cells |" in text
     assert "| ff_hot | 1000 | 99.4 % | 0 | 6 | 0 | 0 | 0.26 LSB | 0.6 LSB |" in text
     assert "The stretch row `dnl_coarse_stretch` (catchzero) is missed: 0.3 LSB." in text
@@ -320,11 +341,12 @@ def test_whole_datasheet_from_a_made_up_run(tmp_path):
 def test_every_drawn_block_gives_its_area_rows_and_picture(tmp_path):
     checkout = make_checkout(tmp_path, DRAWN)
     sheet = sheet_of(make_build(tmp_path, checkout=checkout), checkout)
-    assert sheet.drawn == ["cz_array", "cz_steer", "cz_vi"]
+    assert sheet.drawn == {"catchzero_macro": "catchzero", "cz_array": "cz_array", "cz_mirror": "cz_mirror",
+                           "cz_ota": "cz_ota", "cz_steer": "cz_steer", "cz_vi": "cz_vi"}
     area = sheet.area_table()
     assert "| cz_vi | 4120 um² | layout, Magic |" in area
     assert "| cz_steer | 910.2 um² | layout, Magic |" in area
-    assert "| cz_ota | not drawn, 8 um² of devices |" in area
+    assert "| cz_decoder | 2500 um² die" in area
     rows = sheet.drawn_rows()
     assert "| cz_vi | `vi_ratio` | cz_vi alone, extracted | pass | met |" in rows
     assert "| cz_steer | `steer_charge_fc` |" in rows

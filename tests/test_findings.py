@@ -151,7 +151,7 @@ def test_results_refuse_a_tree_with_uncommitted_changes(tmp_path, capsys):
     ("superposition_check", "no value of row superposition_check"),
     ("vi_ratio", "no value of row vi_ratio"),
     ("catchzero.thermometer_gate_takes_lower_bit", "no fault thermometer_gate_takes_lower_bit"),
-    ("assembly", "assembly is not in signoff/pending"),
+    ("supply_rejection", "supply_rejection is not in signoff/pending"),
 ])
 def test_third_table_fails_on_what_the_run_did_not_make(tmp_path, capsys, missing, message):
     checkout = make_checkout(tmp_path, drop=(missing,))

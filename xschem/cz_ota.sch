@@ -233,12 +233,3 @@ C {lab_pin.sym} 2400 530 0 0 {name=l56 sig_type=std_logic lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=C4 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 570 0 0 {name=l57 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 2400 630 0 0 {name=l58 sig_type=std_logic lab=out}
-C {capa.sym} 2900 150 0 0 {name=C_wire_n2 m=1 value=10f}
-C {lab_pin.sym} 2900 120 0 0 {name=l59 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 2900 180 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {capa.sym} 2900 300 0 0 {name=C_wire_out m=1 value=30f}
-C {lab_pin.sym} 2900 270 0 0 {name=l61 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2900 330 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {capa.sym} 2900 450 0 0 {name=C_wire_tail m=1 value=10f}
-C {lab_pin.sym} 2900 420 0 0 {name=l63 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2900 480 0 0 {name=l64 sig_type=std_logic lab=vss}

@@ -26,27 +26,37 @@ cancels in the coarse-to-fine ratio, which then rests on resistor matching.
 
 ## Drawn blocks
 
-Three leaf blocks are drawn by short Magic Tcl scripts in `layout/`, and
-every bench of the whole DAC simulates them extracted (capacitance only).
+Every leaf is drawn by a short Magic Tcl script in `layout/`, and every bench
+of the whole DAC simulates the analog leaves extracted (capacitance only).
 Each has its own sign-off configuration with DRC, LVS and one row on the
-block alone. The OTA and the mirror are still simulated as schematics.
+block alone.
 
 | Block | Script | Layout | Own row |
 |---|---|---|---|
 | cz_array, current-cell field | `layout/cz_array.tcl`, `layout/cz_array.placement` | 255 cell units, 128 reference units and one spare in a point-symmetric core of 16 by 24 units, each a series stack of two pfet_01v8 (W 1.25 um, L 16 um each, inner node strapped inside the unit), ringed by dummy stacks, cascodes at the right edge; 99.75 um by 619.04 um, 61,749 um^2 | `array_dnl` (`signoff/cz_array.toml`) |
 | cz_vi, V-to-I converter | `layout/cz_vi.tcl`, `layout/cz_vi.placement` | the string's segment halves in the middle as ABCD DCBA between the divider's halves, a dummy stripe at each end, Kelvin sense wires, follower and switches above, bias resistor apart | `vi_ratio` (`signoff/cz_vi.toml`) |
 | cz_steer, steering switches | `layout/cz_steer.tcl` | 19 lvt pairs in one row in cell order between dummy pairs, outp and outn rails along the row, gate lines to the decoder's side | `steer_charge_fc` (`signoff/cz_steer.toml`) |
+| cz_ota, loop amplifier | `layout/cz_ota.tcl`, `layout/cz_ota.placement` | input pair as a common-centroid quad (ABBA over BAAB) with dummies, load pair interdigitated, Miller capacitor as one 2 by 2 MIM block with the nulling resistor beside it | `ota_offset_mv` (`signoff/cz_ota.toml`) |
+| cz_mirror, gate-line follower and cascode bias | `layout/cz_mirror.tcl` | nine MIM plates as one 3 by 3 block, the compensation and cascode resistors beside it, the two sinks in one row between dummies, the follower at the mirror input | `mirror_pm_deg` (`signoff/cz_mirror.toml`) |
+| catchzero, the whole macro | `layout/catchzero.tcl` | the five leaves and the decoder as routed by the flow, joined by straight wires on metal2 to metal4 inside a vdd and a vss ring, with its LEF (`build/layout/catchzero.lef`) | `macro_correction` (`signoff/catchzero_macro.toml`) |
 
 The areas are in the results below. The design notes on each layout
-(`doc/layout.rst`, `doc/cz_vi.rst`, `doc/cz_steer.rst`) explain the placement
-and the wiring, and a pytest checks the centroids of every matched group on
-the field's and the string's placement tables.
+(`doc/layout.rst`, `doc/cz_vi.rst`, `doc/cz_steer.rst`, `doc/cz_ota.rst`)
+explain the placement and the wiring, and a pytest checks the centroids of
+every matched group on the field's, the string's and the OTA's placement
+tables.
+
+![catchzero macro layout](doc/catchzero_layout.png)
 
 ![cz_array layout](doc/cz_array_layout.png)
 
 ![cz_vi layout](doc/cz_vi_layout.png)
 
 ![cz_steer layout](doc/cz_steer_layout.png)
+
+![cz_ota layout](doc/cz_ota_layout.png)
+
+![cz_mirror layout](doc/cz_mirror_layout.png)
 
 ## Results
 
@@ -198,8 +208,10 @@ results include.
 |---|---|
 | `catchzero.spice` | top level, hand-written SPICE |
 | `xschem/` | leaf cells, with cz_ota and cz_vi kept as schematics and cz_mirror, cz_array and cz_steer typed out by `scripts/gen_array.py` |
-| `rtl/cz_decoder.sv` | decoder, synthesised to sky130_fd_sc_hd by `scripts/synth_decoder.tcl` |
-| `scripts/decoder_spice.py` | turns the gate netlist into a SPICE subcircuit of the kit's cells |
+| `scripts/route_caps.py` | route capacitance of the extracted macro against the top level's estimates, for the datasheet |
+| `rtl/cz_decoder.sv` | decoder, synthesised, placed and routed on sky130_fd_sc_hd by the OpenROAD flow (`flow/`) |
+| `netlist/` | the decoder's routed gates as Verilog and as a SPICE subcircuit of the kit's cells, generated and committed, which the benches simulate |
+| `scripts/decoder_spice.py` | writes `netlist/` from the flow's routed netlist (`make decoder-netlist`) |
 | `logic/` | the decoder's self-checking testbench and reset test in Icarus, on the RTL and the gates (`logic` bench) |
 | `flow/` | the decoder through the stock OpenROAD flow on sky130hd, with its SDC and slack measurement (`flow` bench) |
 | `scripts/probe_loops.py` | the top level with both loops opened, for the `loop` bench |
@@ -215,7 +227,7 @@ results include.
 | `measure/array.py` | DNL of the current-cell field alone, from its cell currents (`array` bench) |
 | `measure/drift.py` | unit currents of both ranges and the correction at code 255 from -40 C to 85 C, and their coefficient (`temperature` bench) |
 | `measure/wrdata.py` | the shared reader of ngspice's wrdata files, and end-point DNL and INL |
-| `signoff/` | sign-off configurations (`catchzero.toml`, and `cz_array.toml`, `cz_vi.toml` and `cz_steer.toml` for the drawn blocks alone), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (`catchzero.toml`, `catchzero_macro.toml` for the assembled macro, and `cz_array.toml`, `cz_vi.toml`, `cz_steer.toml`, `cz_ota.toml` and `cz_mirror.toml` for the drawn blocks alone), the locked limits and the pending list |
 | `scripts/run_times.py` | core-minutes of each bench and fault of a sign-off run, from its run folders |
 | `doc/` | datasheet, design review, design notes, the decoder, the model, the yield, the crossings and the drawn blocks' layouts |
 
@@ -224,7 +236,7 @@ results include.
 The project needs the `signoff` command, installed on the design machine with
 xschem, Yosys, ngspice, Magic, netgen, OpenVAF, Icarus Verilog, OpenROAD and
 the SKY130 PDK under `$PDK_ROOT`, and Python with NumPy and matplotlib.
-The decoder's synthesis reads the sky130hd platform of the OpenROAD flow, so
+The `flow` bench and `make decoder-netlist` run the OpenROAD flow, so
 `$FLOW_HOME` must point at the flow's `flow` folder. `signoff run`
 judges every row of the specification at its corners and mismatch samples,
 and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
@@ -236,8 +248,10 @@ its figures) and the tests are:
     make main
     make test
 
-`make layout` draws the three blocks, and `signoff run signoff/cz_array.toml`
-(or `cz_vi.toml`, `cz_steer.toml`) checks one of them on its own.
+`make layout` draws the five leaves and assembles the macro with its LEF,
+running the decoder's flow first if it has not run. `signoff run
+signoff/cz_array.toml` (or another block's configuration) checks one of them
+on its own, and `signoff run signoff/catchzero_macro.toml` the whole macro.
 
 The yield and the datasheet read the last sign-off run in `build/signoff`,
 so they come after it:

@@ -166,11 +166,10 @@ and the histogram gives each draw's largest DNL of the worse range.
 
 A drawn block's area, dummies included, comes from its own sign-off run,
 which measures the layout that LVS matched. The decoder's area comes from the
-`flow` bench, which places and routes it alone. For an analog block that has
-no layout yet, the table gives the summed area of its devices (gate areas,
-resistor bodies and MIM capacitor plates), which is a floor for its layout
-and not an estimate of it. The area of the whole DAC is not known until the
-blocks are assembled.
+`flow` bench, which places and routes it alone. The whole macro's area is its
+bounding box with the supply rings, from the sign-off run of the assembled
+layout (`signoff/catchzero_macro.toml`), and its abstract is
+`build/layout/catchzero.lef`, written with the layout by `make layout`.
 
 ## Drawn blocks
 
@@ -182,6 +181,19 @@ layout is also checked by a centroid test on the block's placement table.
 %%drawn_rows%%
 
 %%layouts%%
+
+## Routes between the blocks
+
+The macro joins the leaves with straight wires on metal2 to metal4 and a vdd
+and vss ring, so AB-1's top level places it as one block with its pins on
+metal3 at the right edge (code, range, vref, outp and outn) and its supplies
+on the rings' top sides. The benches of the whole DAC still simulate the
+leaves extracted one by one, with an estimated load on each route between
+them. The table compares those estimates with the capacitance that the
+macro's extraction adds to each route beyond what its leaves already hold
+(coupling included), from the same run.
+
+%%routes%%
 
 ## Plots
 
