@@ -12,6 +12,10 @@ mkdir -p "$work"
 
 # OpenROAD leaves scratch files in its working folder, so the flow runs in ours
 cd "$work"
+
+# Called from the project's make -j, the flow's own make would join that job
+# server and lose the order of its steps, so it starts afresh.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
      FLOW_HOME="$FLOW_HOME" finish > flow.log 2>&1; then
   tail -40 flow.log
