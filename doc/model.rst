@@ -69,19 +69,19 @@ field as every other bench.
 The parameters go into ``catchzero_model.spice`` in the run folder, as a
 ``.model catchzero_model catchzero`` card.
 
-Two command benches use the characterisation. ``model`` sweeps the model over
-every code of both ranges, one code each 0.5 us, and runs the transistors as
-the ``transfer`` bench does: the 20 basis codes and codes 15, 85, 127, 170 and
-255, each held 4 us, with every other code formed from the basis. It prints
-``error_lsb``, the largest difference between model and formed transistor
-codes over every code of both ranges in that range's LSB, and
-``superposition_error_lsb``, the largest difference between the five direct
-codes and their formed values. An earlier form swept the transistors over
-every code too, but with the stacked unit that sweep took about 15 minutes a
-corner.
-``model_transfer`` runs only the model's sweep and prints its DNL, INL, full
-scale and range ratio through ``measure/transfer.py``. It takes about half a
-minute, so the field's table fault is aimed at its rows.
+The ``model`` command bench characterises the model at its corner, sweeps it
+over every code of both ranges, one code each 0.5 us, and prints the model's
+own DNL, INL, full scale and range ratio through ``measure/transfer.py``. It
+then runs the transistors as the ``transfer`` bench does: the 20 basis codes
+and codes 15, 85, 127, 170 and 255, each held 4 us, with every other code
+formed from the basis. It prints ``error_lsb``, the largest difference between
+model and formed transistor codes over every code of both ranges in that
+range's LSB, and ``superposition_error_lsb``, the largest difference between
+the five direct codes and their formed values. An earlier form swept the
+transistors over every code too, but with the stacked unit that sweep took
+about 15 minutes a corner. The model's own transfer had a bench of its own
+(``model_transfer``) until CI time ran short, since each run of the whole
+DAC's netlist costs some 20 s of setup before any analysis.
 
 What the model leaves out
 -------------------------

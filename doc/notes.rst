@@ -919,3 +919,178 @@ were open.
 The macro reads a copy of the routed decoder (``build/layout/cz_decoder_routed.gds``
 and ``.def``), because the whole DAC's ``flow`` bench rebuilds
 ``build/flow`` while the macro's checks may be reading it in the same CI run.
+
+CPU with every block drawn
+--------------------------
+
+``.ci/run`` on a clean clone of commit 53496db, held to two cores
+(``taskset -c 0,1``, empty HOME, the shared lock beside the clone), passed
+and used 121.7 core-minutes in 63.3 wall minutes, 1.7 over the budget. Drawing
+the OTA and the mirror and taking the decoder from the flow made every run of
+the whole DAC slower: the transfer bench's run at tt took 194 s of processor
+time against 121 s before (``signoff sim signoff/catchzero.toml transfer
+--corner tt --samples 0`` at 1d47b5e and at ed348a6). With the old decoder
+and the two blocks extracted it took 143 s, and with the new decoder and the
+two blocks as schematics 152 s, with 3204 time steps a range against 2683,
+so both changes add about as much. The macro's configuration (2.9
+core-minutes alone with ``-j 1``), the OTA's (0.7) and the mirror's (2.0)
+came on top.
+
+What was won back before that run:
+
+* the noise rows ran tt, the cold corners at -40 C and the hot corners at
+  85 C a second time, and the poly resistor check solved the whole DAC
+  twice more in every run; the rows now take each corner to the other end
+  only (11 runs against 15) and the check has its own small deck, which cut
+  the noise bench from about 55 s to 27 s a run,
+* the four faults on the transfer, model and loop benches reran their rows at
+  five corners; they now name twins of those rows at tt,
+* the field's fault rebuilt every layout, and now rebuilds the field only.
+
+Tried and dropped, each on the transfer bench at tt: a maximum step of 0.5 us
+(27% fewer steps, but the fine DNL moved from 0.006 to 0.015 LSB), holds of
+2 us (3% faster), vntol of 1e-7 and 1e-6 (no fewer steps), trtol of 20
+(a third fewer steps, but the superposition check read 0.032 LSB against
+0.001) and Gear integration (3980 steps a range, slower). The decoder's
+flow with area-driven mapping had 282 devices against 310, too few to matter.
+
+After that run, the model's own transfer moved into the ``model`` bench,
+which already characterised the model and swept it, so that the
+characterisation no longer runs twice at every corner, and the settling bench
+steps back to code 0 at 8 us in place of 12 us, which gave the same figures
+at tt to the printed digit in 11% less time.
+
+The folder times of the run at 53496db follow
+(``python3 scripts/run_times.py`` over its seven configuration folders). They
+are wall times while three runs share two cores, so they add up to more than
+the run's 121.7 core-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench or fault
+     - Runs
+     - Core-minutes
+   * - catchzero
+     - correct
+     - 5
+     - 1.5
+   * - catchzero
+     - flow
+     - 1
+     - 1.0
+   * - catchzero
+     - glitch
+     - 5
+     - 3.0
+   * - catchzero
+     - logic
+     - 1
+     - 0.0
+   * - catchzero
+     - loop
+     - 5
+     - 2.9
+   * - catchzero
+     - model
+     - 5
+     - 13.6
+   * - catchzero
+     - model_transfer
+     - 5
+     - 5.3
+   * - catchzero
+     - noise
+     - 11
+     - 2.7
+   * - catchzero
+     - poly_noise
+     - 1
+     - 0.0
+   * - catchzero
+     - ramp
+     - 5
+     - 2.5
+   * - catchzero
+     - range_change
+     - 5
+     - 5.6
+   * - catchzero
+     - reference
+     - 5
+     - 1.3
+   * - catchzero
+     - settling
+     - 25
+     - 6.4
+   * - catchzero
+     - startup
+     - 5
+     - 1.4
+   * - catchzero
+     - supply
+     - 1
+     - 0.2
+   * - catchzero
+     - temperature
+     - 1
+     - 1.6
+   * - catchzero
+     - transfer
+     - 25
+     - 64.4
+   * - catchzero
+     - binary_cell_unit_short (fault)
+     - 1
+     - 1.0
+   * - catchzero
+     - swapped_ota_inputs (fault)
+     - 1
+     - 0.4
+   * - catchzero
+     - swapped_sense_taps (fault)
+     - 1
+     - 0.2
+   * - catchzero
+     - thermometer_gate_takes_lower_bit (fault)
+     - 1
+     - 2.8
+   * - catchzero
+     - thermometer_off_by_one (fault)
+     - 1
+     - 0.0
+   * - catchzero_macro
+     - macro_correct
+     - 5
+     - 7.0
+   * - catchzero_macro
+     - macro_cells_joined (fault)
+     - 1
+     - 0.9
+   * - cz_array
+     - array
+     - 25
+     - 9.0
+   * - cz_array
+     - unit_on_neighbour_track (fault)
+     - 1
+     - 0.6
+   * - cz_mirror
+     - mirror_pm
+     - 5
+     - 5.6
+   * - cz_ota
+     - ota_offset
+     - 25
+     - 2.3
+   * - cz_steer
+     - steer_charge
+     - 5
+     - 0.6
+   * - cz_vi
+     - vi_ratio
+     - 25
+     - 9.3
+
+In all 153.0 core-minutes in 208 runs (7 of them fault reruns).

@@ -477,9 +477,7 @@ def parameter_figures(parameters):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("agreement", "transfer"),
-                        help="agreement: model against the transistors; transfer: the model alone")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
 
     try:
         corner = Corner.from_environment()
@@ -489,12 +487,10 @@ def main(argv=None):
         model_folder = model_sweep(corner, parameters_path)
 
         figures = parameter_figures(parameters)
-        if args.mode == "agreement":
-            tables = transistor_tables(transistor_sweep(corner))
-            figures.update(agreement(model_folder, tables))
-            figures.update(superposition(tables))
-        else:
-            figures.update(transfer.measure_sweeps(model_folder / "coarse.dat", model_folder / "fine.dat"))
+        figures.update(transfer.measure_sweeps(model_folder / "coarse.dat", model_folder / "fine.dat"))
+        tables = transistor_tables(transistor_sweep(corner))
+        figures.update(agreement(model_folder, tables))
+        figures.update(superposition(tables))
     except (ModelError, transfer.TransferError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -21,7 +21,7 @@ import plots  # noqa: E402
 import results  # noqa: E402
 import route_caps  # noqa: E402
 
-MODEL_BENCHES = ("model", "model_transfer")
+MODEL_BENCHES = ("model",)
 BRIDGE_OHM = 2.5e3
 YIELD_HEADER = ["corner", "draws", "yield_pct", "missing_code_draws", "dnl_fail_draws", "inl_fail_draws",
                 "correction_fail_draws", "dnl_median_lsb", "dnl_max_lsb"]

@@ -34,6 +34,7 @@ _spec.loader.exec_module(array_measure)
 
 LIMITS = ROOT / "signoff" / "catchzero.limits.toml"
 MODEL_CONFIG = "signoff/catchzero.toml"
+MODEL_BENCH = "model"
 FIELD_CONFIG = "signoff/cz_array.toml"
 OSDI = ROOT / "build" / "model" / "catchzero.osdi"
 
@@ -609,7 +610,7 @@ def write_rst(path, context):
         "Method",
         "------",
         "",
-        "Each corner starts from the model's own characterisation there (the ``model_transfer`` bench), "
+        "Each corner starts from the model's own characterisation there (the ``model`` bench), "
         "which gives the nominal current and output conductance of the 19 cells in both ranges. "
         "A draw scales every cell current by a common factor, shared by the cells of one range, "
         "and by the cell's own residual. Both are Gaussian, and their spreads come from the field's "
@@ -724,7 +725,7 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/yield", help="work folder")
     parser.add_argument("--doc", default="doc", help="folder for yield.csv, yield_dnl.csv and yield.rst")
     parser.add_argument("--jobs", type=int, default=JOBS, help="simulations at a time")
-    parser.add_argument("--model-run", help="a signoff sim run of model_transfer at every corner, in place of a new one")
+    parser.add_argument("--model-run", help="a signoff sim run of the model bench at every corner, in place of a new one")
     parser.add_argument("--field-run", help="a signoff sim run of the field's array bench with its samples at every "
                         "corner, in place of a new one")
     args = parser.parse_args(argv)
@@ -748,7 +749,7 @@ def main(argv=None):
         field_run = Path(args.field_run).resolve() if args.field_run else folder / "field"
         reasons = {}
         if not args.model_run:
-            reasons["model"] = signoff_sim(MODEL_CONFIG, "model_transfer", corners, model_run,
+            reasons["model"] = signoff_sim(MODEL_CONFIG, MODEL_BENCH, corners, model_run,
                                            folder / "model.log", jobs=args.jobs)
         if not args.field_run:
             reasons["field"] = signoff_sim(FIELD_CONFIG, "array", corners, field_run, folder / "field.log",
@@ -758,7 +759,7 @@ def main(argv=None):
         for corner in corners:
             try:
                 stage = "model"
-                card = read_card(model_run / "spec" / "model_transfer" / corner.name / "catchzero_model.spice")
+                card = read_card(model_run / "spec" / MODEL_BENCH / corner.name / "catchzero_model.spice")
                 stage = "field"
                 spread = estimate_spread(*field_runs(field_run / "spec" / "array", corner.name, limits.samples))
                 stage = "sweep"

@@ -41,12 +41,12 @@ FIGURES = {
     "reference": {"vref_load_ua": corner_values(3.9, 4.7, 3.4), "tracking_ppm": corner_values(58, 16, 48)},
     "loop": {"pm_deg": corner_values(85, 90, 74), "mirror_pm_deg": corner_values(70, 65, 74)},
     "flow": {"die_area_um2": {"tt": 2500.0}, "cell_area_um2": {"tt": 612.5}},
-    "model": {"superposition_error_lsb": corner_values(0.038, 0.020, 0.045)},
-    "model_transfer": {"dnl_coarse_lsb": corner_values(0.015, 0.021, 0.012),
-                       "dnl_fine_lsb": corner_values(0.007, 0.012, 0.009),
-                       "inl_coarse_lsb": corner_values(0.011, 0.016, 0.008),
-                       "inl_fine_lsb": corner_values(0.006, 0.008, 0.006),
-                       "range_ratio": corner_values(3.9994, 3.9993, 3.9992)},
+    "model": {"superposition_error_lsb": corner_values(0.038, 0.020, 0.045),
+              "dnl_coarse_lsb": corner_values(0.015, 0.021, 0.012),
+              "dnl_fine_lsb": corner_values(0.007, 0.012, 0.009),
+              "inl_coarse_lsb": corner_values(0.011, 0.016, 0.008),
+              "inl_fine_lsb": corner_values(0.006, 0.008, 0.006),
+              "range_ratio": corner_values(3.9994, 3.9993, 3.9992)},
 }
 # unit currents falling 500 ppm/K about 22.5 C, so code 255 falls 0.796875 mV from -40 C to 85 C
 TEMPERATURE_UNIT_NA = {"coarse": 20.0, "fine": 5.0}

@@ -335,13 +335,13 @@ def test_draws_repeat_with_the_seed():
 
 def test_sim_failures():
     text = "\n".join([
-        "model_transfer tt: unit_coarse_na=19.607, dnl_coarse_lsb=0.015",
-        "model_transfer ss_cold: the command of bench model_transfer exited with 1: model: settling deck: "
+        "model tt: unit_coarse_na=19.607, dnl_coarse_lsb=0.015",
+        "model ss_cold: the command of bench model exited with 1: model: settling deck: "
         "no rise after the code step; see /tmp/x/command.log",
         "Not a sign-off.",
     ])
-    assert yield_script.sim_failures(text, "model_transfer") == {
-        "ss_cold": "the command of bench model_transfer exited with 1: model: settling deck: no rise after the code step"}
+    assert yield_script.sim_failures(text, "model") == {
+        "ss_cold": "the command of bench model exited with 1: model: settling deck: no rise after the code step"}
 
 
 def test_describe_run_needs_the_report(tmp_path):

@@ -219,7 +219,7 @@ results include.
 | `crossings/`, `scripts/crossings.py` | the crossing corners and the script that runs them (`make crossings`) |
 | `scripts/results.py`, `doc/findings.toml` | the results tables below and in the design review (`make results`) |
 | `model/catchzero.va` | Verilog-A model of the whole DAC, compiled by OpenVAF (`make model`) |
-| `model/bench.py` | the model's characteriser from block simulations, and the `model` and `model_transfer` benches |
+| `model/bench.py` | the model's characteriser from block simulations, and the `model` bench |
 | `scripts/yield.py` | offset-correction yield over 10,000 model draws a corner (`make yield`), written to `doc/yield.*` |
 | `scripts/datasheet.py`, `scripts/datasheet_template.md`, `scripts/plots.py` | the datasheet and its plots from the last sign-off run (`make datasheet`) |
 | `benches/` | ngspice testbenches, one a figure group |
