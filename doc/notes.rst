@@ -943,7 +943,7 @@ What was won back before that run:
   twice more in every run; the rows now take each corner to the other end
   only (11 runs against 15) and the check has its own small deck, which cut
   the noise bench from about 55 s to 27 s a run,
-* the four faults on the transfer, model and loop benches reran their rows at
+* the three faults on the transfer, model and loop benches reran their rows at
   five corners; they now name twins of those rows at tt,
 * the field's fault rebuilt every layout, and now rebuilds the field only.
 
