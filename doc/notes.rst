@@ -1094,3 +1094,9 @@ the run's 121.7 core-minutes.
      - 9.3
 
 In all 153.0 core-minutes in 208 runs (7 of them fault reruns).
+
+With those two changes, ``.ci/run`` on a clean clone of commit a61aab8, held
+to two cores in the same way, passed and used 107.8 core-minutes in 55.4 wall
+minutes, 12.2 under the budget. The same command over its seven folders gives
+140.8 folder-minutes in 203 runs, of which the transfer bench's 25 runs are
+61.5, the model bench's five 11.0 and the settling bench's 25 runs 4.7.
