@@ -14,7 +14,7 @@ Review of the plan
 ------------------
 
 .. generated: first table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 024aa96c3264, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit a61aab85888c, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        pbias), which lifts the input node to about 1.2 V.
      - ``correct`` and ``transfer`` at every corner. ``correct`` prints the
        follower's drain-source voltage (``vds_follower_mv``).
-     - The follower keeps at least 475.8 (ss_cold) mV drain-source. Coarse
+     - The follower keeps at least 470.2 (ss_cold) mV drain-source. Coarse
        full scale is 10.51 to 15.14 mV at the corners.
    * - 2
      - medium
@@ -44,8 +44,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - pfet_01v8_lvt switches.
      - ``transfer`` at every corner prints the smallest cascode and unit
        source-drain voltages (``cascode_vsd_min_mv``, ``unit_vsd_min_mv``).
-     - The smallest cascode source-drain voltage is 415.6 (ss_hot) mV and the
-       smallest unit source-drain voltage is 180.6 (ss_cold) mV.
+     - The smallest cascode source-drain voltage is 410.8 (ss_hot) mV and the
+       smallest unit source-drain voltage is 183.7 (ss_cold) mV.
    * - 3
      - high
      - The 40 pF pbias line moved by 0.3 mV is 0.5 LSB at code 255, and the
@@ -54,8 +54,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        input driving the line.
      - ``settling`` in both directions at every corner and with 20 samples. It
        prints ``pbias_kick_mv``.
-     - The largest pbias kick is 0.006107 (ff_cold) mV. Settling takes 0.1263
-       to 0.1524 us at the corners and 0.103 to 0.1346 us over 20 samples.
+     - The largest pbias kick is 0.006351 (ff_cold) mV. Settling takes 0.1017
+       to 0.1499 us at the corners and 0.08636 to 0.1449 us over 20 samples.
    * - 4
      - medium
      - In the fine range a plain follower slews the gate line with 0.64 uA and
@@ -63,7 +63,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - The buffer's sink slews the line (3 uA at first, 5 uA since the unit
        became a two-device stack).
      - ``startup`` in both ranges at every corner, the figure being the worse.
-     - The worse range settles in 23.86 to 26.81 us (longest 26.81 (ss_hot)
+     - The worse range settles in 24.79 to 30.42 us (longest 30.42 (ff_hot)
        us).
    * - 5
      - medium
@@ -73,16 +73,16 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - ``full_scale_positive`` and ``full_scale_negative`` at every corner and
        with 20 samples. ``transfer`` prints the OTA offset
        (``ota_offset_mv``).
-     - Coarse full scale is 10.51 to 15.14 mV at the corners and 12.36 to 12.6
-       mV over 20 samples. The largest OTA offset of the samples is -0.8166
-       (tt sample 16) mV.
+     - Coarse full scale is 10.51 to 15.14 mV at the corners and 12.31 to
+       12.52 mV over 20 samples. The largest OTA offset of the samples is
+       0.643 (tt sample 2) mV.
    * - 6
      - medium
      - The supply row read the source that also feeds the bridge (360 uA).
      - The bridge has its own source, and the DAC's vdd pin goes through its
        own 0 V source.
      - ``supply`` reads ``i(Vidd)`` only.
-     - The DAC's own pin draws 28.09 uA at tt.
+     - The DAC's own pin draws 28.12 uA at tt.
    * - 7
      - medium
      - At gm/ID of 16 to 22 a 16 um^2 unit gives a worst fine DNL of about
@@ -91,8 +91,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        series (40 um^2).
      - ``dnl_fine`` and ``dnl_coarse`` with 20 samples, with the field
        extracted. ``array_dnl`` on the field alone.
-     - DNL over 20 samples is 0.07837 to 0.1824 LSB (coarse) and 0.09658 to
-       0.216 LSB (fine), within the rows' 0.5 LSB and the stretch rows' 0.25
+     - DNL over 20 samples is 0.06357 to 0.1995 LSB (coarse) and 0.08926 to
+       0.2414 LSB (fine), within the rows' 0.5 LSB and the stretch rows' 0.25
        LSB. The field alone gives 0.1055 to 0.3385 LSB.
    * - 8
      - medium
@@ -101,15 +101,15 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        built of the array's own unit.
      - ``range_ratio`` at every corner and with 20 samples. ``loop`` prints
        the OTA gain (``ota_gain_db``).
-     - The ratio is 3.987 to 4.008 over 20 samples and 3.999 to 4 at the
-       corners. The OTA gain is at least 85.77 (ss_hot) dB.
+     - The ratio is 3.99 to 4.008 over 20 samples and 3.999 to 4 at the
+       corners. The OTA gain is at least 85.76 (ss_hot) dB.
    * - 9
      - medium
      - A fault reruns its row at every corner, and the transfer and settling
        rows cost 25 runs each.
      - Each sweep and transient kept short, faults aimed at short benches.
      - The CI run time, recorded in the README.
-     - ``.ci/run`` took 61.5 minutes on a clean clone.
+     - ``.ci/run`` took 55.4 minutes on a clean clone.
    * - 10
      - low
      - A pfet_01v8 input pair at a 0.1 V common mode leaves the OTA tail about
@@ -120,7 +120,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        source-drain voltage (see the design notes).
      - ``loop`` and ``correct`` at every corner. ``loop`` prints
        ``ota_gain_db``.
-     - The OTA gain is at least 85.77 (ss_hot) dB, and the correction is 10.51
+     - The OTA gain is at least 85.76 (ss_hot) dB, and the correction is 10.51
        to 15.14 mV over the corners.
 .. generated: first table end
 
@@ -128,7 +128,7 @@ Review after the first build
 ----------------------------
 
 .. generated: second table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 024aa96c3264, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit a61aab85888c, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -151,14 +151,14 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - The fault ``swapped_ota_inputs`` (OTA inputs swapped in a copy) must
        leave ``loop_stability`` without a value. ``loop`` at every corner.
      - The swapped-input fault is caught. The DC phase of the V-to-I loop
-       stays within -0.01852 (ff_hot) degrees of negative feedback.
+       stays within -0.01922 (ff_hot) degrees of negative feedback.
    * - 12
      - medium
      - The mirror's gate-line follower loop was held by no row, and the drawn
        field changes its load.
      - Locked row ``mirror_stability`` (60 degrees, every corner).
      - ``loop`` at every corner with the field extracted.
-     - The mirror loop's margin is 61 to 73.01 deg.
+     - The mirror loop's margin is 63.3 to 74.65 deg.
    * - 13
      - medium
      - A range change at code 200 threw the bridge voltage the wrong way by
@@ -170,8 +170,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        rows ``range_change`` and ``range_change_settling`` hold what the
        design reaches, and the aim of one coarse LSB stays pending.
      - ``range_change`` at every corner, both directions.
-     - The excursion is 0.8056 to 2.677 mV (aim 0.1 mV, missed and pending)
-       and settling takes 8.756 to 17.6 us.
+     - The excursion is 0.8846 to 2.515 mV (aim 0.1 mV, missed and pending)
+       and settling takes 8.852 to 19.33 us.
    * - 14
      - medium
      - The first corner pairing did not bound full scale (15.21 mV at ss with
@@ -186,10 +186,12 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        resistance, -40 C) and noise (ff, low resistance, 85 C).
      - A project noise row at -40 C and 85 C at every corner, and start-up at
        ss with high resistance and -40 C in the crossings.
-     - ``noise_temperature_ends``. ``make crossings`` (the Crossings
-       document).
-     - Noise at both temperature ends is 0.6153 to 0.8361 uV rms. The start-up
-       figure at the crossing is in the Crossings document.
+     - ``noise_hot_end`` (85 C at tt and the cold corners) and
+       ``noise_cold_end`` (-40 C at tt and the hot corners). ``make
+       crossings`` (the Crossings document).
+     - Noise is 0.7666 to 0.8386 uV rms at 85 C and 0.6179 to 0.6576 uV rms at
+       -40 C. The start-up figure at the crossing is in the Crossings
+       document.
    * - 16
      - medium
      - The 128 reference units sat in cz_mirror apart from the cells, so a
@@ -198,8 +200,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        unary cells.
      - The placement test. Full scale at every corner with the field
        extracted.
-     - Full scale with the field extracted is 10.51 to 15.14 mV. Tests: 287
-       passed, 4 xfailed.
+     - Full scale with the field extracted is 10.51 to 15.14 mV. Tests: 314
+       passed.
    * - 17
      - medium
      - The first tile rule left unary cells 0.4 to 0.6 unit rows off centre
@@ -208,7 +210,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        tile pairs.
      - tests/test_placement.py: every unary cell's and the reference's
        centroid within 0.01 pitch of the core centre, binary offsets printed.
-     - Tests: 287 passed, 4 xfailed.
+     - Tests: 314 passed.
    * - 18
      - low
      - Gate poly along the columns would turn ring dummies and the spare into
@@ -227,7 +229,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        short ``model_transfer`` bench (about half a minute a corner) instead
        of the model's own transistor sweep.
      - The CI time in the README. ``transfer`` prints its time steps.
-     - ``.ci/run`` took 61.5 minutes. The transfer sweep takes 2683 time steps
+     - ``.ci/run`` took 55.4 minutes. The transfer sweep takes 3204 time steps
        (coarse) at tt. The model fault is caught.
    * - 20
      - medium
@@ -252,7 +254,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - The notes give the sf figure, and sf is in the crossings.
      - ``make crossings`` (the Crossings document). ``correct`` prints
        ``vds_follower_mv``.
-     - At the signed corners the follower keeps at least 475.8 (ss_cold) mV.
+     - At the signed corners the follower keeps at least 470.2 (ss_cold) mV.
        The sf figure is in the Crossings document.
 .. generated: second table end
 
@@ -266,7 +268,7 @@ are not built yet name their key in ``signoff/pending``, and ``make results``
 stops if that key is not on the list.
 
 .. generated: third table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 024aa96c3264, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit a61aab85888c, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -292,8 +294,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        copy of the decoder's transistor netlist take a lower-nibble bit.
      - The fault ``thermometer_gate_takes_lower_bit`` in CI's fault check,
        aimed at the row ``superposition_check``.
-     - The direct codes differ from their formed values by 0.0005162 to
-       0.002851 LSB, and the fault is caught.
+     - The direct codes differ from their formed values by 0.0003911 to
+       0.004895 LSB, and the fault is caught.
    * - 24
      - high
      - The CPU budget left out that a fault reruns its row at every corner. A
@@ -304,7 +306,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - ``.ci/run`` prints its core-minutes and wall minutes at its end.
        ``ci_cpu`` stays in signoff/pending until a clean run uses 120
        core-minutes or less.
-     - ``.ci/run`` used 116.4 core-minutes in 61.5 wall minutes on a clean
+     - ``.ci/run`` used 107.8 core-minutes in 55.4 wall minutes on a clean
        clone.
    * - 25
      - high
@@ -327,9 +329,13 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        49-cell routed netlist with its buffers.
      - One gate netlist for every view. The benches' decoder SPICE is written
        from the flow's final netlist, and its generator is committed with it.
-     - A test that the SPICE cell list equals the routed one (fill, tap and
-       decap cells aside), and LVS of the assembly.
-     - Not built yet, pending as ``assembly``.
+     - tests/test_decoder_netlist.py compares the committed netlist
+       (netlist/cz_decoder.spice and .v, written by ``make decoder-netlist``
+       from the flow's routed netlist) with the routed one, fill and tap cells
+       aside. The benches and the logic bench read that netlist, and the
+       macro's LVS (``catchzero_macro``) compares the routed decoder in the
+       drawn macro with it.
+     - The macro's LVS is pass and its DRC pass. Tests: 314 passed.
    * - 27
      - medium
      - A drawn block's own row cannot see its placement, because extraction is
@@ -342,27 +348,30 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        gate edge, at most 1.2 times its schematic value. The mirror row's deck
        holds the extracted field and V-to-I follower in both ranges.
      - tests/test_vi_placement.py on the string and divider of cz_vi, and the
-       row ``vi_ratio``. The row ``steer_charge_fc`` of cz_steer. The OTA quad
-       comes with ``cz_ota_drawn`` and the mirror row with
-       ``cz_mirror_drawn``.
+       row ``vi_ratio``. The row ``steer_charge_fc`` of cz_steer.
+       tests/test_ota_placement.py on the OTA's input quad and load row, and
+       the row ``ota_offset_mv``. The row ``mirror_pm_deg`` of cz_mirror,
+       whose deck holds the extracted field, the extracted V-to-I block and
+       the drawn mirror in both ranges.
      - The coarse-to-fine ratio of cz_vi is 3.989 to 4.007 and the steering
-       charge is 0.9127 to 6.573 fC. Tests: 287 passed, 4 xfailed. The OTA
-       quad and the mirror row are pending as ``cz_ota_drawn`` and
-       ``cz_mirror_drawn``.
+       charge is 0.9127 to 6.573 fC. The OTA's offset is 0.004326 to 0.788 mV
+       over 20 samples, and the gate-line loop keeps 63.37 to 74.69 deg in
+       cz_mirror's own deck. Tests: 314 passed.
    * - 28
      - low
      - ``ota_offset_mv`` was planned at 3 mV, twice the 1.5 mV that the offset
        budget gives the OTA.
      - The row is 1.5 mV.
      - The row ``ota_offset_mv`` of the drawn OTA's own configuration.
-     - Not built yet, pending as ``cz_ota_drawn``.
+     - The drawn OTA's offset is 0.004326 to 0.788 mV over 20 samples and
+       0.006261 to 0.01489 mV at the corners.
    * - 29
      - low
      - The search's wait after a range change was sized from the typical 13
        us, while the 20 us row measured 17.9 us at ff_hot.
      - The wait is sized from the row's limit.
      - The transistor search bench at ff_hot.
-     - A range change settles in 8.756 to 17.6 us. The search is pending as
+     - A range change settles in 8.852 to 19.33 us. The search is pending as
        ``offset_search``.
    * - 30
      - low
@@ -379,9 +388,12 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - The route loads stay as estimates in the top netlist until the
        assembly's extraction replaces them, and an estimate below its
        extracted value is raised.
-     - The assembly's comparison of extracted route capacitance with the
-       estimates.
-     - Not built yet, pending as ``assembly``.
+     - The datasheet's table of route capacitance (section Routes between the
+       blocks), from the extracted macro of the same run (``make datasheet``).
+       The row ``macro_correction`` runs the whole macro extracted at every
+       corner.
+     - The whole macro extracted corrects 10.51 to 15.14 mV. The datasheet
+       compares each estimate with its extracted route.
    * - 32
      - high
      - On the model bench's own transistor sweep at b224584 (0.5 us a code),
@@ -400,9 +412,9 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - The rows ``superposition_check`` (five nominal corners) and
        ``superposition_error`` (five corners), and the settling bench's
        ``settle_fine_us``.
-     - The direct codes differ from their formed values by 0.0005162 to
-       0.002851 LSB, and the model bench's direct codes by 0.005945 to 0.02671
-       LSB. The fine range settles in 0.1395 to 0.185 us at the corners.
+     - The direct codes differ from their formed values by 0.0003911 to
+       0.004895 LSB, and the model bench's direct codes by 0.006622 to 0.0364
+       LSB. The fine range settles in 0.1336 to 0.224 us at the corners.
 .. generated: third table end
 
 Review after cz_vi and cz_steer were drawn
@@ -416,7 +428,7 @@ cover them and the key ``offset_search`` in ``signoff/pending``. Like the
 others, the table is written by ``make results`` from a whole sign-off run.
 
 .. generated: fourth table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 024aa96c3264, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit a61aab85888c, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -449,9 +461,11 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        ``range_change_settling`` and ``startup_fast_ramp`` at every corner
        with the redrawn field extracted. The schematic sweep goes into the
        design notes.
-     - The mirror loop's margin is 61 to 73.01 deg. A range change throws the
-       bridge voltage 0.8056 to 2.677 mV the wrong way and settles in 8.756 to
-       17.6 us, and a fast supply ramp starts up in 23.99 to 30.6 us.
+     - The mirror loop's margin is 63.3 to 74.65 deg in the whole DAC and
+       63.37 to 74.69 deg in the drawn mirror's own deck. A range change
+       throws the bridge voltage 0.8846 to 2.515 mV the wrong way and settles
+       in 8.852 to 19.33 us, and a fast supply ramp starts up in 25.23 to
+       34.42 us.
    * - 34
      - medium
      - The plan let CI grow to 150 core-minutes once the assembly and the
@@ -464,7 +478,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        and takes well under a core-minute.
      - The core-minutes that ``.ci/run`` prints on a clean clone. The search's
        model bench (``search_model``), once the search is built.
-     - ``.ci/run`` used 116.4 core-minutes on a clean clone. The search is not
+     - ``.ci/run`` used 107.8 core-minutes on a clean clone. The search is not
        built yet, pending as ``offset_search``.
    * - 35
      - low
@@ -475,7 +489,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        and 0.82 mV at worst over 20 samples at tt.
      - ``ota_offset_mv`` over 20 samples and at every corner, in the drawn
        OTA's own configuration.
-     - The row comes with the drawn OTA, pending as ``cz_ota_drawn``.
+     - The drawn OTA's offset is 0.004326 to 0.788 mV over 20 samples and
+       0.006261 to 0.01489 mV at the corners.
    * - 36
      - low
      - The search's slack rows were planned at one corner only, so hold at the
@@ -503,10 +518,11 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - The ``vi_ratio`` bench held cz_vi's output, the mirror input, with an
        ideal source at vdd - 0.6 V instead of loading it with the next stage.
      - The bench loads cz_vi's output with the field's 128 reference units and
-       their cascodes and with the mirror's active input, as in the DAC, from
-       their schematics until they are drawn. The cell outputs go through the
-       steering switches into the bridge, and a 0 V source between the field
-       and cz_vi carries the reference current.
+       their cascodes and with the mirror's active input, as in the DAC. The
+       field comes from its schematic and the mirror extracted, since it is
+       drawn. The cell outputs go through the steering switches into the
+       bridge, and a 0 V source between the field and cz_vi carries the
+       reference current.
      - ``vi_ratio`` (20 samples at tt) and ``vi_ratio_corners`` (five corners)
        in cz_vi's own configuration.
      - The coarse-to-fine ratio is 3.989 to 4.007 over 20 samples and 3.999 to
@@ -524,10 +540,10 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        document and fails on an absolute path or on a generator's stamp of
        uncommitted changes, and checks itself on made-up documents that must
        fail and must pass.
-     - In the run, 287 passed, 4 xfailed: the four expected failures were the
-       old yield files and datasheet. ``make yield`` at commit 87cbdf8 and
-       ``make datasheet`` after it rewrote them from a clean tree, and the
-       expected failures left the test with them.
+     - In the run, 314 passed: the four expected failures were the old yield
+       files and datasheet. ``make yield`` at commit 87cbdf8 and ``make
+       datasheet`` after it rewrote them from a clean tree, and the expected
+       failures left the test with them.
    * - 40
      - low
      - The README's results table gave ``lock n/a`` for every configuration,
@@ -554,7 +570,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        stretch rows ``dnl_coarse_stretch`` and ``dnl_fine_stretch`` on the
        whole DAC.
      - The field alone gives 0.1055 to 0.3385 LSB over 20 samples. The stretch
-       rows read 0.07837 to 0.1824 LSB (coarse) and 0.09658 to 0.216 LSB
+       rows read 0.06357 to 0.1995 LSB (coarse) and 0.08926 to 0.2414 LSB
        (fine) over 20 samples, against 0.25 LSB.
 .. generated: fourth table end
 

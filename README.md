@@ -78,64 +78,73 @@ and maximum figures, and `doc/yield.rst` gives the model's offset-correction
 yield.
 
 <!-- generated: results begin -->
-Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit 024aa96c3264, signoff 1.6c. `.ci/run` took 61.5 minutes and used 116.4 core-minutes on 2 cores on a clean clone.
+Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit a61aab85888c, signoff 1.6c. `.ci/run` took 55.4 minutes and used 107.8 core-minutes on 2 cores on a clean clone.
 
 | Configuration | Row | Verdict | Worst, limit and where |
 |---|---|---|---|
-| catchzero | correction_typical | pass | 12.4553 mV (at least 12.2, at most 13.3) at tt |
-| catchzero | correction | pass | 10.5122 mV (at least 10) at ff_hot; 5 values from 10.512 to 15.141 |
+| catchzero | correction_typical | pass | 12.4551 mV (at least 12.2, at most 13.3) at tt |
+| catchzero | correction | pass | 10.512 mV (at least 10) at ff_hot; 5 values from 10.512 to 15.141 |
 | catchzero | no_missing_codes | pass | 0 codes (at most 0) at tt sample 1; 20 values from 0 to 0 |
-| catchzero | dnl_coarse | pass | 0.182447 LSB (at most 0.5) at tt sample 4; 20 values from 0.078372 to 0.18245 |
-| catchzero | dnl_fine | pass | 0.215971 LSB (at most 0.5) at tt sample 4; 20 values from 0.096576 to 0.21597 |
-| catchzero | inl_coarse | pass | 0.299286 LSB (at most 1) at tt sample 6; 20 values from 0.10291 to 0.29929 |
-| catchzero | inl_fine | pass | 0.361332 LSB (at most 1) at tt sample 19; 20 values from 0.13069 to 0.36133 |
-| catchzero | full_scale_positive | pass | 12.3569 mV (at least 10, at most 16) at tt sample 20; 20 values from 12.357 to 12.598 |
-| catchzero | full_scale_negative | pass | -12.3569 mV (at least -16, at most -10) at tt sample 20; 20 values from -12.598 to -12.357 |
-| catchzero | range_ratio | pass | 3.98682 (at least 3.96, at most 4.04) at tt sample 6; 20 values from 3.9868 to 4.0078 |
-| catchzero | settling | pass | 0.13464 us (at most 5) at tt sample 20; 20 values from 0.10303 to 0.13464 |
-| catchzero | noise | pass | 0.734004 uV rms (at most 1) at ss_hot; 5 values from 0.69798 to 0.734 |
-| catchzero | supply_current | pass | 28.0938 uA (at most 40) at tt |
-| catchzero | loop_stability | pass | 74.8858 deg (at least 60) at ff_cold; 5 values from 74.886 to 91.216 |
-| catchzero | mirror_stability | pass | 60.9975 deg (at least 60) at ss_cold; 5 values from 60.998 to 73.007 |
-| catchzero | startup | pass | 26.8103 us (at most 100) at ss_hot; 5 values from 23.858 to 26.81 |
-| catchzero | model_agreement | pass | 0.00989989 LSB (at most 0.25) at ss_hot; 5 values from 0.0045789 to 0.0098999 |
+| catchzero | dnl_coarse | pass | 0.199522 LSB (at most 0.5) at tt sample 13; 20 values from 0.063573 to 0.19952 |
+| catchzero | dnl_fine | pass | 0.241393 LSB (at most 0.5) at tt sample 13; 20 values from 0.089261 to 0.24139 |
+| catchzero | inl_coarse | pass | 0.241632 LSB (at most 1) at tt sample 15; 20 values from 0.091983 to 0.24163 |
+| catchzero | inl_fine | pass | 0.302563 LSB (at most 1) at tt sample 15; 20 values from 0.10254 to 0.30256 |
+| catchzero | full_scale_positive | pass | 12.3056 mV (at least 10, at most 16) at tt sample 16; 20 values from 12.306 to 12.52 |
+| catchzero | full_scale_negative | pass | -12.3055 mV (at least -16, at most -10) at tt sample 16; 20 values from -12.52 to -12.306 |
+| catchzero | range_ratio | pass | 3.98983 (at least 3.96, at most 4.04) at tt sample 19; 20 values from 3.9898 to 4.0081 |
+| catchzero | settling | pass | 0.144942 us (at most 5) at tt sample 5; 20 values from 0.086358 to 0.14494 |
+| catchzero | noise | pass | 0.737245 uV rms (at most 1) at ss_hot; 5 values from 0.69983 to 0.73725 |
+| catchzero | supply_current | pass | 28.1187 uA (at most 40) at tt |
+| catchzero | loop_stability | pass | 70.814 deg (at least 60) at ff_cold; 5 values from 70.814 to 88.475 |
+| catchzero | mirror_stability | pass | 63.3005 deg (at least 60) at ss_cold; 5 values from 63.3 to 74.646 |
+| catchzero | startup | pass | 30.4199 us (at most 100) at ff_hot; 5 values from 24.792 to 30.42 |
+| catchzero | model_agreement | pass | 0.0313199 LSB (at most 0.25) at ss_hot; 5 values from 0.006878 to 0.03132 |
 | catchzero | decoder_bench | pass | 0 (at most 0) at tt |
 | catchzero | decoder_reset | pass | 0 (at most 0) at tt |
 | catchzero | decoder_routing | pass | 0 (at most 0) at tt |
-| catchzero | decoder_setup | pass | 57.0225 ns (at least 0) at tt |
-| catchzero | decoder_hold | pass | 0.4083 ns (at least 0) at tt |
+| catchzero | decoder_setup | pass | 57.5764 ns (at least 0) at tt |
+| catchzero | decoder_hold | pass | 0.0997 ns (at least 0) at tt |
 | catchzero | no_missing_codes_corners | pass | 0 codes (at most 0) at tt; 5 values from 0 to 0 |
-| catchzero | dnl_coarse_corners | pass | 0.0250345 LSB (at most 0.5) at ss_cold; 5 values from 0.010016 to 0.025035 |
-| catchzero | dnl_fine_corners | pass | 0.00851696 LSB (at most 0.5) at ff_cold; 5 values from 0.0063391 to 0.008517 |
-| catchzero | inl_coarse_corners | pass | 0.0240814 LSB (at most 1) at ss_cold; 5 values from 0.0096237 to 0.024081 |
-| catchzero | inl_fine_corners | pass | 0.00762542 LSB (at most 1) at ff_cold; 5 values from 0.005116 to 0.0076254 |
-| catchzero | full_scale_positive_corners | pass | 10.5121 mV (at least 10, at most 16) at ff_hot; 5 values from 10.512 to 15.141 |
-| catchzero | full_scale_negative_corners | pass | -10.5121 mV (at least -16, at most -10) at ff_hot; 5 values from -15.141 to -10.512 |
-| catchzero | range_ratio_corners | pass | 3.99919 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.9992 to 3.9996 |
-| catchzero | settling_corners | pass | 0.152383 us (at most 5) at ff_hot; 5 values from 0.12628 to 0.15238 |
-| catchzero | superposition_check | pass | 0.00285116 LSB (at most 0.02) at ff_hot; 5 values from 0.00051622 to 0.0028512 |
-| catchzero | superposition_error | pass | 0.0267121 LSB (at most 0.1) at ff_hot; 5 values from 0.0059449 to 0.026712 |
-| catchzero | noise_temperature_ends | pass | 0.836071 uV rms (at most 1) at ss_cold temp=85; 10 values from 0.61535 to 0.83607 |
-| catchzero | range_change | pass | 2.67655 mV (at most 3.5) at ss_cold; 5 values from 0.80561 to 2.6766 |
-| catchzero | range_change_settling | pass | 17.5968 us (at most 20) at ff_hot; 5 values from 8.7563 to 17.597 |
-| catchzero | model_dnl_coarse | pass | 0.0296447 LSB (at most 0.5) at ss_cold; 5 values from 0.014184 to 0.029645 |
-| catchzero | model_dnl_fine | pass | 0.0109122 LSB (at most 0.5) at ss_cold; 5 values from 0.0083103 to 0.010912 |
-| catchzero | model_inl_coarse | pass | 0.0238791 LSB (at most 1) at ss_cold; 5 values from 0.0095748 to 0.023879 |
-| catchzero | model_inl_fine | pass | 0.00768686 LSB (at most 1) at ss_cold; 5 values from 0.0059286 to 0.0076869 |
-| catchzero | model_range_ratio | pass | 3.99933 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.9993 to 3.9997 |
-| catchzero | major_carry_glitch | pass | 51.884 pV s (at most 60) at ff_hot; 5 values from 6.1713 to 51.884 |
-| catchzero | startup_fast_ramp | pass | 30.6008 us (at most 50) at ss_hot; 5 values from 23.992 to 30.601 |
-| catchzero | startup_slow_ramp | pass | 6.543 us (at most 10) at ss_hot; 5 values from 1.413 to 6.543 |
-| catchzero | vref_tracking | pass | 289.194 ppm (at most 1000) at ss_hot; 5 values from 118.47 to 289.19 |
+| catchzero | dnl_coarse_corners | pass | 0.0230785 LSB (at most 0.5) at ss_cold; 5 values from 0.0099178 to 0.023078 |
+| catchzero | dnl_fine_corners | pass | 0.0101713 LSB (at most 0.5) at ff_hot; 5 values from 0.0071346 to 0.010171 |
+| catchzero | inl_coarse_corners | pass | 0.0222013 LSB (at most 1) at ss_cold; 5 values from 0.0093485 to 0.022201 |
+| catchzero | inl_fine_corners | pass | 0.00903992 LSB (at most 1) at ff_hot; 5 values from 0.0060931 to 0.0090399 |
+| catchzero | full_scale_positive_corners | pass | 10.512 mV (at least 10, at most 16) at ff_hot; 5 values from 10.512 to 15.141 |
+| catchzero | full_scale_negative_corners | pass | -10.512 mV (at least -16, at most -10) at ff_hot; 5 values from -15.141 to -10.512 |
+| catchzero | range_ratio_corners | pass | 3.99912 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.9991 to 3.9996 |
+| catchzero | settling_corners | pass | 0.149904 us (at most 5) at ff_hot; 5 values from 0.10172 to 0.1499 |
+| catchzero | superposition_check | pass | 0.00489509 LSB (at most 0.02) at ff_hot; 5 values from 0.00039111 to 0.0048951 |
+| catchzero | superposition_error | pass | 0.0363978 LSB (at most 0.1) at ss_hot; 5 values from 0.0066224 to 0.036398 |
+| catchzero | noise_hot_end | pass | 0.838599 uV rms (at most 1) at ss_cold temp=85; 3 values from 0.76663 to 0.8386 |
+| catchzero | noise_cold_end | pass | 0.657621 uV rms (at most 1) at tt temp=-40; 3 values from 0.61793 to 0.65762 |
+| catchzero | poly_noise | pass | 0.999999 (at least 0.9, at most 1.1) at tt |
+| catchzero | range_change | pass | 2.51504 mV (at most 3.5) at ss_cold; 5 values from 0.88465 to 2.515 |
+| catchzero | range_change_settling | pass | 19.3334 us (at most 20) at ff_hot; 5 values from 8.852 to 19.333 |
+| catchzero | model_dnl_coarse | pass | 0.0263924 LSB (at most 0.5) at ss_cold; 5 values from 0.014064 to 0.026392 |
+| catchzero | model_dnl_fine | pass | 0.00964842 LSB (at most 0.5) at ff_hot; 5 values from 0.0082507 to 0.0096484 |
+| catchzero | model_inl_coarse | pass | 0.0220049 LSB (at most 1) at ss_cold; 5 values from 0.0092892 to 0.022005 |
+| catchzero | model_inl_fine | pass | 0.00708944 LSB (at most 1) at ff_hot; 5 values from 0.0055566 to 0.0070894 |
+| catchzero | model_range_ratio | pass | 3.99929 (at least 3.96, at most 4.04) at ff_hot; 5 values from 3.9993 to 3.9997 |
+| catchzero | major_carry_glitch | pass | 45.1372 pV s (at most 60) at ff_hot; 5 values from 6.8143 to 45.137 |
+| catchzero | startup_fast_ramp | pass | 34.4195 us (at most 50) at ff_hot; 5 values from 25.226 to 34.419 |
+| catchzero | startup_slow_ramp | pass | 6.859 us (at most 10) at ff_hot; 5 values from 1.549 to 6.859 |
+| catchzero | vref_tracking | pass | 256.693 ppm (at most 1000) at ss_hot; 5 values from 94.772 to 256.69 |
 | catchzero | vref_load | pass | 4.68805 uA (at most 6) at ss_cold; 5 values from 3.3935 to 4.688 |
-| catchzero | dnl_coarse_stretch | stretch, met on the schematic | 0.182447 LSB (at most 0.25) at tt sample 4; 20 values from 0.078372 to 0.18245 |
-| catchzero | dnl_fine_stretch | stretch, met on the schematic | 0.215971 LSB (at most 0.25) at tt sample 4; 20 values from 0.096576 to 0.21597 |
-| catchzero | temperature_drift | stretch, measured on the schematic | -487.609 ppm/K (no limit) at tt |
+| catchzero | superposition_check_tt | pass | 0.0010354 LSB (at most 0.02) at tt |
+| catchzero | model_dnl_coarse_tt | pass | 0.0175085 LSB (at most 0.5) at tt |
+| catchzero | loop_stability_tt | pass | 82.1288 deg (at least 60) at tt |
+| catchzero | dnl_coarse_stretch | stretch, met on the schematic | 0.199522 LSB (at most 0.25) at tt sample 13; 20 values from 0.063573 to 0.19952 |
+| catchzero | dnl_fine_stretch | stretch, met on the schematic | 0.241393 LSB (at most 0.25) at tt sample 13; 20 values from 0.089261 to 0.24139 |
+| catchzero | temperature_drift | stretch, measured on the schematic | -487.716 ppm/K (no limit) at tt |
+| catchzero_macro | macro_correction | pass | 10.512 mV (at least 10, at most 16) at ff_hot; 5 values from 10.512 to 15.141 |
 | cz_array | array_dnl | pass | 0.338501 LSB (at most 0.5) at tt sample 1; 20 values from 0.10548 to 0.3385 |
 | cz_array | array_dnl_corners | pass | 0.0233153 LSB (at most 0.5) at ss_cold; 5 values from 0.0093794 to 0.023315 |
+| cz_mirror | mirror_pm_deg | pass | 63.3705 deg (at least 60) at ss_cold; 5 values from 63.37 to 74.691 |
+| cz_ota | ota_offset_mv | pass | 0.788041 mV (at most 1.5) at tt sample 13; 20 values from 0.0043262 to 0.78804 |
+| cz_ota | ota_offset_mv_corners | pass | 0.0148898 mV (at most 1.5) at ff_hot; 5 values from 0.0062609 to 0.01489 |
 | cz_steer | steer_charge_fc | pass | 6.57286 fC (at most 7.25) at ff_hot; 5 values from 0.91274 to 6.5729 |
 | cz_vi | vi_ratio | pass | 3.98868 (at least 3.98, at most 4.02) at tt sample 6; 20 values from 3.9887 to 4.0066 |
-| cz_vi | vi_ratio_corners | pass | 3.99898 (at least 3.98, at most 4.02) at ff_hot; 5 values from 3.999 to 3.9993 |
+| cz_vi | vi_ratio_corners | pass | 3.99897 (at least 3.98, at most 4.02) at ff_hot; 5 values from 3.999 to 3.9993 |
 
 | Configuration | Check | Verdict | Items |
 |---|---|---|---|
@@ -147,6 +156,14 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | catchzero | rebuilt | pass | xschem/cz_mirror.sch: pass; xschem/cz_mirror.sym: pass; xschem/cz_array.sch: pass; xschem/cz_array.sym: pass; xschem/cz_steer.sch: pass; xschem/cz_steer.sym: pass |
 | catchzero | goals | n/a |  |
 | catchzero | faults | pass | swapped_sense_taps: pass; swapped_ota_inputs: pass; binary_cell_unit_short: pass; thermometer_off_by_one: pass; thermometer_gate_takes_lower_bit: pass |
+| catchzero_macro | lock | pass | files: pass |
+| catchzero_macro | drc | pass | catchzero: pass |
+| catchzero_macro | lvs | pass | catchzero: pass |
+| catchzero_macro | pex | pass | catchzero: pass |
+| catchzero_macro | lef | pass | catchzero/cover: pass; catchzero/pins: pass; catchzero/size: pass |
+| catchzero_macro | rebuilt | n/a |  |
+| catchzero_macro | goals | n/a |  |
+| catchzero_macro | faults | pass | macro_cells_joined: pass |
 | cz_array | lock | pass | files: pass; limits: pass |
 | cz_array | drc | pass | cz_array: pass |
 | cz_array | lvs | pass | cz_array: pass |
@@ -155,6 +172,22 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | cz_array | rebuilt | n/a |  |
 | cz_array | goals | n/a |  |
 | cz_array | faults | pass | unit_on_neighbour_track: pass |
+| cz_mirror | lock | pass | files: pass |
+| cz_mirror | drc | pass | cz_array: pass; cz_mirror: pass; cz_vi: pass |
+| cz_mirror | lvs | pass | cz_array: pass; cz_mirror: pass; cz_vi: pass |
+| cz_mirror | pex | pass | cz_array: pass; cz_mirror: pass; cz_vi: pass |
+| cz_mirror | lef | n/a |  |
+| cz_mirror | rebuilt | n/a |  |
+| cz_mirror | goals | n/a |  |
+| cz_mirror | faults | n/a |  |
+| cz_ota | lock | pass | files: pass |
+| cz_ota | drc | pass | cz_ota: pass |
+| cz_ota | lvs | pass | cz_ota: pass |
+| cz_ota | pex | pass | cz_ota: pass |
+| cz_ota | lef | n/a |  |
+| cz_ota | rebuilt | n/a |  |
+| cz_ota | goals | n/a |  |
+| cz_ota | faults | n/a |  |
 | cz_steer | lock | pass | files: pass |
 | cz_steer | drc | pass | cz_steer: pass |
 | cz_steer | lvs | pass | cz_steer: pass |
@@ -164,9 +197,9 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | cz_steer | goals | n/a |  |
 | cz_steer | faults | n/a |  |
 | cz_vi | lock | pass | files: pass |
-| cz_vi | drc | pass | cz_vi: pass |
-| cz_vi | lvs | pass | cz_vi: pass |
-| cz_vi | pex | pass | cz_vi: pass |
+| cz_vi | drc | pass | cz_mirror: pass; cz_vi: pass |
+| cz_vi | lvs | pass | cz_mirror: pass; cz_vi: pass |
+| cz_vi | pex | pass | cz_mirror: pass; cz_vi: pass |
 | cz_vi | lef | n/a |  |
 | cz_vi | rebuilt | n/a |  |
 | cz_vi | goals | n/a |  |
@@ -174,12 +207,24 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 
 | Configuration | Figure | Value |
 |---|---|---|
+| catchzero_macro | catchzero.area_um2 | 267425 |
+| catchzero_macro | catchzero.wiring_fF | 19044.9 |
 | cz_array | cz_array.area_um2 | 61749.2 |
 | cz_array | cz_array.wiring_fF | 14436.3 |
+| cz_mirror | cz_vi.area_um2 | 10236.1 |
+| cz_mirror | cz_mirror.area_um2 | 12001.6 |
+| cz_mirror | cz_array.area_um2 | 61749.2 |
+| cz_mirror | cz_vi.wiring_fF | 202.446 |
+| cz_mirror | cz_mirror.wiring_fF | 957.309 |
+| cz_mirror | cz_array.wiring_fF | 14436.3 |
+| cz_ota | cz_ota.area_um2 | 27315.3 |
+| cz_ota | cz_ota.wiring_fF | 2126.68 |
 | cz_steer | cz_steer.area_um2 | 515.04 |
 | cz_steer | cz_steer.wiring_fF | 119.82 |
 | cz_vi | cz_vi.area_um2 | 10236.1 |
+| cz_vi | cz_mirror.area_um2 | 12001.6 |
 | cz_vi | cz_vi.wiring_fF | 202.446 |
+| cz_vi | cz_mirror.wiring_fF | 957.309 |
 <!-- generated: results end -->
 
 ## Pins
