@@ -1,4 +1,4 @@
-.. written by scripts/yield.py (make yield) at commit 87cbdf8faf7c, do not edit
+.. written by scripts/yield.py (make yield) at commit 4cc6a31198e1, do not edit
 
 Offset-correction yield
 =======================
@@ -8,7 +8,7 @@ The yield is the share of mismatch draws of the Verilog-A model that meet every 
 Method
 ------
 
-Each corner starts from the model's own characterisation there (the ``model_transfer`` bench), which gives the nominal current and output conductance of the 19 cells in both ranges. A draw scales every cell current by a common factor, shared by the cells of one range, and by the cell's own residual. Both are Gaussian, and their spreads come from the field's 20 fixed-seed mismatch samples at the same corner (the ``array`` bench of the current-cell field alone, extracted).
+Each corner starts from the model's own characterisation there (the ``model`` bench), which gives the nominal current and output conductance of the 19 cells in both ranges. A draw scales every cell current by a common factor, shared by the cells of one range, and by the cell's own residual. Both are Gaussian, and their spreads come from the field's 20 fixed-seed mismatch samples at the same corner (the ``array`` bench of the current-cell field alone, extracted).
 
 In each sample the common factor is the total cell current over the nominal total, and a cell's residual is its current over its nominal current, divided by that factor, less one. Mismatch of a cell of n units falls as 1/sqrt(n), so we multiply each residual by sqrt(n) and pool the 19 cells of every sample into one unit spread per range. The residuals of one sample sum to zero when weighted by the nominal currents, so the sum of squares is divided by 20 x 18 = 360 degrees of freedom. That leaves the unit spread uncertain by about 4% (one standard error). The common spread rests on 20 values and is uncertain by about 16%. A cell's coarse and fine residuals, and the two common factors, are drawn with the correlation seen in the samples. The drawn residuals are moved to the same zero weighted sum, and the output conductances keep their nominal values.
 
@@ -33,11 +33,11 @@ The columns of failing draws count each requirement on its own, so a draw can ap
 =======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
 Corner   Draws  Yield (%)  Missing code  DNL fail  INL fail  Correction fail  DNL median  DNL largest  Nominal correction (mV)  Nominal DNL
 =======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
-tt       10000  100.00     0             0         0         0                0.1583      0.3891       12.455                   0.0146
-ss_cold  10000  100.00     0             0         0         0                0.1930      0.4786       15.141                   0.0245
-ss_hot   10000  100.00     0             0         0         0                0.1403      0.3774       10.678                   0.0152
-ff_cold  10000  100.00     0             0         0         0                0.1966      0.4980       14.907                   0.0140
-ff_hot   10000  100.00     0             0         0         0                0.1416      0.3752       10.512                   0.0097
+tt       10000  100.00     0             0         0         0                0.1584      0.3892       12.455                   0.0137
+ss_cold  10000  100.00     0             0         0         0                0.1930      0.4788       15.141                   0.0226
+ss_hot   10000  100.00     0             0         0         0                0.1403      0.3775       10.678                   0.0142
+ff_cold  10000  100.00     0             0         0         0                0.1966      0.4979       14.907                   0.0132
+ff_hot   10000  100.00     0             0         0         0                0.1415      0.3753       10.512                   0.0092
 =======  =====  =========  ============  ========  ========  ===============  ==========  ===========  =======================  ===========
 
 The spreads drawn at each corner, relative to the nominal current, were these.
@@ -55,21 +55,21 @@ ff_hot   1.168             1.420           0.998        0.1475              0.15
 Model against transistors
 -------------------------
 
-The whole DAC on transistors, with the field extracted, ran 20 fixed-seed mismatch samples at tt in the sign-off run whose values are in ``build/signoff/catchzero/spec/values.csv`` (signoff 1.6c, checkout at commit 024aa96c3264). All 23 committed circuit and bench files that its report hashes equal those of this commit.
+The whole DAC on transistors, with the field extracted, ran 20 fixed-seed mismatch samples at tt in the sign-off run whose values are in ``build/signoff/catchzero/spec/values.csv`` (signoff 1.6c, checkout at commit a61aab85888c). All 25 committed circuit and bench files that its report hashes equal those of this commit.
 
 The table holds each sample's largest \|DNL\| in LSB against the model's 10,000 draws at tt. The last column is the share of draws above the largest transistor sample.
 
 ===========  ===================  =============  ================  ==========  ====================  ==============  ===============
 Range        Median, transistors  Median, model  90%, transistors  90%, model  Largest, transistors  Largest, model  Model above (%)
 ===========  ===================  =============  ================  ==========  ====================  ==============  ===============
-coarse       0.1045               0.1271         0.1737            0.1847      0.1824                0.3169          10.89
-fine         0.1426               0.1583         0.1939            0.2282      0.2160                0.3891          14.23
-worse range  0.1426               0.1583         0.1939            0.2282      0.2160                0.3891          14.23
+coarse       0.1129               0.1269         0.1892            0.1843      0.1995                0.3159          5.70
+fine         0.1365               0.1584         0.2328            0.2282      0.2414                0.3892          6.77
+worse range  0.1365               0.1584         0.2328            0.2282      0.2414                0.3892          6.77
 ===========  ===================  =============  ================  ==========  ====================  ==============  ===============
 
-The coarse full scale, V(255), had a spread (one standard deviation) of 0.0700 mV over the transistor samples and 0.0188 mV over the model draws at tt. The least nominal correction is 10.512 mV at ff_hot, 7.3 times the transistor spread above the limit.
+The coarse full scale, V(255), had a spread (one standard deviation) of 0.0568 mV over the transistor samples and 0.0188 mV over the model draws at tt. The least nominal correction is 10.512 mV at ff_hot, 9.0 times the transistor spread above the limit.
 
 Run
 ---
 
-The figures come from commit 87cbdf8faf7c with ``python3 scripts/yield.py --values build/signoff/catchzero/spec/values.csv``, which took 9.0 minutes with at most 2 simulations at a time.
+The figures come from commit 4cc6a31198e1 with ``python3 scripts/yield.py --values build/signoff/catchzero/spec/values.csv``, which took 12.9 minutes with at most 2 simulations at a time.
