@@ -1,6 +1,6 @@
 # catchzero datasheet
 
-Written by `make datasheet` (scripts/datasheet.py and scripts/plots.py) from the sign-off run of `.ci/run` at commit 024aa96c3264, signoff 1.6c.
+Written by `make datasheet` (scripts/datasheet.py and scripts/plots.py) from the sign-off run of `.ci/run` at commit a61aab85888c, signoff 1.6c.
 
 catchzero is an 8-bit differential current-steering DAC that cancels the
 offset of a resistive pressure bridge ahead of the gain-40 PGA of the AB-1
@@ -98,7 +98,7 @@ Min and max are the least and greatest values over the runs that each row
 names, and typical is tt with nominal devices. The limit is the one that
 every sign-off run holds the design to. In the last column, "extracted"
 means the whole DAC on transistors in ngspice,
-with the current-cell field, cz_vi and cz_steer extracted from their layouts (capacitance only) and the other blocks from their schematics,
+with the current-cell field, cz_vi, cz_steer, cz_ota and cz_mirror extracted from their layouts (capacitance only) and the other blocks from their schematics,
 and "model" means the Verilog-A model. A block's name before "alone" means
 that block's own configuration with the block extracted and bench sources
 around it. The mismatch samples run at tt only.
@@ -114,11 +114,11 @@ around it. The mismatch samples run at tt only.
 | Full scale, code 0 | fine | -3.786 | -3.114 | -2.629 | mV |  | 5 corners, 20 samples at tt | extracted |
 | Step (LSB) | coarse, span over 255 | 82.45 | 97.69 | 118.8 | uV |  | 5 corners, 20 samples at tt | extracted |
 | Step (LSB) | fine, span over 255 | 20.62 | 24.42 | 29.69 | uV |  | 5 corners, 20 samples at tt | extracted |
-| Coarse-to-fine span ratio |  | 3.987 | 4 | 4.008 |  | 3.96 to 4.04 | 5 corners, 20 samples at tt | extracted |
-| Largest DNL | coarse | 0.01002 | 0.01507 | 0.1824 | LSB | ≤ 0.5 | 5 corners, 20 samples at tt | extracted |
-| Largest DNL | fine | 0.006339 | 0.006339 | 0.216 | LSB | ≤ 0.5 | 5 corners, 20 samples at tt | extracted |
-| Largest INL | coarse, end-point line | 0.009624 | 0.0144 | 0.2993 | LSB | ≤ 1 | 5 corners, 20 samples at tt | extracted |
-| Largest INL | fine, end-point line | 0.005116 | 0.005116 | 0.3613 | LSB | ≤ 1 | 5 corners, 20 samples at tt | extracted |
+| Coarse-to-fine span ratio |  | 3.99 | 4 | 4.008 |  | 3.96 to 4.04 | 5 corners, 20 samples at tt | extracted |
+| Largest DNL | coarse | 0.009918 | 0.01426 | 0.1995 | LSB | ≤ 0.5 | 5 corners, 20 samples at tt | extracted |
+| Largest DNL | fine | 0.007135 | 0.007162 | 0.2414 | LSB | ≤ 0.5 | 5 corners, 20 samples at tt | extracted |
+| Largest INL | coarse, end-point line | 0.009348 | 0.01354 | 0.2416 | LSB | ≤ 1 | 5 corners, 20 samples at tt | extracted |
+| Largest INL | fine, end-point line | 0.006093 | 0.006093 | 0.3026 | LSB | ≤ 1 | 5 corners, 20 samples at tt | extracted |
 | Missing codes | both ranges | 0 | 0 | 0 | codes | ≤ 0 | 5 corners, 20 samples at tt | extracted |
 | Largest DNL of the field alone | worse range, from the cell currents | 0.009379 | 0.01396 | 0.3385 | LSB | ≤ 0.5 | 5 corners, 20 samples at tt | cz_array alone, extracted |
 
@@ -129,15 +129,15 @@ The field alone is biased by bench sources at each range's unit current.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Runs | From |
 |---|---|---|---|---|---|---|---|---|
-| Settling | coarse, code 0 to 255 and back, to 0.5 LSB | 0.103 | 0.1344 | 0.1524 | us | ≤ 5 | 5 corners, 20 samples at tt | extracted |
-| Settling | fine, code 0 to 255 and back, to 0.5 LSB | 0.1395 | 0.1614 | 0.185 |  |  | 5 corners | extracted |
-| Major-carry glitch area | coarse, code 127 to 128 and back, worse direction | 6.171 | 23.44 | 51.88 | pV s | ≤ 60 | 5 corners | extracted |
-| Major-carry glitch peak | the same steps | 332.6 | 1850 | 3813 | uV |  | 5 corners | extracted |
-| Range-change excursion | code 200, either direction | 0.8056 | 1.106 | 2.677 | mV | ≤ 3.5 | 5 corners | extracted |
-| Range-change settling | code 200, to 0.5 LSB of the new range | 8.756 | 10.5 | 17.6 | us | ≤ 20 | 5 corners | extracted |
-| Start-up, 10 us vdd ramp | from vdd at 90%, code 255, worse range | 23.86 | 24.36 | 26.81 | us | ≤ 100 | 5 corners | extracted |
-| Start-up, 1 us vdd ramp | from the end of the ramp, code 255, worse range | 23.99 | 28.22 | 30.6 | us | ≤ 50 | 5 corners | extracted |
-| Start-up, 1 ms vdd ramp | from the end of the ramp, code 255, worse range | 1.413 | 3.988 | 6.543 | us | ≤ 10 | 5 corners | extracted |
+| Settling | coarse, code 0 to 255 and back, to 0.5 LSB | 0.08636 | 0.1324 | 0.1499 | us | ≤ 5 | 5 corners, 20 samples at tt | extracted |
+| Settling | fine, code 0 to 255 and back, to 0.5 LSB | 0.1336 | 0.1421 | 0.224 |  |  | 5 corners | extracted |
+| Major-carry glitch area | coarse, code 127 to 128 and back, worse direction | 6.814 | 21.22 | 45.14 | pV s | ≤ 60 | 5 corners | extracted |
+| Major-carry glitch peak | the same steps | 384.5 | 1975 | 3929 | uV |  | 5 corners | extracted |
+| Range-change excursion | code 200, either direction | 0.8846 | 1.237 | 2.515 | mV | ≤ 3.5 | 5 corners | extracted |
+| Range-change settling | code 200, to 0.5 LSB of the new range | 8.852 | 10.61 | 19.33 | us | ≤ 20 | 5 corners | extracted |
+| Start-up, 10 us vdd ramp | from vdd at 90%, code 255, worse range | 24.79 | 26 | 30.42 | us | ≤ 100 | 5 corners | extracted |
+| Start-up, 1 us vdd ramp | from the end of the ramp, code 255, worse range | 25.23 | 29.33 | 34.42 | us | ≤ 50 | 5 corners | extracted |
+| Start-up, 1 ms vdd ramp | from the end of the ramp, code 255, worse range | 1.549 | 4.331 | 6.859 | us | ≤ 10 | 5 corners | extracted |
 
 Settling is timed from the code edge until the bridge voltage stays within
 0.5 LSB of its final value. The glitch area is the integral of
@@ -154,14 +154,14 @@ after a 1 us ramp while the loops start.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Runs | From |
 |---|---|---|---|---|---|---|---|---|
-| Noise | 10 Hz to 10 kHz, code 255, coarse | 0.6153 | 0.7183 | 0.8361 | uV rms | ≤ 1 | 5 corners, each also at temp -40 and temp 85 | extracted |
-| Noise | 10 Hz to 10 kHz, code 255, fine | 0.3129 | 0.3442 | 0.3816 | uV rms |  | 5 corners, each also at temp -40 and temp 85 | extracted |
-| Supply current | vdd pin, code 255 with a mid-scale excursion | 28.09 | 28.09 | 28.09 | uA | ≤ 40 at tt | tt only | extracted |
+| Noise | 10 Hz to 10 kHz, code 255, coarse | 0.6179 | 0.7208 | 0.8386 | uV rms | ≤ 1 | 5 corners, each also at temp -40 and temp 85 | extracted |
+| Noise | 10 Hz to 10 kHz, code 255, fine | 0.3174 | 0.3487 | 0.3862 | uV rms |  | 5 corners, each also at temp -40 and temp 85 | extracted |
+| Supply current | vdd pin, code 255 with a mid-scale excursion | 28.12 | 28.12 | 28.12 | uA | ≤ 40 at tt | tt only | extracted |
 | vref load | DC, vref 1.1 V to 1.3 V, codes 0 and 255 | 3.393 | 3.948 | 4.688 | uA | ≤ 6 | 5 corners | extracted |
-| Full scale over vref | coarse, code 255, over the vref pin voltage at 1.2 V | 8.783 | 10.41 | 12.66 | mV/V |  | 5 corners | extracted |
-| Full scale over vref, change | vref 1.1 V and 1.3 V against 1.2 V | 118.5 | 220.9 | 289.2 | ppm | ≤ 1000 | 5 corners | extracted |
-| Phase margin, V-to-I loop | worse range | 74.89 | 85.32 | 91.22 | deg | ≥ 60 | 5 corners | extracted |
-| Phase margin, gate-line loop | worse range | 61 | 67.54 | 73.01 | deg | ≥ 60 | 5 corners | extracted |
+| Full scale over vref | coarse, code 255, over the vref pin voltage at 1.2 V | 8.782 | 10.41 | 12.66 | mV/V |  | 5 corners | extracted |
+| Full scale over vref, change | vref 1.1 V and 1.3 V against 1.2 V | 94.77 | 192.1 | 256.7 | ppm | ≤ 1000 | 5 corners | extracted |
+| Phase margin, V-to-I loop | worse range | 70.81 | 82.13 | 88.48 | deg | ≥ 60 at tt; ≥ 60 | 5 corners | extracted |
+| Phase margin, gate-line loop | worse range | 63.3 | 69.48 | 74.65 | deg | ≥ 60 | 5 corners | extracted |
 
 Noise is an estimate from ngspice's `.noise`, with the bridge arms and the
 vref source resistance left noiseless. The coarse range is the worse one at
@@ -171,13 +171,13 @@ every corner, and both rows include each corner at -40 C and 85 C.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Runs | From |
 |---|---|---|---|---|---|---|---|---|
-| Largest difference between codes 15, 85, 127, 170 and 255 applied directly in the model bench's transistor run and formed from that run's basis codes, both ranges, every corner |  | 0.005945 | 0.005945 | 0.02671 | LSB | ≤ 0.1 | 5 corners | model |
-| Largest \|DNL\| of the Verilog-A model, coarse range, characterised at every corner |  | 0.01418 | 0.01951 | 0.02964 | LSB | ≤ 0.5 | 5 corners | model |
-| Largest \|DNL\| of the Verilog-A model, fine range, characterised at every corner |  | 0.00831 | 0.00953 | 0.01091 | LSB | ≤ 0.5 | 5 corners | model |
-| Largest \|INL\| of the Verilog-A model against the end-point line, coarse range |  | 0.009575 | 0.01427 | 0.02388 | LSB | ≤ 1 | 5 corners | model |
-| Largest \|INL\| of the Verilog-A model against the end-point line, fine range |  | 0.005929 | 0.007078 | 0.007687 | LSB | ≤ 1 | 5 corners | model |
+| Largest difference between codes 15, 85, 127, 170 and 255 applied directly in the model bench's transistor run and formed from that run's basis codes, both ranges, every corner |  | 0.006622 | 0.02249 | 0.0364 | LSB | ≤ 0.1 | 5 corners | model |
+| Largest \|DNL\| of the Verilog-A model, coarse range, characterised at every corner |  | 0.01406 | 0.01751 | 0.02639 | LSB | ≤ 0.5; ≤ 0.5 at tt | 5 corners | model |
+| Largest \|DNL\| of the Verilog-A model, fine range, characterised at every corner |  | 0.008251 | 0.008365 | 0.009648 | LSB | ≤ 0.5 | 5 corners | model |
+| Largest \|INL\| of the Verilog-A model against the end-point line, coarse range |  | 0.009289 | 0.01335 | 0.022 | LSB | ≤ 1 | 5 corners | model |
+| Largest \|INL\| of the Verilog-A model against the end-point line, fine range |  | 0.005557 | 0.005918 | 0.007089 | LSB | ≤ 1 | 5 corners | model |
 | Coarse span over fine span of the Verilog-A model |  | 3.999 | 4 | 4 |  | 3.96 to 4.04 | 5 corners | model |
-| Largest difference between the Verilog-A model and the transistors over every code of both ranges |  | 0.004579 | 0.007387 | 0.0099 | LSB | ≤ 0.25 | 5 corners | model |
+| Largest difference between the Verilog-A model and the transistors over every code of both ranges |  | 0.006878 | 0.02297 | 0.03132 | LSB | ≤ 0.25 | 5 corners | model |
 
 ## Full scale against vref
 
@@ -187,7 +187,7 @@ source, over the five corners:
 | vref | Full scale, min | typ | max | Full scale over vref, min | typ | max | Load, max |
 |---|---|---|---|---|---|---|---|
 | 1.1 V | 9.638 mV | 11.42 mV | 13.88 mV | 8.784 mV/V | 10.41 mV/V | 12.66 mV/V | 3.74 uA |
-| 1.2 V | 10.51 mV | 12.46 mV | 15.14 mV | 8.783 mV/V | 10.41 mV/V | 12.66 mV/V | 4.212 uA |
+| 1.2 V | 10.51 mV | 12.46 mV | 15.14 mV | 8.782 mV/V | 10.41 mV/V | 12.66 mV/V | 4.212 uA |
 | 1.3 V | 11.39 mV | 13.49 mV | 16.4 mV | 8.782 mV/V | 10.41 mV/V | 12.66 mV/V | 4.688 uA |
 
 ## Temperature drift
@@ -209,7 +209,7 @@ from the settled bridge voltages as (V(255) - V(0)) / (255 x 2 x 2.5 kOhm).
 | 60 C | 19.2 nA | 4.799 nA | 12.24 mV |
 | 85 C | 18.91 nA | 4.729 nA | 12.06 mV |
 
-The least-squares slope over the six points, divided by the fit's value at its centre (22.5 C), is -487.6 ppm/K in the coarse range and -488.1 ppm/K in the fine range. From -40 C to 85 C the correction at code 255 changes by -0.7582 mV, which is -7.761 coarse LSB of 97.69 uV (the transfer bench's coarse step at tt, 27 C). These figures come from the `temperature` bench of the sign-off run of `.ci/run` at commit 024aa96c3264.
+The least-squares slope over the six points, divided by the fit's value at its centre (22.5 C), is -487.7 ppm/K in the coarse range and -488.1 ppm/K in the fine range. From -40 C to 85 C the correction at code 255 changes by -0.7584 mV, which is -7.764 coarse LSB of 97.69 uV (the transfer bench's coarse step at tt, 27 C). These figures come from the `temperature` bench of the sign-off run of `.ci/run` at commit a61aab85888c.
 
 ![Unit current against temperature](datasheet_temperature.png)
 
@@ -227,13 +227,13 @@ and the histogram gives each draw's largest DNL of the worse range.
 
 | Corner | Draws | Yield | Missing codes | DNL over limit | INL over limit | Correction short | Median largest DNL | Largest DNL |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10000 | 100 % | 0 | 0 | 0 | 0 | 0.1583 LSB | 0.3891 LSB |
-| ss_cold | 10000 | 100 % | 0 | 0 | 0 | 0 | 0.193 LSB | 0.4786 LSB |
-| ss_hot | 10000 | 100 % | 0 | 0 | 0 | 0 | 0.1403 LSB | 0.3774 LSB |
-| ff_cold | 10000 | 100 % | 0 | 0 | 0 | 0 | 0.1966 LSB | 0.498 LSB |
-| ff_hot | 10000 | 100 % | 0 | 0 | 0 | 0 | 0.1416 LSB | 0.3752 LSB |
+| tt | 10000 | 100 % | 0 | 0 | 0 | 0 | 0.1584 LSB | 0.3892 LSB |
+| ss_cold | 10000 | 100 % | 0 | 0 | 0 | 0 | 0.193 LSB | 0.4788 LSB |
+| ss_hot | 10000 | 100 % | 0 | 0 | 0 | 0 | 0.1403 LSB | 0.3775 LSB |
+| ff_cold | 10000 | 100 % | 0 | 0 | 0 | 0 | 0.1966 LSB | 0.4979 LSB |
+| ff_hot | 10000 | 100 % | 0 | 0 | 0 | 0 | 0.1415 LSB | 0.3753 LSB |
 
-The yield files say: written by scripts/yield.py (make yield), do not edit. commit 87cbdf8faf7c. command: python3 scripts/yield.py --values build/signoff/catchzero/spec/values.csv.
+The yield files say: written by scripts/yield.py (make yield), do not edit. commit 4cc6a31198e1. command: python3 scripts/yield.py --values build/signoff/catchzero/spec/values.csv.
 
 ![Largest DNL of each draw](datasheet_yield_dnl.png)
 
@@ -241,20 +241,20 @@ The yield files say: written by scripts/yield.py (make yield), do not edit. comm
 
 | Block | Area | From |
 |---|---|---|
-| cz_ota | not drawn, 12031 um² of devices | gates, resistor bodies and MIM plates of the schematic |
+| cz_ota | 27315 um² | layout, Magic |
 | cz_vi | 10236 um² | layout, Magic |
-| cz_mirror | not drawn, 8265 um² of devices | gates, resistor bodies and MIM plates of the schematic |
+| cz_mirror | 12002 um² | layout, Magic |
 | cz_array | 61749 um² | layout, Magic |
 | cz_steer | 515 um² | layout, Magic |
-| cz_decoder | 2500 um² die, 1489 um² of cells | placed and routed by the stock OpenROAD flow |
+| cz_decoder | 3000 um² die, 1874 um² of cells | placed and routed by the stock OpenROAD flow |
+| catchzero | 267425 um² | the whole macro, layout, Magic |
 
 A drawn block's area, dummies included, comes from its own sign-off run,
 which measures the layout that LVS matched. The decoder's area comes from the
-`flow` bench, which places and routes it alone. For an analog block that has
-no layout yet, the table gives the summed area of its devices (gate areas,
-resistor bodies and MIM capacitor plates), which is a floor for its layout
-and not an estimate of it. The area of the whole DAC is not known until the
-blocks are assembled.
+`flow` bench, which places and routes it alone. The whole macro's area is its
+bounding box with the supply rings, from the sign-off run of the assembled
+layout (`signoff/catchzero_macro.toml`), and its abstract is
+`build/layout/catchzero.lef`, written with the layout by `make layout`.
 
 ## Drawn blocks
 
@@ -265,15 +265,31 @@ layout is also checked by a centroid test on the block's placement table.
 
 | Block | Row | Figure | Verdict | Worst, limit and where |
 |---|---|---|---|---|
+| catchzero_macro | `macro_correction` | correctable bridge offset, coarse range, the whole macro extracted in transient, every corner | pass | 10.512 mV (at least 10, at most 16) at ff_hot; 5 values from 10.512 to 15.141 |
 | cz_array | `array_dnl` | largest \|DNL\| over the 256 codes of the drawn field alone, worse range, from each cell's current at that range's unit bias, extracted | pass | 0.338501 LSB (at most 0.5) at tt sample 1; 20 values from 0.10548 to 0.3385 |
 | cz_array | `array_dnl_corners` | largest \|DNL\| over the 256 codes of the field alone, worse range, nominal devices at every corner | pass | 0.0233153 LSB (at most 0.5) at ss_cold; 5 values from 0.0093794 to 0.023315 |
+| cz_mirror | `mirror_pm_deg` | phase margin of the gate-line loop, opened between in and inbuf, worse range at code 255, with the drawn mirror, the extracted field and the extracted V-to-I converter | pass | 63.3705 deg (at least 60) at ss_cold; 5 values from 63.37 to 74.691 |
+| cz_ota | `ota_offset_mv` | input offset of the drawn block alone, extracted, inputs at 0.1 V and output held at the follower's gate voltage, over 20 mismatch samples | pass | 0.788041 mV (at most 1.5) at tt sample 13; 20 values from 0.0043262 to 0.78804 |
+| cz_ota | `ota_offset_mv_corners` | input offset of the drawn block alone, extracted, inputs at 0.1 V and output held at the follower's gate voltage, nominal devices at every corner | pass | 0.0148898 mV (at most 1.5) at ff_hot; 5 values from 0.0062609 to 0.01489 |
 | cz_steer | `steer_charge_fc` | differential charge that unary pair 7 injects into outp and outn at a gate edge, less the steered step, worse edge, extracted | pass | 6.57286 fC (at most 7.25) at ff_hot; 5 values from 0.91274 to 6.5729 |
 | cz_vi | `vi_ratio` | coarse over fine reference current of the drawn block alone, extracted, with the OTA's schematic in the loop, over 20 mismatch samples | pass | 3.98868 (at least 3.98, at most 4.02) at tt sample 6; 20 values from 3.9887 to 4.0066 |
-| cz_vi | `vi_ratio_corners` | coarse over fine reference current of the drawn block alone, extracted, with the OTA's schematic in the loop, nominal devices at every corner | pass | 3.99898 (at least 3.98, at most 4.02) at ff_hot; 5 values from 3.999 to 3.9993 |
+| cz_vi | `vi_ratio_corners` | coarse over fine reference current of the drawn block alone, extracted, with the OTA's schematic in the loop, nominal devices at every corner | pass | 3.99897 (at least 3.98, at most 4.02) at ff_hot; 5 values from 3.999 to 3.9993 |
+
+![catchzero layout](catchzero_layout.png)
+
+The catchzero picture was made by `make doc/catchzero_layout.png` (scripts/layout_png.py) at commit 1d47b5e.
 
 ![cz_array layout](cz_array_layout.png)
 
 The cz_array picture was made by `make doc/cz_array_layout.png` (scripts/layout_png.py) at commit c91438b.
+
+![cz_mirror layout](cz_mirror_layout.png)
+
+The cz_mirror picture was made by `make doc/cz_mirror_layout.png` (scripts/layout_png.py) at commit 1d47b5e.
+
+![cz_ota layout](cz_ota_layout.png)
+
+The cz_ota picture was made by `make doc/cz_ota_layout.png` (scripts/layout_png.py) at commit 1d47b5e.
 
 ![cz_steer layout](cz_steer_layout.png)
 
@@ -282,6 +298,41 @@ The cz_steer picture was made by `make doc/cz_steer_layout.png` (scripts/layout_
 ![cz_vi layout](cz_vi_layout.png)
 
 The cz_vi picture was made by `make doc/cz_vi_layout.png` (scripts/layout_png.py) at commit 8779b0e.
+
+## Routes between the blocks
+
+The macro joins the leaves with straight wires on metal2 to metal4 and a vdd
+and vss ring, so AB-1's top level places it as one block with its pins on
+metal3 at the right edge (code, range, vref, outp and outn) and its supplies
+on the rings' top sides. The benches of the whole DAC still simulate the
+leaves extracted one by one, with an estimated load on each route between
+them. The table compares those estimates with the capacitance that the
+macro's extraction adds to each route beyond what its leaves already hold
+(coupling included), from the same run.
+
+| Net | Estimate in catchzero.spice | Extracted route | Extracted, leaves and route | Estimate covers the route |
+|---|---|---|---|---|
+| pbias | 500 fF | 2.2 fF | 3948.5 fF | yes |
+| pcas | 300 fF | 16.6 fF | 98.8 fF | yes |
+| c0 | 50 fF | 19.0 fF | 23.0 fF | yes |
+| c1 | 50 fF | 17.7 fF | 21.7 fF | yes |
+| c2 | 50 fF | 17.3 fF | 21.3 fF | yes |
+| c3 | 50 fF | 17.3 fF | 21.3 fF | yes |
+| c4 | 50 fF | 17.3 fF | 21.3 fF | yes |
+| c5 | 50 fF | 17.1 fF | 21.1 fF | yes |
+| c6 | 50 fF | 16.6 fF | 20.6 fF | yes |
+| c7 | 50 fF | 14.7 fF | 18.7 fF | yes |
+| c8 | 50 fF | 14.1 fF | 18.1 fF | yes |
+| c9 | 50 fF | 13.6 fF | 17.6 fF | yes |
+| c10 | 50 fF | 13.9 fF | 17.9 fF | yes |
+| c11 | 50 fF | 13.3 fF | 17.3 fF | yes |
+| c12 | 50 fF | 12.0 fF | 16.0 fF | yes |
+| c13 | 50 fF | 11.4 fF | 15.4 fF | yes |
+| c14 | 50 fF | 10.9 fF | 14.9 fF | yes |
+| c15 | 50 fF | 10.7 fF | 13.7 fF | yes |
+| c16 | 50 fF | 10.0 fF | 12.6 fF | yes |
+| c17 | 50 fF | 9.3 fF | 11.6 fF | yes |
+| c18 | 50 fF | 8.6 fF | 10.9 fF | yes |
 
 ## Plots
 
@@ -295,7 +346,7 @@ multiples of 16), holds each for 4 us, and forms every other code as the sum
 of their steps, since every cell is always on and only changes sides. The
 runs without mismatch also apply codes 15, 85, 127, 170 and 255 directly,
 and their largest difference from the formed values is
-0.0005162 to 0.002851 LSB over the five corners.
+0.0003911 to 0.004895 LSB over the five corners.
 
 ![DNL and INL per code](datasheet_linearity.png)
 
