@@ -916,6 +916,12 @@ block's vss rail at its label. Two pins of the upside-down V-to-I block
 (vref and vset) were first placed with their y mirrored the wrong way and
 were open.
 
+The first clean CI run with the macro stopped in the build: ``make -j4``
+now reaches the decoder's flow (the macro needs its routed layout), and the
+flow's own make joined the project's job server and lost the order of its
+steps ("No rule to make target 2_1_floorplan.sdc"). ``flow/run.sh`` now clears
+``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL`` before it starts the flow.
+
 The macro reads a copy of the routed decoder (``build/layout/cz_decoder_routed.gds``
 and ``.def``), because the whole DAC's ``flow`` bench rebuilds
 ``build/flow`` while the macro's checks may be reading it in the same CI run.
