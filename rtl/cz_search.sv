@@ -78,12 +78,21 @@ module cz_search #(
       done       <= 1'b0;
     end else if (start) begin
       state      <= SETTLE;
-      wait_count <= WAIT_BITS'(WAIT_COARSE - 2);
       trial      <= 8'h80;
       result     <= '0;
       code       <= 8'h80;
       range      <= 1'b0;
       done       <= 1'b0;
+
+      // A start from the fine range changes the range, so the first coarse
+      // sample waits WAIT_RANGE. A start held over several cycles keeps
+      // counting that wait down rather than cutting it to WAIT_COARSE.
+      if (range)
+        wait_count <= WAIT_BITS'(WAIT_RANGE - 2);
+      else if (state == SETTLE && wait_count > WAIT_BITS'(WAIT_COARSE - 2))
+        wait_count <= wait_count - 1'b1;
+      else
+        wait_count <= WAIT_BITS'(WAIT_COARSE - 2);
     end else begin
       case (state)
         SETTLE: begin
