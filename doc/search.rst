@@ -1,0 +1,94 @@
+Logic checks
+------------
+
+The ``search_logic`` bench runs ``logic/run.sh cz_search``, which compiles a
+self-checking testbench and a reset test in Icarus (``iverilog -g2012``) and
+runs them. The same script without an argument runs the decoder's. Each
+testbench holds the RTL and the gate netlist side by side. The gates are the
+committed routed Verilog (``netlist/cz_search.v``), renamed
+``cz_search_gate_level``, simulated with the kit's functional cell models
+without delays. The script fails when the netlist is missing, a compile or a
+run fails, or a figure is not printed.
+
+The testbench (``logic/cz_search_tb.sv``) carries its own model of the search,
+written in terms of codes. Each trial reads the code with the bit under trial
+set and keeps the bit when the sample is below 2048 plus the half step (7
+counts coarse, 2 fine). After bit 0 the model reads whichever of the result R
+and R + 1 the last trial did not, and keeps the code whose reading lies
+nearer 2048, with a tie keeping R. With every bit kept there is no code above
+255, so nothing is compared. A coarse result from 97 to 158 starts the fine
+range at code 128, and any other result ends the search with ``done``.
+
+The model also keeps the timing. A reading is due 6 cycles after its code was
+applied in either range, and 21 cycles after the range changed, which
+includes the change back to coarse when a start comes during or after a fine
+search. It is taken at the first rising edge from then on with
+``sample_valid`` high. The bench compares ``code``, ``range`` and ``done`` of
+both views with the model at every cycle, so a reading taken early or late,
+a wrong code, or an output that moves while ``done`` is held is a failure.
+Until a reading is due, and whenever ``sample_valid`` is low, the sample lies
+on the far side of the threshold, so that an early reading also changes the
+result.
+
+Most cases give the readings of each range as a list. The model counts what
+it has seen, and every case in the table that was never reached counts as a
+failure, so a change to the stimulus cannot leave a hole unnoticed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Covered
+   * - coarse patterns
+     - all 256 keep and drop patterns, each with the code beside the result
+       read nearer, equal and farther than the last trial (768 searches)
+   * - fine patterns
+     - all 256 with each comparison, after coarse results from 97 to 157
+   * - sample values
+     - at every trial of both ranges 0, 2047, 2048, 2049, 2050, 2054, 2055
+       and 4095 (the half-step boundaries of both ranges) and other values
+       on both sides
+   * - fine window
+     - coarse results 96, 97, 158 and 159
+   * - code ends
+     - 0, 255 after a comparison and 255 with every bit kept, in each range
+   * - ``sample_valid``
+     - always high, low for 1, 2, 3, 5, 8, 13 or 40 cycles where a reading
+       is due, random, and high on one edge in 2 to 6
+   * - new start
+     - during the wait and on the due edge of the first, fifth and last
+       reading of both ranges, within the 21-cycle range wait, and with
+       ``start`` held for 2 or 3 cycles
+   * - hold
+     - 1 to 4 cycles after ``done`` with random samples
+   * - DAC sweep
+     - 2000 bridge offsets from -16 mV to +16 mV in steps of 16.008 uV
+
+The sweep reads a straight-line DAC, V(code) = (code - 127.5) times 100 uV
+coarse or 25 uV fine, and the sample is 2048 plus the bridge voltage in
+7.324 uV counts, rounded and clipped to 0 to 4095. Within plus and minus
+12.75 mV the residual must be at most one step of the range chosen. Beyond
+that the search must end in the coarse range with ``done``, at code 0 for a
+positive offset and 255 for a negative one. The testbench prints
+``failures``, the number of failed checks, and the first 20 of them.
+
+The reset test (``logic/cz_search_reset_tb.sv``) starts with every input
+unknown and stops with an error unless some output is unknown too, since a
+test that sees no X could not catch one. It then asserts ``rst_n`` with the
+other inputs still unknown, makes them known, releases the reset and runs a
+search at +2.2 mV, which ends in the fine range, and one at -10 mV, which
+ends in the coarse range. It prints ``unknowns``, every output bit of either
+view that is X or Z at any check from the reset on.
+
+Until the routed netlist was committed we ran the bench with a netlist that
+Yosys synthesised from the RTL onto the kit's cells in its place. It printed
+``failures = 0`` and ``unknowns = 0``, with 20 of 20 outputs unknown at
+power-up, and a largest residual in the sweep of 0.56 fine steps at
+-3.002 mV. ``logic/run.sh cz_search`` took 14 s of processor time, most of it
+in the testbench's 385,000 cycles.
+
+The planted fault ``search_truncates`` keeps a trial bit when the sample lies
+below 2048 alone, without the half step, so the trials truncate as in finding
+25 of the design review. It changes the RTL and not the committed gates, so
+only the RTL view fails. On a patched copy the bench printed
+``failures = 2595``.
