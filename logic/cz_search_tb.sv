@@ -94,7 +94,7 @@ module cz_search_tb;
   int model_step;           // trials 0 to 7, then 8 for the code beside the result
   int model_result;         // bits kept so far
   int model_reads;          // readings taken in this range
-  int last_code, last_value;
+  int last_value;           // reading of the last trial
   int code_edge = -1000;
   int range_edge = -1000;
   int waited_invalid;       // edges with sample_valid low since the reading was due
@@ -174,7 +174,6 @@ module cz_search_tb;
       bit_index = 7 - model_step;
       trial_hits[model_range][bit_index][value_class(value, model_range)]++;
       if (value < MID + half_step(model_range)) model_result += 1 << bit_index;
-      last_code = model_code;
       last_value = value;
 
       if (bit_index > 0) begin
@@ -233,9 +232,9 @@ module cz_search_tb;
   // Stimulus
   //
   // A pattern case lists the readings of each range in order. The DAC sweep
-  // reads a straight-line DAC at a bridge offset. Until a reading is due the
-  // sample sits on the other side of the threshold, so that a search that
-  // reads early goes astray.
+  // reads a straight-line DAC at a bridge offset. Until a reading is due, and
+  // while sample_valid is low, the sample sits on the other side of the
+  // threshold, so that a search that reads early goes astray.
 
   bit  dac_mode = 1'b0;
   real offset_uv;
