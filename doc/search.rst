@@ -91,4 +91,4 @@ The planted fault ``search_truncates`` keeps a trial bit when the sample lies
 below 2048 alone, without the half step, so the trials truncate as in finding
 25 of the design review. It changes the RTL and not the committed gates, so
 only the RTL view fails. On a patched copy the bench printed
-``failures = 2595``.
+``failures = 3086``.
