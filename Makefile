@@ -5,6 +5,7 @@
 #   logic       the decoder's testbench and reset test in Icarus
 #   flow        the decoder through the stock OpenROAD flow
 #   decoder-netlist  the flow, then its routed gates into netlist/ for committing
+#   search-netlist   the offset search's flow, then its routed gates into netlist/ for committing
 #   main        the whole circuit in transient at tt
 #   test        pytest on the measurement scripts and the placement table
 #   crossings   short benches and the transfer sweep at the crossings, doc/crossings.rst
@@ -19,7 +20,7 @@ ANALOG_CELLS := cz_ota cz_vi cz_mirror cz_array cz_steer
 NETLISTS := $(patsubst %,build/spice/%.spice,$(ANALOG_CELLS)) build/spice/cz_decoder.spice \
   build/spice/catchzero_loops.spice build/spice/catchzero_macro.spice
 
-.PHONY: all netlists decoder decoder-netlist layout model logic flow picture main test signoff crossings results yield datasheet clean
+.PHONY: all netlists decoder decoder-netlist search-netlist layout model logic flow picture main test signoff crossings results yield datasheet clean
 
 all: netlists
 
@@ -76,7 +77,8 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl $$(wildcard layout/%.placement)
 # The macro reads a copy of the routed decoder, since the flow bench of a
 # sign-off run rebuilds build/flow while the macro's checks may be reading it.
 FLOW_RESULTS := build/flow/results/sky130hd/cz_decoder/base
-$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def &: rtl/cz_decoder.sv $(wildcard flow/*)
+DECODER_FLOW := flow/run.sh flow/measure.tcl flow/config.mk flow/constraint.sdc flow/pins.tcl
+$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def &: rtl/cz_decoder.sv $(DECODER_FLOW)
 	flow/run.sh
 
 build/layout/cz_decoder_routed.%: $(FLOW_RESULTS)/6_final.%
@@ -101,6 +103,12 @@ doc/%_layout.png: build/layout/%.mag scripts/layout_png.py
 # build needs no flow. Rerun decoder-netlist after any change to the RTL or flow/.
 decoder-netlist: flow
 	$(PYTHON) scripts/decoder_spice.py
+
+# The search's gates are simulated in Icarus and through d_cosim, so only the
+# routed Verilog is committed. Rerun after any change to its RTL or flow files.
+search-netlist:
+	flow/run.sh cz_search
+	$(PYTHON) scripts/search_netlist.py
 
 build/spice/cz_decoder.spice: netlist/cz_decoder.spice
 	@mkdir -p build/spice

@@ -106,7 +106,7 @@ def bit_name(tokens, position):
     return plain_name(name), position
 
 
-def read_verilog(path):
+def read_verilog(path, expected=MODULE):
     """Ports as bit names in order, and every instance as (name, cell, {pin: net})."""
     ports, instances, assigns = [], [], []
     module = None
@@ -138,8 +138,8 @@ def read_verilog(path):
             assigns.append(read_assign(path, tokens))
         else:
             instances.append(read_instance(path, tokens))
-    if module != MODULE:
-        raise NetlistError(f"{path}: module {module}, expected {MODULE}")
+    if module != expected:
+        raise NetlistError(f"{path}: module {module}, expected {expected}")
     return ports, instances, assigns
 
 
