@@ -18,7 +18,7 @@ XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ANALOG_CELLS := cz_ota cz_vi cz_mirror cz_array cz_steer
 NETLISTS := $(patsubst %,build/spice/%.spice,$(ANALOG_CELLS)) build/spice/cz_decoder.spice \
-  build/spice/catchzero_loops.spice build/spice/catchzero_macro.spice
+  build/spice/catchzero_loops.spice build/spice/catchzero_macro.spice build/search/search_bench.vvp
 
 .PHONY: all netlists decoder decoder-netlist search-netlist layout model logic flow picture main test signoff crossings results yield datasheet clean
 
@@ -109,6 +109,13 @@ decoder-netlist: flow
 search-netlist:
 	flow/run.sh cz_search
 	$(PYTHON) scripts/search_netlist.py
+
+# the search's gates with AB-1's clock and strobes, for d_cosim in the transistor search benches
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+build/search/search_bench.vvp: benches/search_bench.v netlist/cz_search.v
+	@mkdir -p build/search
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s search_bench -o $@ $^ \
+	  $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
 build/spice/cz_decoder.spice: netlist/cz_decoder.spice
 	@mkdir -p build/spice
