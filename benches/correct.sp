@@ -1,7 +1,7 @@
 * catchzero correct: coarse code 0, 255 and back to 0 in transient
 .include $ROOT/catchzero.spice
 
-* sources, bridge, code 0 until 20 us, 255 until 40 us, 0 until 60 us
+* sources, bridge, code 0 until 10 us, 255 until 20 us, 0 until 30 us
 .include $ROOT/benches/correct_drive.inc
 
 
@@ -9,16 +9,16 @@
 .options klu
 .control
 save outp outn xdut.in xdut.xvi.t4 xdut.pbias
-tran 0.2u 60u
+tran 0.2u 30u
 let vdiff = v(outp) - v(outn)
 let follower_vds = v(xdut.in) - v(xdut.xvi.t4)
 
-meas tran v_zero_before avg vdiff from=16u to=20u
-meas tran v_full avg vdiff from=36u to=40u
-meas tran v_zero_after avg vdiff from=56u to=60u
-meas tran vds_follower avg follower_vds from=36u to=40u
-meas tran vds_follower_low avg follower_vds from=16u to=20u
-meas tran vds_sink avg v(xdut.pbias) from=36u to=40u
+meas tran v_zero_before avg vdiff from=6u to=10u
+meas tran v_full avg vdiff from=16u to=20u
+meas tran v_zero_after avg vdiff from=26u to=30u
+meas tran vds_follower avg follower_vds from=16u to=20u
+meas tran vds_follower_low avg follower_vds from=6u to=10u
+meas tran vds_sink avg v(xdut.pbias) from=16u to=20u
 
 let negative = -v_zero_before
 if -v_zero_after < negative

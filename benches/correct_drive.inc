@@ -14,8 +14,8 @@ Rbridge_nb outn 0 5k
 Cpga_p outp 0 5p
 Cpga_n outn 0 5p
 
-* code 0 until 20 us, 255 until 40 us, 0 until 60 us
-Vcode code_drive 0 PWL(0 0 20u 0 20.001u {vdd} 40u {vdd} 40.001u 0)
+* code 0 until 10 us, 255 until 20 us, 0 until 30 us
+Vcode code_drive 0 PWL(0 0 10u 0 10.001u {vdd} 20u {vdd} 20.001u 0)
 Rcode0 code_drive code0 1k
 Rcode1 code_drive code1 1k
 Rcode2 code_drive code2 1k

@@ -1,17 +1,17 @@
 * catchzero macro_correct: coarse code 0, 255 and back to 0 on the drawn macro
 .include $ROOT/catchzero.spice
 
-* sources, bridge, code 0 until 20 us, 255 until 40 us, 0 until 60 us
+* sources, bridge, code 0 until 10 us, 255 until 20 us, 0 until 30 us
 .include $ROOT/benches/correct_drive.inc
 
 .options klu
 .control
 save outp outn
-tran 0.2u 60u
+tran 0.2u 30u
 let vdiff = v(outp) - v(outn)
-meas tran v_zero_before avg vdiff from=16u to=20u
-meas tran v_full avg vdiff from=36u to=40u
-meas tran v_zero_after avg vdiff from=56u to=60u
+meas tran v_zero_before avg vdiff from=6u to=10u
+meas tran v_full avg vdiff from=16u to=20u
+meas tran v_zero_after avg vdiff from=26u to=30u
 
 * the correctable offset is the smallest of the three full-scale ends
 let range_mv = v_full * 1e3

@@ -39,7 +39,7 @@ xdut vdd_dac 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range outp o
 .options klu
 .control
 save outp outn xdut.in
-tran 20n 95u 0 20n
+tran 20n 95u 0 50n
 let vdiff = v(outp) - v(outn)
 
 * settled values of each range

@@ -1106,3 +1106,45 @@ to two cores in the same way, passed and used 107.8 core-minutes in 55.4 wall
 minutes, 12.2 under the budget. The same command over its seven folders gives
 140.8 folder-minutes in 203 runs, of which the transfer bench's 25 runs are
 61.5, the model bench's five 11.0 and the settling bench's 25 runs 4.7.
+
+Offset search
+-------------
+
+The first search RTL reloaded the coarse wait on every start without looking
+at the range, so a start during or after a fine search switched back to
+coarse and took its first coarse sample after 6 cycles instead of the 21 that
+a range change needs. The search's testbench caught it (1745 failures on the
+RTL). A start from the fine range now loads ``WAIT_RANGE``, and a start held
+over several cycles keeps counting that wait down. The routed netlist was made
+again from the corrected RTL (477 cells against 436).
+
+The transistor search bench first ran AB-1's clock as an analog pulse into an
+``adc_bridge``. Every pulse corner was a breakpoint of the analog time step,
+and a 75 us coarse search took 66 s. The clock, reset, start and ADC strobe
+now run in Icarus beside the search's gates (``benches/search_bench.v``), so
+only the code edges reach the analog side. The ADC's twelve bits were then
+still worth 11.6 Newton iterations a time point, because a bit that flips
+between iterations keeps the solution from converging. The bits are now
+0.1 uV high, within vntol, and the iterations fell to 3.9 a point and the run
+to about 18 s of ngspice time.
+
+ngspice's ``tf`` analysis refuses to run when a ``save`` line limits the
+saved vectors ("no data saved for transfer function analysis"), so the
+supply rejection deck saves everything; it holds only an operating point and
+two AC points.
+
+CPU for the search
+------------------
+
+The search adds its flow (about 2.4 core-minutes), its logic bench and fault
+(about 0.5), the two transistor search benches at five corners (about 4), the
+supply rejection and power-down benches (about 2) and the model check to
+``.ci/run``, some 10 core-minutes against the 12 left at commit a61aab8. To
+keep a margin, two benches lost time that their figures did not need. The
+``correct`` and ``macro_correct`` benches hold each code for 10 us instead of
+20 us, and read the same 12.4551 mV at tt. The ``range_change`` bench's
+largest time step went from 20 ns to 50 ns, which halves its time (57 s to
+28 s of ngspice time at ff_hot). Its figures move a little upward with the
+step, 0.976 mV, 0.990 mV and 1.004 mV at 20 ns, 50 ns and 100 ns at ff_hot,
+and the settling time 19.33 us, 19.36 us and 19.37 us, so the coarser step
+reads slightly pessimistic.
