@@ -72,10 +72,21 @@ tran 0.1u $&stop 0 1u
 let half = v(vdd_dac)[0] / 2
 meas tran t_done when v(done)=$&half rise=1
 let cycles = (t_done - 3.5u) / 1u
+let done_us = (t_done - 3.5u) * 1e6
 let from = t_done + 3u
 let to = t_done + 5u
 let vdiff = v(outp) - v(outn)
 meas tran residual avg vdiff from=$&from to=$&to
+
+* code, range, done and bridge voltage over the search, for the datasheet
+let code_wave = (v(code0) gt half) + 2 * (v(code1) gt half) + 4 * (v(code2) gt half)
+let code_wave = code_wave + 8 * (v(code3) gt half) + 16 * (v(code4) gt half) + 32 * (v(code5) gt half)
+let code_wave = code_wave + 64 * (v(code6) gt half) + 128 * (v(code7) gt half)
+let range_wave = v(range) gt half
+let done_wave = v(done) gt half
+set wr_singlescale
+set wr_vecnames
+wrdata search_wave.dat vdiff code_wave range_wave done_wave
 
 * held code and range, read back from the pins
 let last = length(time) - 1
@@ -91,6 +102,7 @@ let residual_lsb = abs(residual) / step
 let residual_uv = residual * 1e6
 let step_uv = step * 1e6
 echo "cycles = $&cycles"
+echo "done_us = $&done_us"
 echo "code = $&code"
 echo "range = $&range_fine"
 echo "residual_uv = $&residual_uv"
