@@ -5,7 +5,6 @@ import argparse
 import concurrent.futures
 import csv
 import hashlib
-import importlib.util
 import json
 import math
 import random
@@ -25,12 +24,11 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import bench  # noqa: E402
 import generated  # noqa: E402
+import mismatch  # noqa: E402
 import transfer  # noqa: E402
+from mismatch import Spread, Worst, draw_parameters  # noqa: E402,F401
 
-# loaded under another name, since "array" is also a standard module
-_spec = importlib.util.spec_from_file_location("array_measure", ROOT / "measure" / "array.py")
-array_measure = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(array_measure)
+array_measure = mismatch.array_measure
 
 LIMITS = ROOT / "signoff" / "catchzero.limits.toml"
 MODEL_CONFIG = "signoff/catchzero.toml"
@@ -58,7 +56,7 @@ OPTIONS = ".options reltol=1e-8 vntol=1e-12 abstol=1e-15 klu"
 YIELD_HEADER = ["corner", "draws", "yield_pct", "missing_code_draws", "dnl_fail_draws", "inl_fail_draws",
                 "correction_fail_draws", "dnl_median_lsb", "dnl_max_lsb"]
 HISTOGRAM_HEADER = ["corner", "dnl_low_lsb", "dnl_high_lsb", "draws"]
-OUTPUTS = ("yield.csv", "yield_dnl.csv", "yield.rst")
+OUTPUTS = ("yield.csv", "yield_dnl.csv", "yield_draws.csv", "yield.rst")
 STAGES = {"model": "model characterisation", "field": "field mismatch run", "sweep": "model sweep"}
 
 PARAMETERS = sorted(
@@ -215,16 +213,6 @@ def own_commit(doc):
 
 # field spreads
 
-@dataclass
-class Spread:
-    """Unit and common spreads of one corner, relative, per range, and their coarse-fine correlations."""
-    unit: dict
-    common: dict
-    unit_correlation: float
-    common_correlation: float
-    samples: int
-
-
 def field_runs(folder, corner, samples):
     """Nominal and sample cell currents of both ranges from a signoff sim run of the field."""
     def currents(name):
@@ -271,30 +259,6 @@ def correlation(first, second):
     if not norm > 0:
         raise YieldError("a spread of the field is zero, so the samples carry no mismatch")
     return sum(a * b for a, b in zip(first, second)) / norm
-
-
-def correlated_pair(rng, sigma_coarse, sigma_fine, rho):
-    first, second = rng.gauss(0, 1), rng.gauss(0, 1)
-    return sigma_coarse * first, sigma_fine * (rho * first + math.sqrt(max(0.0, 1 - rho * rho)) * second)
-
-
-def draw_parameters(nominal, spread, rng):
-    """One mismatch draw of the model's cell currents; conductances and the rest keep their values."""
-    common = dict(zip(RANGES, correlated_pair(rng, spread.common["coarse"], spread.common["fine"],
-                                              spread.common_correlation)))
-    residuals = {name: [] for name in RANGES}
-    for units in CELL_UNITS:
-        pair = correlated_pair(rng, spread.unit["coarse"], spread.unit["fine"], spread.unit_correlation)
-        for name, value in zip(RANGES, pair):
-            residuals[name].append(value / math.sqrt(units))
-
-    drawn = dict(nominal)
-    for name in RANGES:
-        currents = [nominal[f"i_{name}_{cell}"] for cell in range(CELLS)]
-        offset = sum(current * value for current, value in zip(currents, residuals[name])) / sum(currents)
-        for cell, current in enumerate(currents):
-            drawn[f"i_{name}_{cell}"] = current * (1 + common[name]) * (1 + residuals[name][cell] - offset)
-    return drawn
 
 
 # model sweep
@@ -514,7 +478,15 @@ def run_corner(corner, card, spread, draws, folder, osdi, jobs):
 
     results = [judge(coarse, fine) for deck in decks for coarse, fine in deck[1:]]
     write_draws(folder / "draws.csv", results)
-    return judge(*nominal), results
+    return judge(*nominal), results, worst_draw(card, cards, results)
+
+
+def worst_draw(card, cards, results):
+    """The draw with the largest DNL of the worse range, the first of equals."""
+    index = max(range(len(results)), key=lambda draw: (results[draw].dnl, -draw))
+    figures = results[index]
+    return Worst(index=index, dnl=figures.dnl, dnl_coarse=figures.dnl_coarse, dnl_fine=figures.dnl_fine,
+                 relative=mismatch.relative_currents(cards[index], card))
 
 
 def write_draws(path, results):
@@ -593,6 +565,7 @@ def comparison_rows(model, transistor):
 
 def write_rst(path, context):
     summaries, spreads, nominal = context["summaries"], context["spreads"], context["nominal"]
+    worst = context["worst"]
     limits, run, compared, failed = context["limits"], context["run"], context["comparison"], context["failed"]
     samples = limits.samples
     freedom = samples * (CELLS - 1)
@@ -678,6 +651,13 @@ def write_rst(path, context):
                              f"{spread.unit_correlation:.3f}", f"{100 * spread.common['coarse']:.4f}",
                              f"{100 * spread.common['fine']:.4f}", f"{spread.common_correlation:.3f}"]
                             for name, spread in spreads])
+        lines += ["", "``doc/yield_draws.csv`` keeps these spreads and, for each corner, the draw with the "
+                  "largest DNL, as every cell's current relative to the nominal one in both ranges. The "
+                  "``model`` bench runs the offset search on that draw and on further draws from these "
+                  "spreads.", ""]
+        lines += rst_table(["Corner", "Worst draw", "DNL, coarse (LSB)", "DNL, fine (LSB)"],
+                           [[name, str(worst[name].index), f"{worst[name].dnl_coarse:.4f}",
+                             f"{worst[name].dnl_fine:.4f}"] for name, _ in spreads])
         lines.append("")
 
     lines += ["Model against transistors", "-------------------------", ""]
@@ -723,7 +703,8 @@ def main(argv=None):
                         help="values.csv of a sign-off run of the whole DAC, for the transistor samples")
     parser.add_argument("--draws", type=int, default=DRAWS, help="mismatch draws at each corner")
     parser.add_argument("--folder", default="build/yield", help="work folder")
-    parser.add_argument("--doc", default="doc", help="folder for yield.csv, yield_dnl.csv and yield.rst")
+    parser.add_argument("--doc", default="doc", help="folder for yield.csv, yield_dnl.csv, yield_draws.csv and "
+                        "yield.rst")
     parser.add_argument("--jobs", type=int, default=JOBS, help="simulations at a time")
     parser.add_argument("--model-run", help="a signoff sim run of the model bench at every corner, in place of a new one")
     parser.add_argument("--field-run", help="a signoff sim run of the field's array bench with its samples at every "
@@ -755,7 +736,7 @@ def main(argv=None):
             reasons["field"] = signoff_sim(FIELD_CONFIG, "array", corners, field_run, folder / "field.log",
                                            samples=limits.samples, jobs=args.jobs)
 
-        summaries, spreads, nominal, results, failed = [], [], {}, {}, {}
+        summaries, spreads, nominal, results, worst, failed = [], [], {}, {}, {}, {}
         for corner in corners:
             try:
                 stage = "model"
@@ -763,7 +744,7 @@ def main(argv=None):
                 stage = "field"
                 spread = estimate_spread(*field_runs(field_run / "spec" / "array", corner.name, limits.samples))
                 stage = "sweep"
-                nominal[corner.name], results[corner.name] = run_corner(
+                nominal[corner.name], results[corner.name], worst[corner.name] = run_corner(
                     corner, card, spread, args.draws, folder / "draws" / corner.name, OSDI, args.jobs)
             except YieldError as error:
                 reason = reasons.get(stage, {}).get(corner.name) or str(error)
@@ -793,8 +774,11 @@ def main(argv=None):
         header = provenance(commit, command) + [f"# not run at {name}: {reason}" for name, reason in failed.items()]
         write_yield_csv(doc / "yield.csv", header, summaries)
         write_histogram_csv(doc / "yield_dnl.csv", header, histogram(results) if results else [])
+        mismatch.write_draws(doc / "yield_draws.csv", header,
+                             [(name, spread, worst[name]) for name, spread in spreads])
         write_rst(doc / "yield.rst", {
-            "summaries": summaries, "spreads": spreads, "nominal": nominal, "limits": limits, "run": run,
+            "summaries": summaries, "spreads": spreads, "nominal": nominal, "worst": worst, "limits": limits,
+            "run": run,
             "comparison": comparison, "failed": failed, "draws": args.draws, "corners": len(corners),
             "commit": commit, "command": command,
             "minutes": (time.monotonic() - started) / 60, "jobs": args.jobs,

@@ -331,6 +331,67 @@ def test_draws_repeat_with_the_seed():
     assert first == second
 
 
+# the record of spreads and worst draws
+
+def recorded_spread():
+    return yield_script.Spread(unit={"coarse": 0.02, "fine": 0.03}, common={"coarse": 0.001, "fine": 0.002},
+                               unit_correlation=0.9, common_correlation=-0.5, samples=20)
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.45, 0.3), (0.3, 0.45, 0.2)])
+def test_worst_draw_in_either_order(order):
+    nominal = ideal_card()
+    cards = [dict(nominal) for _ in order]
+    cards[1]["i_fine_4"] *= 1.05
+    results = [figures(dnl_coarse=value, dnl_fine=0.1) for value in order]
+    worst = yield_script.worst_draw(nominal, cards, results)
+    assert worst.index == 1 and worst.dnl == 0.45 and worst.dnl_fine == 0.1
+    assert worst.relative["fine"][4] == pytest.approx(1.05, rel=1e-12)
+    assert worst.relative["coarse"][4] == pytest.approx(1.0, rel=1e-12)
+
+
+def test_draws_record_round_trip(tmp_path):
+    nominal = ideal_card()
+    drawn = yield_script.draw_parameters(nominal, recorded_spread(), random.Random(5))
+    worst = yield_script.Worst(index=17, dnl=0.41, dnl_coarse=0.41, dnl_fine=0.2,
+                               relative=yield_script.mismatch.relative_currents(drawn, nominal))
+    header = yield_script.provenance("abc", "python3 scripts/yield.py")
+    yield_script.mismatch.write_draws(tmp_path / "yield_draws.csv", header, [("tt", recorded_spread(), worst)])
+    assert (tmp_path / "yield_draws.csv").read_text().splitlines()[:3] == header
+
+    spread, read = yield_script.mismatch.read_draws(tmp_path / "yield_draws.csv")["tt"]
+    assert spread == recorded_spread()
+    assert read.index == 17 and read.dnl == 0.41
+    again = yield_script.mismatch.apply_relative(nominal, read.relative)
+    for name in ("coarse", "fine"):
+        for cell in range(19):
+            assert again[f"i_{name}_{cell}"] == pytest.approx(drawn[f"i_{name}_{cell}"], rel=1e-11)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("tt,unit_correlation,0.9\n", ""),
+    lambda text: text.replace("current_fine_18,", "current_fine_19,"),
+    lambda text: text.replace("tt,worst_draw,17", "tt,worst_draw,seventeen"),
+    lambda text: text.replace("tt,common_correlation,-0.5", "tt,common_correlation,-1.5"),
+    lambda text: text.replace("corner,quantity,value", "corner,value"),
+    lambda text: text + "tt,samples,20\n",
+    lambda text: "",
+])
+def test_draws_record_garbled(tmp_path, garble):
+    worst = yield_script.Worst(index=17, dnl=0.41, dnl_coarse=0.41, dnl_fine=0.2,
+                               relative={"coarse": [1.0] * 19, "fine": [1.0] * 19})
+    path = tmp_path / "yield_draws.csv"
+    yield_script.mismatch.write_draws(path, ["# x"], [("tt", recorded_spread(), worst)])
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(yield_script.mismatch.MismatchError):
+        yield_script.mismatch.read_draws(path)
+
+
+def test_draws_record_missing_file(tmp_path):
+    with pytest.raises(yield_script.mismatch.MismatchError):
+        yield_script.mismatch.read_draws(tmp_path / "none.csv")
+
+
 # signoff sim logs and the run compared with
 
 def test_sim_failures():
