@@ -1,4 +1,4 @@
-.. written by scripts/yield.py (make yield) at commit 4cc6a31198e1, do not edit
+.. written by scripts/yield.py (make yield) at commit bccdbe60195a, do not edit
 
 Offset-correction yield
 =======================
@@ -52,6 +52,18 @@ ff_cold  1.482             1.969           0.997        0.1612              0.20
 ff_hot   1.168             1.420           0.998        0.1475              0.1575            0.348
 =======  ================  ==============  ===========  ==================  ================  ===========
 
+``doc/yield_draws.csv`` keeps these spreads and, for each corner, the draw with the largest DNL, as every cell's current relative to the nominal one in both ranges. The ``model`` bench runs the offset search on that draw and on further draws from these spreads.
+
+=======  ==========  =================  ===============
+Corner   Worst draw  DNL, coarse (LSB)  DNL, fine (LSB)
+=======  ==========  =================  ===============
+tt       484         0.3047             0.3892
+ss_cold  4103        0.3316             0.4788
+ss_hot   7331        0.2951             0.3775
+ff_cold  77          0.3881             0.4979
+ff_hot   2961        0.2980             0.3753
+=======  ==========  =================  ===============
+
 Model against transistors
 -------------------------
 
@@ -72,4 +84,4 @@ The coarse full scale, V(255), had a spread (one standard deviation) of 0.0568 m
 Run
 ---
 
-The figures come from commit 4cc6a31198e1 with ``python3 scripts/yield.py --values build/signoff/catchzero/spec/values.csv``, which took 12.9 minutes with at most 2 simulations at a time.
+The figures come from commit bccdbe60195a with ``python3 scripts/yield.py --values build/signoff/catchzero/spec/values.csv``, which took 14.3 minutes with at most 2 simulations at a time.
