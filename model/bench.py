@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import random
 import re
 import subprocess
 import sys
@@ -11,7 +12,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "model"))
 
+import mismatch  # noqa: E402
+import search_check  # noqa: E402
 import transfer  # noqa: E402
 from wrdata import read_pairs  # noqa: E402
 
@@ -31,6 +35,12 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
 
 OPTIONS = ".options reltol=1e-4 vntol=1e-9 abstol=1e-14 klu"
+
+# the sweep is DC and a fine code moves the outputs by tens of microvolts, so the tolerances are tight
+DC_OPTIONS = ".options reltol=1e-8 vntol=1e-12 abstol=1e-15 klu"
+
+OSDI = ROOT / "build" / "model" / "catchzero.osdi"
+DRAWS_RECORD = ROOT / "doc" / "yield_draws.csv"
 
 
 class ModelError(Exception):
@@ -302,6 +312,83 @@ def model_device(corner, osdi, parameters):
     ])
 
 
+def instances_deck(corner, cards, osdi):
+    """Every card as its own model instance into its own bridge, with a DC sweep of the code in both ranges."""
+    bits = " ".join(f"code{bit}" for bit in range(CODE_BITS))
+    lines = [
+        f"* catchzero model: {len(cards)} instances, DC code sweep of both ranges",
+        ".control",
+        f"pre_osdi {osdi}",
+        ".endc",
+        DC_OPTIONS,
+        f"Vsupply vdd 0 {corner.vdd:g}",
+        f"Vref vref_source 0 {corner.vref:g}",
+        "Vcode code 0 0",
+        "Vrange range 0 0",
+    ]
+
+    # code bits from the swept code, half a code clear of each edge
+    for bit in range(CODE_BITS):
+        lines.append(f"Bcode{bit} code{bit} 0 V = {corner.vdd:g} * (floor((v(code) + 0.5) / {2 ** bit})"
+                     f" - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
+
+    for index, card in enumerate(cards):
+        lines.append(f".model catchzero_{index} catchzero")
+        lines += [f"+ {name}={card[name]:.12g}" for name in mismatch.PARAMETERS]
+        lines += [
+            f"Rvref{index} vref_source vref{index} 1k",
+            f"Rbridge_pt{index} vdd outp{index} 5k",
+            f"Rbridge_pb{index} outp{index} 0 5k",
+            f"Rbridge_nt{index} vdd outn{index} 5k",
+            f"Rbridge_nb{index} outn{index} 0 5k",
+            f"Ndut{index} vdd 0 vref{index} {bits} range outp{index} outn{index} catchzero_{index}",
+        ]
+
+    differences = [f"let vdiff{index} = v(outp{index}) - v(outn{index})" for index in range(len(cards))]
+    names = " ".join(f"vdiff{index}" for index in range(len(cards)))
+    lines += [".control", "set wr_singlescale", "set numdgt=12",
+              "dc Vcode 0 255 1", *differences, f"wrdata coarse.dat {names}",
+              f"alter Vrange dc = {corner.vdd:g}",
+              "dc Vcode 0 255 1", *differences, f"wrdata fine.dat {names}",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_columns(path, count):
+    """The bridge voltage of every code for each of count instances, from one wrdata file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as failure:
+        raise ModelError(f"cannot read {path}: {failure.strerror}")
+    rows = [line.split() for line in lines if line.strip()]
+    if len(rows) != transfer.CODES:
+        raise ModelError(f"{path}: {len(rows)} codes, expected {transfer.CODES}")
+
+    columns = [[] for _ in range(count)]
+    for code, fields in enumerate(rows):
+        if len(fields) != count + 1:
+            raise ModelError(f"{path}: code {code} has {len(fields)} columns, expected {count + 1}")
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            raise ModelError(f"{path}: code {code} holds something that is not a number")
+        if not all(math.isfinite(number) for number in numbers):
+            raise ModelError(f"{path}: code {code} holds a non-finite value")
+        if abs(numbers[0] - code) > 1e-6:
+            raise ModelError(f"{path}: row {code + 1} is code {numbers[0]:g}")
+        for column, number in zip(columns, numbers[1:]):
+            column.append(number)
+    return columns
+
+
+def instances_sweep(folder, corner, cards, osdi):
+    """Run one deck of many instances and return each one's coarse and fine transfer."""
+    run(folder, "sweep", instances_deck(corner, cards, osdi))
+    coarse = read_columns(folder / "coarse.dat", len(cards))
+    fine = read_columns(folder / "fine.dat", len(cards))
+    return list(zip(coarse, fine))
+
+
 # running
 
 def run(folder, name, deck):
@@ -406,7 +493,7 @@ def write_parameters(path, parameters, corner_name):
 
 
 def model_sweep(corner, parameters_path):
-    osdi = ROOT / "build" / "model" / "catchzero.osdi"
+    osdi = OSDI
     if not osdi.is_file():
         raise ModelError(f"{osdi} is missing; run make model")
     folder = corner.folder / "model_sweep"
@@ -463,6 +550,30 @@ def superposition(tables):
     return figures
 
 
+def search_cards(parameters, corner_name, record=DRAWS_RECORD):
+    """This run's card, the yield run's worst-DNL draw applied to it, and further draws from that run's spread."""
+    recorded = mismatch.read_draws(record)
+    if corner_name not in recorded:
+        raise ModelError(f"{record} holds no draws at {corner_name}")
+    spread, worst = recorded[corner_name]
+    rng = random.Random(f"catchzero search {search_check.SEED} {corner_name}")
+    cards = [parameters, mismatch.apply_relative(parameters, worst.relative)]
+    cards += [mismatch.draw_parameters(parameters, spread, rng) for _ in range(search_check.FURTHER_DRAWS)]
+    return cards
+
+
+def search(corner, parameters, corner_name):
+    """The search's RTL on every draw's DC transfer, at offsets either side of each of its thresholds."""
+    if not OSDI.is_file():
+        raise ModelError(f"{OSDI} is missing; run make model")
+    folder = corner.folder / "search"
+    tables = instances_sweep(folder / "sweep", corner, search_cards(parameters, corner_name), OSDI)
+    figures, rows = search_check.check(folder / "icarus", tables)
+    search_check.write_residuals(corner.folder / "search_residuals.csv", rows)
+    figures["search_worst_dnl_lsb"] = max(transfer.linearity(table)["dnl"] for table in tables[1])
+    return figures
+
+
 def parameter_figures(parameters):
     unit_coarse = parameters["i_coarse_18"]
     unit_fine = parameters["i_fine_18"]
@@ -481,17 +592,21 @@ def main(argv=None):
 
     try:
         corner = Corner.from_environment()
+        corner_name = os.environ.get("SIGNOFF_CORNER")
+        if not corner_name:
+            raise ModelError("not set: SIGNOFF_CORNER")
         parameters = characterise(corner)
         parameters_path = corner.folder / "catchzero_model.spice"
-        write_parameters(parameters_path, parameters, os.environ.get("SIGNOFF_CORNER", "?"))
+        write_parameters(parameters_path, parameters, corner_name)
         model_folder = model_sweep(corner, parameters_path)
 
         figures = parameter_figures(parameters)
         figures.update(transfer.measure_sweeps(model_folder / "coarse.dat", model_folder / "fine.dat"))
+        figures.update(search(corner, parameters, corner_name))
         tables = transistor_tables(transistor_sweep(corner))
         figures.update(agreement(model_folder, tables))
         figures.update(superposition(tables))
-    except (ModelError, transfer.TransferError) as error:
+    except (ModelError, transfer.TransferError, mismatch.MismatchError, search_check.SearchError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -17,6 +17,10 @@ CELL_UNITS = array_measure.CELL_UNITS
 CELLS = len(CELL_UNITS)
 RANGES = ("coarse", "fine")
 
+PARAMETERS = sorted(
+    [f"{kind}_{name}_{cell}" for kind in ("i", "g") for name in RANGES for cell in range(CELLS)]
+    + ["i_supply_coarse", "i_supply_fine", "vref_char", "g_vref", "tau_range", "tau_steer", "v_out"])
+
 DRAWS_HEADER = ["corner", "quantity", "value"]
 SPREAD_QUANTITIES = ("samples", "unit_spread_coarse", "unit_spread_fine", "unit_correlation",
                      "common_spread_coarse", "common_spread_fine", "common_correlation")

@@ -50,18 +50,13 @@ BIN_WIDTH = 0.02
 # ngspice slows down faster than the instance count beyond about 500 instances a deck
 INSTANCES = 500
 
-# the sweep is DC and a fine code moves the outputs by tens of microvolts, so the tolerances are tight
-OPTIONS = ".options reltol=1e-8 vntol=1e-12 abstol=1e-15 klu"
-
 YIELD_HEADER = ["corner", "draws", "yield_pct", "missing_code_draws", "dnl_fail_draws", "inl_fail_draws",
                 "correction_fail_draws", "dnl_median_lsb", "dnl_max_lsb"]
 HISTOGRAM_HEADER = ["corner", "dnl_low_lsb", "dnl_high_lsb", "draws"]
 OUTPUTS = ("yield.csv", "yield_dnl.csv", "yield_draws.csv", "yield.rst")
 STAGES = {"model": "model characterisation", "field": "field mismatch run", "sweep": "model sweep"}
 
-PARAMETERS = sorted(
-    [f"{kind}_{name}_{cell}" for kind in ("i", "g") for name in RANGES for cell in range(CELLS)]
-    + ["i_supply_coarse", "i_supply_fine", "vref_char", "g_vref", "tau_range", "tau_steer", "v_out"])
+PARAMETERS = mismatch.PARAMETERS
 
 
 class YieldError(Exception):
@@ -263,88 +258,27 @@ def correlation(first, second):
 
 # model sweep
 
-def sweep_deck(corner, cards, osdi):
-    """Every card as its own model instance into its own bridge, with a DC sweep of the code in both ranges."""
-    bits = " ".join(f"code{bit}" for bit in range(CODE_BITS))
-    lines = [
-        f"* catchzero yield: {len(cards)} model instances, DC code sweep of both ranges",
-        ".control",
-        f"pre_osdi {osdi}",
-        ".endc",
-        OPTIONS,
-        f"Vsupply vdd 0 {corner.vdd:g}",
-        f"Vref vref_source 0 {corner.vref:g}",
-        "Vcode code 0 0",
-        "Vrange range 0 0",
-    ]
-
-    # code bits from the swept code, half a code clear of each edge
-    for bit in range(CODE_BITS):
-        lines.append(f"Bcode{bit} code{bit} 0 V = {corner.vdd:g} * (floor((v(code) + 0.5) / {2 ** bit})"
-                     f" - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
-
-    for index, card in enumerate(cards):
-        lines.append(f".model catchzero_{index} catchzero")
-        lines += [f"+ {name}={card[name]:.12g}" for name in PARAMETERS]
-        lines += [
-            f"Rvref{index} vref_source vref{index} 1k",
-            f"Rbridge_pt{index} vdd outp{index} 5k",
-            f"Rbridge_pb{index} outp{index} 0 5k",
-            f"Rbridge_nt{index} vdd outn{index} 5k",
-            f"Rbridge_nb{index} outn{index} 0 5k",
-            f"Ndut{index} vdd 0 vref{index} {bits} range outp{index} outn{index} catchzero_{index}",
-        ]
-
-    differences = [f"let vdiff{index} = v(outp{index}) - v(outn{index})" for index in range(len(cards))]
-    names = " ".join(f"vdiff{index}" for index in range(len(cards)))
-    lines += [".control", "set wr_singlescale", "set numdgt=12",
-              "dc Vcode 0 255 1", *differences, f"wrdata coarse.dat {names}",
-              f"alter Vrange dc = {corner.vdd:g}",
-              "dc Vcode 0 255 1", *differences, f"wrdata fine.dat {names}",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+sweep_deck = bench.instances_deck
 
 
 def read_columns(path, count):
-    """The bridge voltage of every code for each of count instances, from one wrdata file."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as failure:
-        raise YieldError(f"cannot read {path}: {failure.strerror}")
-    rows = [line.split() for line in lines if line.strip()]
-    if len(rows) != CODES:
-        raise YieldError(f"{path}: {len(rows)} codes, expected {CODES}")
-
-    columns = [[] for _ in range(count)]
-    for code, fields in enumerate(rows):
-        if len(fields) != count + 1:
-            raise YieldError(f"{path}: code {code} has {len(fields)} columns, expected {count + 1}")
-        try:
-            numbers = [float(field) for field in fields]
-        except ValueError:
-            raise YieldError(f"{path}: code {code} holds something that is not a number")
-        if not all(math.isfinite(number) for number in numbers):
-            raise YieldError(f"{path}: code {code} holds a non-finite value")
-        if abs(numbers[0] - code) > 1e-6:
-            raise YieldError(f"{path}: row {code + 1} is code {numbers[0]:g}")
-        for column, number in zip(columns, numbers[1:]):
-            column.append(number)
-    return columns
+        return bench.read_columns(path, count)
+    except bench.ModelError as error:
+        raise YieldError(str(error))
 
 
 def run_sweep(folder, corner, cards, osdi):
     """Run one deck and return each instance's coarse and fine transfer."""
     try:
-        bench.run(folder, "sweep", sweep_deck(corner, cards, osdi))
+        transfers = bench.instances_sweep(folder, corner, cards, osdi)
     except bench.ModelError as error:
         raise YieldError(str(error))
-    coarse = read_columns(folder / "coarse.dat", len(cards))
-    fine = read_columns(folder / "fine.dat", len(cards))
 
     # the waveforms are large and the figures are kept, so the files go
     for name in RANGES:
         (folder / f"{name}.dat").unlink()
-    return list(zip(coarse, fine))
+    return transfers
 
 
 # figures of a draw
