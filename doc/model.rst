@@ -83,6 +83,60 @@ about 15 minutes a corner. The model's own transfer had a bench of its own
 (``model_transfer``) until CI time ran short, since each run of the whole
 DAC's netlist costs some 20 s of setup before any analysis.
 
+Offset search on the model
+--------------------------
+
+The ``model`` bench also checks the start-up offset search (``rtl/cz_search.sv``)
+on the model's transfer, once it has the corner's card. The search only ever
+sees settled ADC readings of the bridge, so all it needs of a draw is its table
+of 256 codes in each range, and the RTL runs against those tables in Icarus
+with no analog simulation in the loop.
+
+We use 22 draws a corner: the corner's own card, the worst-DNL draw of the last
+``make yield`` applied to that card, and 20 draws with a fixed seed from the
+spreads that the same yield run drew from. ``doc/yield_draws.csv`` holds those
+spreads and the worst draw, as every cell's current relative to the nominal
+card in both ranges. One DC deck of all 22 instances, built as the yield run
+builds its decks, gives every table.
+
+The testbench (``model/search_check.sv``) reads the tables and a list of cases,
+each a draw and a bridge offset. Its ADC reads
+
+    sample = 2048 + round((offset + V(code)) / 7.324 uV), clipped to 0 to 4095,
+
+which is AB-1's 12-bit reading at gain 40. The search's waits are cut to two
+cycles because the tables have no settling. Each case records the final code,
+range, ``done`` and the clock cycles it took, and a case without ``done``
+within 200 cycles counts as a failure.
+
+The offsets make the check exact. Every decision of the search is one of two
+comparisons: whether a code's reading lies below MID + HALF of its range (the
+code's keep threshold), and whether |sample(c + 1) - MID| < |sample(c) - MID|
+for two neighbouring codes (the pair's comparison threshold). Between two
+adjacent thresholds the search therefore ends at the same code, and the
+residual |offset + V(code)| is largest at one end of the interval, because it
+is convex in the offset. Cases 0.01 count either side of every threshold then
+find the largest residual to within 0.01 count. A pair's order can only change
+where one of its two readings steps, so its thresholds are found by trying each
+rounding edge of either code against the other code's reading there, which
+also catches the ties where both readings clip. A grid of 0.2 mV from -16 mV
+to +16 mV and the two ends of the correctable range are added, so every draw
+has cases beyond both ends. That comes to about 1,900 cases a draw.
+
+============================  ==========================================================
+Figure                        Meaning
+============================  ==========================================================
+``search_residual_lsb``       largest \|offset + V(code)\| in LSB of the range chosen (that range's span over 255 in the draw's own table), over offsets from -V_coarse(255) to -V_coarse(0)
+``search_outside_failures``   cases beyond that range that did not end with ``done`` in the coarse range at code 0 (offset above it) or 255 (below it), plus any case without ``done``
+``search_cases``              cases over all draws
+``search_draws``              draws, 22
+``search_worst_dnl_lsb``      DNL of the worst-DNL draw on this card, worse range
+============================  ==========================================================
+
+Every case's residual goes to ``search_residuals.csv`` in the run folder.
+``search_model_residual`` holds the residual to 1 LSB and
+``search_model_outside`` the failures to none, at every corner.
+
 What the model leaves out
 -------------------------
 
