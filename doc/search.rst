@@ -29,7 +29,7 @@ Worst draw's DNL (LSB)     0.389   0.479
 =========================  ======  =======
 
 The figures come from ``signoff sim signoff/catchzero.toml model --corner tt``
-and ``--corner ss_cold`` at the commit that added the rows. The check adds
+and ``--corner ss_cold`` at commit d052608. The check adds
 about 6 s of CPU time to the bench at tt and 8 s at ss_cold, of a bench that
 takes about 3 minutes a corner. ``search_residuals.csv`` in each run folder
 holds every case.
