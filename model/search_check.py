@@ -109,7 +109,14 @@ def correctable(coarse):
 
 
 def draw_offsets(coarse, fine, rtl):
-    """Every offset to try for one draw, sorted: either side of each threshold, and the grid."""
+    """Every offset to try for one draw, sorted: either side of each threshold, and the grid.
+
+    Between two adjacent thresholds every decision of the search, and so its
+    final code, stays the same, and |offset + V(code)| is convex in the offset,
+    so its largest value there lies at one end. Cases just either side of every
+    threshold, and of the correctable range's ends, therefore find the largest
+    residual exactly, to within EDGE.
+    """
     low, high = -GRID_MV * 1e-3, GRID_MV * 1e-3
     bottom, top = correctable(coarse)
     if not low < bottom < top < high:
