@@ -5,7 +5,6 @@ import argparse
 import concurrent.futures
 import csv
 import hashlib
-import importlib.util
 import json
 import math
 import random
@@ -25,12 +24,11 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import bench  # noqa: E402
 import generated  # noqa: E402
+import mismatch  # noqa: E402
 import transfer  # noqa: E402
+from mismatch import Spread, Worst, draw_parameters  # noqa: E402,F401
 
-# loaded under another name, since "array" is also a standard module
-_spec = importlib.util.spec_from_file_location("array_measure", ROOT / "measure" / "array.py")
-array_measure = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(array_measure)
+array_measure = mismatch.array_measure
 
 LIMITS = ROOT / "signoff" / "catchzero.limits.toml"
 MODEL_CONFIG = "signoff/catchzero.toml"
@@ -52,18 +50,13 @@ BIN_WIDTH = 0.02
 # ngspice slows down faster than the instance count beyond about 500 instances a deck
 INSTANCES = 500
 
-# the sweep is DC and a fine code moves the outputs by tens of microvolts, so the tolerances are tight
-OPTIONS = ".options reltol=1e-8 vntol=1e-12 abstol=1e-15 klu"
-
 YIELD_HEADER = ["corner", "draws", "yield_pct", "missing_code_draws", "dnl_fail_draws", "inl_fail_draws",
                 "correction_fail_draws", "dnl_median_lsb", "dnl_max_lsb"]
 HISTOGRAM_HEADER = ["corner", "dnl_low_lsb", "dnl_high_lsb", "draws"]
-OUTPUTS = ("yield.csv", "yield_dnl.csv", "yield.rst")
+OUTPUTS = ("yield.csv", "yield_dnl.csv", "yield_draws.csv", "yield.rst")
 STAGES = {"model": "model characterisation", "field": "field mismatch run", "sweep": "model sweep"}
 
-PARAMETERS = sorted(
-    [f"{kind}_{name}_{cell}" for kind in ("i", "g") for name in RANGES for cell in range(CELLS)]
-    + ["i_supply_coarse", "i_supply_fine", "vref_char", "g_vref", "tau_range", "tau_steer", "v_out"])
+PARAMETERS = mismatch.PARAMETERS
 
 
 class YieldError(Exception):
@@ -215,16 +208,6 @@ def own_commit(doc):
 
 # field spreads
 
-@dataclass
-class Spread:
-    """Unit and common spreads of one corner, relative, per range, and their coarse-fine correlations."""
-    unit: dict
-    common: dict
-    unit_correlation: float
-    common_correlation: float
-    samples: int
-
-
 def field_runs(folder, corner, samples):
     """Nominal and sample cell currents of both ranges from a signoff sim run of the field."""
     def currents(name):
@@ -273,114 +256,29 @@ def correlation(first, second):
     return sum(a * b for a, b in zip(first, second)) / norm
 
 
-def correlated_pair(rng, sigma_coarse, sigma_fine, rho):
-    first, second = rng.gauss(0, 1), rng.gauss(0, 1)
-    return sigma_coarse * first, sigma_fine * (rho * first + math.sqrt(max(0.0, 1 - rho * rho)) * second)
-
-
-def draw_parameters(nominal, spread, rng):
-    """One mismatch draw of the model's cell currents; conductances and the rest keep their values."""
-    common = dict(zip(RANGES, correlated_pair(rng, spread.common["coarse"], spread.common["fine"],
-                                              spread.common_correlation)))
-    residuals = {name: [] for name in RANGES}
-    for units in CELL_UNITS:
-        pair = correlated_pair(rng, spread.unit["coarse"], spread.unit["fine"], spread.unit_correlation)
-        for name, value in zip(RANGES, pair):
-            residuals[name].append(value / math.sqrt(units))
-
-    drawn = dict(nominal)
-    for name in RANGES:
-        currents = [nominal[f"i_{name}_{cell}"] for cell in range(CELLS)]
-        offset = sum(current * value for current, value in zip(currents, residuals[name])) / sum(currents)
-        for cell, current in enumerate(currents):
-            drawn[f"i_{name}_{cell}"] = current * (1 + common[name]) * (1 + residuals[name][cell] - offset)
-    return drawn
-
-
 # model sweep
 
-def sweep_deck(corner, cards, osdi):
-    """Every card as its own model instance into its own bridge, with a DC sweep of the code in both ranges."""
-    bits = " ".join(f"code{bit}" for bit in range(CODE_BITS))
-    lines = [
-        f"* catchzero yield: {len(cards)} model instances, DC code sweep of both ranges",
-        ".control",
-        f"pre_osdi {osdi}",
-        ".endc",
-        OPTIONS,
-        f"Vsupply vdd 0 {corner.vdd:g}",
-        f"Vref vref_source 0 {corner.vref:g}",
-        "Vcode code 0 0",
-        "Vrange range 0 0",
-    ]
-
-    # code bits from the swept code, half a code clear of each edge
-    for bit in range(CODE_BITS):
-        lines.append(f"Bcode{bit} code{bit} 0 V = {corner.vdd:g} * (floor((v(code) + 0.5) / {2 ** bit})"
-                     f" - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
-
-    for index, card in enumerate(cards):
-        lines.append(f".model catchzero_{index} catchzero")
-        lines += [f"+ {name}={card[name]:.12g}" for name in PARAMETERS]
-        lines += [
-            f"Rvref{index} vref_source vref{index} 1k",
-            f"Rbridge_pt{index} vdd outp{index} 5k",
-            f"Rbridge_pb{index} outp{index} 0 5k",
-            f"Rbridge_nt{index} vdd outn{index} 5k",
-            f"Rbridge_nb{index} outn{index} 0 5k",
-            f"Ndut{index} vdd 0 vref{index} {bits} range outp{index} outn{index} catchzero_{index}",
-        ]
-
-    differences = [f"let vdiff{index} = v(outp{index}) - v(outn{index})" for index in range(len(cards))]
-    names = " ".join(f"vdiff{index}" for index in range(len(cards)))
-    lines += [".control", "set wr_singlescale", "set numdgt=12",
-              "dc Vcode 0 255 1", *differences, f"wrdata coarse.dat {names}",
-              f"alter Vrange dc = {corner.vdd:g}",
-              "dc Vcode 0 255 1", *differences, f"wrdata fine.dat {names}",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+sweep_deck = bench.instances_deck
 
 
 def read_columns(path, count):
-    """The bridge voltage of every code for each of count instances, from one wrdata file."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as failure:
-        raise YieldError(f"cannot read {path}: {failure.strerror}")
-    rows = [line.split() for line in lines if line.strip()]
-    if len(rows) != CODES:
-        raise YieldError(f"{path}: {len(rows)} codes, expected {CODES}")
-
-    columns = [[] for _ in range(count)]
-    for code, fields in enumerate(rows):
-        if len(fields) != count + 1:
-            raise YieldError(f"{path}: code {code} has {len(fields)} columns, expected {count + 1}")
-        try:
-            numbers = [float(field) for field in fields]
-        except ValueError:
-            raise YieldError(f"{path}: code {code} holds something that is not a number")
-        if not all(math.isfinite(number) for number in numbers):
-            raise YieldError(f"{path}: code {code} holds a non-finite value")
-        if abs(numbers[0] - code) > 1e-6:
-            raise YieldError(f"{path}: row {code + 1} is code {numbers[0]:g}")
-        for column, number in zip(columns, numbers[1:]):
-            column.append(number)
-    return columns
+        return bench.read_columns(path, count)
+    except bench.ModelError as error:
+        raise YieldError(str(error))
 
 
 def run_sweep(folder, corner, cards, osdi):
     """Run one deck and return each instance's coarse and fine transfer."""
     try:
-        bench.run(folder, "sweep", sweep_deck(corner, cards, osdi))
+        transfers = bench.instances_sweep(folder, corner, cards, osdi)
     except bench.ModelError as error:
         raise YieldError(str(error))
-    coarse = read_columns(folder / "coarse.dat", len(cards))
-    fine = read_columns(folder / "fine.dat", len(cards))
 
     # the waveforms are large and the figures are kept, so the files go
     for name in RANGES:
         (folder / f"{name}.dat").unlink()
-    return list(zip(coarse, fine))
+    return transfers
 
 
 # figures of a draw
@@ -514,7 +412,15 @@ def run_corner(corner, card, spread, draws, folder, osdi, jobs):
 
     results = [judge(coarse, fine) for deck in decks for coarse, fine in deck[1:]]
     write_draws(folder / "draws.csv", results)
-    return judge(*nominal), results
+    return judge(*nominal), results, worst_draw(card, cards, results)
+
+
+def worst_draw(card, cards, results):
+    """The draw with the largest DNL of the worse range, the first of equals."""
+    index = max(range(len(results)), key=lambda draw: (results[draw].dnl, -draw))
+    figures = results[index]
+    return Worst(index=index, dnl=figures.dnl, dnl_coarse=figures.dnl_coarse, dnl_fine=figures.dnl_fine,
+                 relative=mismatch.relative_currents(cards[index], card))
 
 
 def write_draws(path, results):
@@ -593,6 +499,7 @@ def comparison_rows(model, transistor):
 
 def write_rst(path, context):
     summaries, spreads, nominal = context["summaries"], context["spreads"], context["nominal"]
+    worst = context["worst"]
     limits, run, compared, failed = context["limits"], context["run"], context["comparison"], context["failed"]
     samples = limits.samples
     freedom = samples * (CELLS - 1)
@@ -678,6 +585,13 @@ def write_rst(path, context):
                              f"{spread.unit_correlation:.3f}", f"{100 * spread.common['coarse']:.4f}",
                              f"{100 * spread.common['fine']:.4f}", f"{spread.common_correlation:.3f}"]
                             for name, spread in spreads])
+        lines += ["", "``doc/yield_draws.csv`` keeps these spreads and, for each corner, the draw with the "
+                  "largest DNL, as every cell's current relative to the nominal one in both ranges. The "
+                  "``model`` bench runs the offset search on that draw and on further draws from these "
+                  "spreads.", ""]
+        lines += rst_table(["Corner", "Worst draw", "DNL, coarse (LSB)", "DNL, fine (LSB)"],
+                           [[name, str(worst[name].index), f"{worst[name].dnl_coarse:.4f}",
+                             f"{worst[name].dnl_fine:.4f}"] for name, _ in spreads])
         lines.append("")
 
     lines += ["Model against transistors", "-------------------------", ""]
@@ -723,7 +637,8 @@ def main(argv=None):
                         help="values.csv of a sign-off run of the whole DAC, for the transistor samples")
     parser.add_argument("--draws", type=int, default=DRAWS, help="mismatch draws at each corner")
     parser.add_argument("--folder", default="build/yield", help="work folder")
-    parser.add_argument("--doc", default="doc", help="folder for yield.csv, yield_dnl.csv and yield.rst")
+    parser.add_argument("--doc", default="doc", help="folder for yield.csv, yield_dnl.csv, yield_draws.csv and "
+                        "yield.rst")
     parser.add_argument("--jobs", type=int, default=JOBS, help="simulations at a time")
     parser.add_argument("--model-run", help="a signoff sim run of the model bench at every corner, in place of a new one")
     parser.add_argument("--field-run", help="a signoff sim run of the field's array bench with its samples at every "
@@ -755,7 +670,7 @@ def main(argv=None):
             reasons["field"] = signoff_sim(FIELD_CONFIG, "array", corners, field_run, folder / "field.log",
                                            samples=limits.samples, jobs=args.jobs)
 
-        summaries, spreads, nominal, results, failed = [], [], {}, {}, {}
+        summaries, spreads, nominal, results, worst, failed = [], [], {}, {}, {}, {}
         for corner in corners:
             try:
                 stage = "model"
@@ -763,7 +678,7 @@ def main(argv=None):
                 stage = "field"
                 spread = estimate_spread(*field_runs(field_run / "spec" / "array", corner.name, limits.samples))
                 stage = "sweep"
-                nominal[corner.name], results[corner.name] = run_corner(
+                nominal[corner.name], results[corner.name], worst[corner.name] = run_corner(
                     corner, card, spread, args.draws, folder / "draws" / corner.name, OSDI, args.jobs)
             except YieldError as error:
                 reason = reasons.get(stage, {}).get(corner.name) or str(error)
@@ -793,8 +708,11 @@ def main(argv=None):
         header = provenance(commit, command) + [f"# not run at {name}: {reason}" for name, reason in failed.items()]
         write_yield_csv(doc / "yield.csv", header, summaries)
         write_histogram_csv(doc / "yield_dnl.csv", header, histogram(results) if results else [])
+        mismatch.write_draws(doc / "yield_draws.csv", header,
+                             [(name, spread, worst[name]) for name, spread in spreads])
         write_rst(doc / "yield.rst", {
-            "summaries": summaries, "spreads": spreads, "nominal": nominal, "limits": limits, "run": run,
+            "summaries": summaries, "spreads": spreads, "nominal": nominal, "worst": worst, "limits": limits,
+            "run": run,
             "comparison": comparison, "failed": failed, "draws": args.draws, "corners": len(corners),
             "commit": commit, "command": command,
             "minutes": (time.monotonic() - started) / 60, "jobs": args.jobs,

@@ -46,7 +46,19 @@ FIGURES = {
               "dnl_fine_lsb": corner_values(0.007, 0.012, 0.009),
               "inl_coarse_lsb": corner_values(0.011, 0.016, 0.008),
               "inl_fine_lsb": corner_values(0.006, 0.008, 0.006),
-              "range_ratio": corner_values(3.9994, 3.9993, 3.9992)},
+              "range_ratio": corner_values(3.9994, 3.9993, 3.9992),
+              "search_residual_lsb": corner_values(0.75, 0.86, 0.7),
+              "search_outside_failures": corner_values(0, 0, 0)},
+    "search_fine": {"residual_lsb": corner_values(0.38, 0.33, 0.24), "range": corner_values(1, 1, 1),
+                    "cycles": corner_values(124, 124, 124), "done_us": corner_values(124, 124, 124)},
+    "search_coarse": {"residual_lsb": corner_values(0.15, 0.03, 0.06), "range": corner_values(0, 0, 0),
+                      "cycles": corner_values(54, 54, 54), "done_us": corner_values(54, 54, 54)},
+    "supply_rejection": {"rejection_dc_db": corner_values(101.5, 95.6, 107.5),
+                         "rejection_1khz_db": corner_values(78.6, 78.6, 78.4)},
+    "power_down": {"idd_off_na": corner_values(60, 29, 371), "recovery_us": corner_values(14.4, 8.5, 21.3)},
+    "search_logic": {"failures": {"tt": 0}, "unknowns": {"tt": 0}},
+    "search_flow": {"violations": {"tt": 0}, "setup_slack_ns": {"tt": 787.9}, "hold_slack_ns": {"tt": 0.25},
+                    "die_area_um2": {"tt": 9513.1}, "cell_area_um2": {"tt": 8763.4}},
 }
 # unit currents falling 500 ppm/K about 22.5 C, so code 255 falls 0.796875 mV from -40 C to 85 C
 TEMPERATURE_UNIT_NA = {"coarse": 20.0, "fine": 5.0}
