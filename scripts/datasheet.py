@@ -27,7 +27,8 @@ YIELD_HEADER = ["corner", "draws", "yield_pct", "missing_code_draws", "dnl_fail_
                 "correction_fail_draws", "dnl_median_lsb", "dnl_max_lsb"]
 YIELD_DNL_HEADER = ["corner", "dnl_low_lsb", "dnl_high_lsb", "draws"]
 PLOTS = ("datasheet_transfer.png", "datasheet_linearity.png", "datasheet_noise.png", "datasheet_settling.png",
-         "datasheet_glitch.png", "datasheet_temperature.png", "datasheet_yield_dnl.png")
+         "datasheet_glitch.png", "datasheet_temperature.png", "datasheet_yield_dnl.png", "datasheet_search.png",
+         "datasheet_search_residuals.png")
 BLOCK_MARKER = re.compile(r"^%%(\w+)%%$", re.M)
 STRETCH_MISSED = re.compile(r"stretch row (\w+), missed on the \w+: (.*)")
 
@@ -82,6 +83,22 @@ SECTIONS = {
         Entry("Full scale over vref, change", "vref 1.1 V and 1.3 V against 1.2 V", "reference.tracking_ppm"),
         Entry("Phase margin, V-to-I loop", "worse range", "loop.pm_deg"),
         Entry("Phase margin, gate-line loop", "worse range", "loop.mirror_pm_deg"),
+        Entry("Supply rejection", "DC, DAC's vdd to bridge voltage, code 255, coarse", "supply_rejection.rejection_dc_db"),
+        Entry("Supply rejection", "1 kHz, the same", "supply_rejection.rejection_1khz_db", "dB"),
+        Entry("Supply current, vref at 0 V", "code 255, coarse, 30 us after the pull", "power_down.idd_off_na"),
+        Entry("Recovery after vref returns", "to 0.5 LSB of code 255, coarse", "power_down.recovery_us"),
+    ],
+    "search": [
+        Entry("Residual", "+2.2 mV of bridge offset, ends in fine", "search_fine.residual_lsb"),
+        Entry("Clock cycles to done", "+2.2 mV, coarse then fine", "search_fine.cycles", "cycles"),
+        Entry("Residual", "-10 mV of bridge offset, coarse", "search_coarse.residual_lsb"),
+        Entry("Clock cycles to done", "-10 mV, coarse only", "search_coarse.cycles", "cycles"),
+        Entry("Largest residual", "either side of every decision threshold, 22 draws a corner",
+              "model.search_residual_lsb"),
+        Entry("Cases beyond the range not ending at code 0 or 255", "0.2 mV grid to +-16 mV",
+              "model.search_outside_failures", "cases"),
+        Entry("Setup slack", "1 MHz clock, slow and fast Liberty, 5% derate", "search_flow.setup_slack_ns"),
+        Entry("Hold slack", "the same", "search_flow.hold_slack_ns"),
     ],
 }
 VREF_LEVELS = (1100, 1200, 1300)
@@ -670,8 +687,22 @@ def write_plots(sheet, yield_data, folder):
         units, _ = sheet.temperature_series()
         plots.temperature_plot(units, {scale: drift.coefficient_ppm(units[scale]) for scale in units}, stamp, path)
 
+    def search(path):
+        plots.search_plot({"+2.2 mV, coarse then fine": sheet.folder("search_fine", "tt") / "search_wave.dat",
+                           "-10 mV, coarse": sheet.folder("search_coarse", "tt") / "search_wave.dat"},
+                          stamp + ", tt", path)
+
+    def search_residuals(path):
+        corners = [where for where in sheet.values("model.search_residual_lsb") if "sample" not in where]
+        limits = [row["max"] for _, row in sheet.rows_of("model.search_residual_lsb") if "max" in row]
+        if not limits:
+            raise DatasheetError("no row holds model.search_residual_lsb to a limit")
+        plots.search_residual_plot({where: sheet.folder("model", where) / "search_residuals.csv" for where in corners},
+                                   min(limits), stamp + f", {len(corners)} corners", path)
+
     drawings = dict(zip(PLOTS, (transfer, linearity, noise, settling, glitch, temperature,
-                                lambda path: plots.yield_plot(comments, histogram, path))))
+                                lambda path: plots.yield_plot(comments, histogram, path), search,
+                                search_residuals)))
     folder = Path(folder)
     for name, draw in drawings.items():
         try:
@@ -703,6 +734,7 @@ def write(sheet, template, yield_data, figures, output):
         "static": sheet.characteristics(SECTIONS["static"]),
         "dynamic": sheet.characteristics(SECTIONS["dynamic"]),
         "power": sheet.characteristics(SECTIONS["power"]),
+        "search": sheet.characteristics(SECTIONS["search"]),
         "model": sheet.characteristics(sheet.model_entries()),
         "vref": sheet.vref_table(),
         "temperature": sheet.temperature_text(),

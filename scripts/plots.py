@@ -201,3 +201,103 @@ def yield_plot(comments, histogram, path):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     finish(figure, " ".join(comments), path)
+
+
+def read_search_wave(path):
+    """Time, bridge voltage, code, range and done from the search bench's wrdata file."""
+    names = ("time", "vdiff", "code_wave", "range_wave", "done_wave")
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as failure:
+        raise PlotError(f"cannot read {path}: {failure.strerror}")
+    if not lines or tuple(lines[0]) != names:
+        raise PlotError(f"{path}: the first line does not name {' '.join(names)}")
+    columns = [[] for _ in names]
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise PlotError(f"{path}:{number}: expected {len(names)} columns, found {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a number")
+        if not all(math.isfinite(value) for value in values):
+            raise PlotError(f"{path}:{number}: non-finite value")
+        if columns[0] and values[0] < columns[0][-1]:
+            raise PlotError(f"{path}:{number}: time runs backwards")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise PlotError(f"{path}: fewer than two time points")
+    return dict(zip(names, columns))
+
+
+def search_plot(waves, stamp, path):
+    """Bridge voltage and code over a search, one column for each of the bench's runs (name: wrdata file)."""
+    figure, axes = plt.subplots(2, len(waves), figsize=(SIZE[0], SIZE[1] * 1.3), sharex="col", squeeze=False)
+    for column, (name, wave_path) in enumerate(waves.items()):
+        wave = read_search_wave(wave_path)
+        time_us = [value * 1e6 for value in wave["time"]]
+        top, bottom = axes[0][column], axes[1][column]
+        top.plot(time_us, [value * 1e3 for value in wave["vdiff"]], lw=0.8)
+        top.axhline(0, color="0.6", lw=0.5)
+        top.set_title(name, fontsize=9)
+        top.set_ylabel("bridge voltage (mV)")
+        bottom.step(time_us, wave["code_wave"], where="post", lw=0.8, label="code")
+        fine = [index for index, value in enumerate(wave["range_wave"]) if value > 0.5]
+        if fine:
+            bottom.axvspan(time_us[fine[0]], time_us[fine[-1]], color="0.9", label="fine range")
+        done = [index for index, value in enumerate(wave["done_wave"]) if value > 0.5]
+        if done:
+            bottom.axvline(time_us[done[0]], color="C3", lw=0.8, ls="--", label="done")
+        bottom.set_ylim(0, 256)
+        bottom.set_ylabel("code")
+        bottom.set_xlabel("time (us)")
+        bottom.legend(fontsize=7, loc="upper right")
+    finish(figure, stamp, path)
+
+
+def read_search_residuals(path):
+    """Residuals in LSB of the cases inside the correctable range, by range, from a search_residuals.csv."""
+    header = "draw,offset_mv,range,code,done,cycles,residual_lsb,inside,failed"
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as failure:
+        raise PlotError(f"cannot read {path}: {failure.strerror}")
+    if not lines or lines[0] != header:
+        raise PlotError(f"{path}: the first line is not {header}")
+    residuals = {"coarse": [], "fine": []}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != 9 or fields[2] not in residuals or fields[7] not in ("0", "1"):
+            raise PlotError(f"{path}:{number}: not a case line")
+        try:
+            value = abs(float(fields[6]))
+        except ValueError:
+            raise PlotError(f"{path}:{number}: residual {fields[6]!r} is not a number")
+        if not math.isfinite(value):
+            raise PlotError(f"{path}:{number}: non-finite residual")
+        if fields[7] == "1":
+            residuals[fields[2]].append(value)
+    if not residuals["coarse"] and not residuals["fine"]:
+        raise PlotError(f"{path}: no case inside the correctable range")
+    return residuals
+
+
+def search_residual_plot(files, limit, stamp, path):
+    """Histogram of the search's residuals on the model over every corner's file, by range."""
+    pooled = {"coarse": [], "fine": []}
+    for file in files.values():
+        for scale, values in read_search_residuals(file).items():
+            pooled[scale] += values
+    edges = [index * 0.02 for index in range(int(round(limit / 0.02)) + 11)]
+    figure, axis = plt.subplots(figsize=SIZE)
+    for scale, values in pooled.items():
+        if values:
+            axis.hist(values, bins=edges, histtype="step", lw=1.0,
+                      label=f"{scale}, {len(values)} cases, largest {max(values):.3f} LSB")
+    axis.axvline(limit, color="C3", lw=0.8, ls="--", label=f"limit {limit:g} LSB")
+    axis.set_yscale("log")
+    axis.set_xlabel("|residual| (LSB of the range chosen)")
+    axis.set_ylabel("cases")
+    axis.legend(fontsize=7)
+    finish(figure, stamp, path)

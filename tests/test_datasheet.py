@@ -145,6 +145,32 @@ def waveform_runs(build):
                     [(t, 50e-6 if 3e-6 <= t < 6e-6 else -50e-6) for t in glitch_times])
 
 
+SEARCH_WAVE_HEADER = " time vdiff code_wave range_wave done_wave\n"
+RESIDUALS_HEADER = "draw,offset_mv,range,code,done,cycles,residual_lsb,inside,failed\n"
+
+
+def search_wave(done_us):
+    """A search that halves its step each 7 us from code 128 and ends at code 100."""
+    lines = []
+    for k in range(400):
+        time = k * 0.5e-6
+        code = 128 if time < 3.5e-6 else 100
+        lines.append(f" {time:.10e} {(code - 127.5) * 100e-6 + 2.8e-3:.10e} {code:.10e} 0 "
+                     f"{1 if time >= done_us * 1e-6 else 0}\n")
+    return SEARCH_WAVE_HEADER + "".join(lines)
+
+
+def search_runs(build):
+    spec = build / "signoff" / "catchzero" / "spec"
+    for bench in ("search_fine", "search_coarse"):
+        (spec / bench / "tt" / "search_wave.dat").write_text(search_wave(124 if bench == "search_fine" else 54))
+    for where in CORNERS:
+        rows = [f"0,{offset / 10:.3f},coarse,{128 - offset},1,54,{0.1 * (offset % 8):.3f},1,0\n"
+                for offset in range(-20, 20)]
+        rows.append("0,-16.000,coarse,255,1,54,7.2,0,0\n")
+        (spec / "model" / where / "search_residuals.csv").write_text(RESIDUALS_HEADER + "".join(rows))
+
+
 def make_build(tmp_path, pending=("model_agreement",), inputs=None, drop=(), checkout=ROOT):
     build = tmp_path / "build"
     spec = build / "signoff" / "catchzero" / "spec"
@@ -156,6 +182,7 @@ def make_build(tmp_path, pending=("model_agreement",), inputs=None, drop=(), che
     transfer_runs(build)
     noise_runs(build)
     waveform_runs(build)
+    search_runs(build)
     for where in CORNERS + SAMPLES:
         run = spec.parent.parent / "cz_array" / "spec" / "array" / where
         write_run(run, {"dnl_lsb": 0.01 if "sample" not in where else 0.3})
@@ -345,6 +372,8 @@ def test_whole_datasheet_from_a_made_up_run(tmp_path):
     assert "The stretch row `dnl_coarse_stretch` (catchzero) is missed: 0.3 LSB." in text
     assert "![Unit current against temperature](datasheet_temperature.png)" in text
     assert "| 85 C | 19.38 nA | 4.844 nA | 12.35 mV |" in text
+    assert "![Offset search on transistors](datasheet_search.png)" in text
+    assert "| Clock cycles to done | +2.2 mV, coarse then fine |" in text
     assert "%%" not in text
     for name in names:
         assert (output.parent / name).stat().st_size > 1000
@@ -532,3 +561,50 @@ def test_device_area_fails_on_a_device_without_sizes(tmp_path):
         datasheet.device_area(netlist)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.device_area(tmp_path / "missing.spice")
+
+
+def test_search_wave_reads_its_columns(tmp_path):
+    path = tmp_path / "search_wave.dat"
+    path.write_text(search_wave(54))
+    wave = plots.read_search_wave(path)
+    assert wave["code_wave"][0] == 128 and wave["code_wave"][-1] == 100
+    assert wave["done_wave"].index(1) == 108
+
+
+@pytest.mark.parametrize("text, message", [
+    (" time vdiff code_wave range_wave\n 0 0 0 0\n 1 0 0 0\n", "does not name"),
+    (SEARCH_WAVE_HEADER + " 0 0 0 0 0\n 1 0 x 0 0\n", "not a number"),
+    (SEARCH_WAVE_HEADER + " 1 0 0 0 0\n 0 0 0 0 0\n", "backwards"),
+    (SEARCH_WAVE_HEADER + " 0 0 0 0 0\n", "fewer than two"),
+])
+def test_garbled_search_wave_fails(tmp_path, text, message):
+    path = tmp_path / "search_wave.dat"
+    path.write_text(text)
+    with pytest.raises(plots.PlotError, match=message):
+        plots.read_search_wave(path)
+
+
+def test_missing_search_wave_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="cannot read"):
+        plots.read_search_wave(tmp_path / "search_wave.dat")
+
+
+def test_search_residuals_keep_inside_cases_by_range(tmp_path):
+    path = tmp_path / "search_residuals.csv"
+    path.write_text(RESIDUALS_HEADER + "0,1.0,coarse,100,1,54,-0.40,1,0\n0,0.5,fine,20,1,124,0.75,1,0\n"
+                    "0,-16.0,coarse,255,1,54,7.2,0,0\n")
+    assert plots.read_search_residuals(path) == {"coarse": [0.40], "fine": [0.75]}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("draw,offset_mv\n0,1\n", "first line"),
+    (RESIDUALS_HEADER + "0,1.0,medium,100,1,54,0.4,1,0\n", "not a case line"),
+    (RESIDUALS_HEADER + "0,1.0,coarse,100,1,54,nan,1,0\n", "non-finite"),
+    (RESIDUALS_HEADER + "0,1.0,coarse,100,1,54,x,1,0\n", "not a number"),
+    (RESIDUALS_HEADER + "0,-16.0,coarse,255,1,54,7.2,0,0\n", "no case inside"),
+])
+def test_garbled_search_residuals_fail(tmp_path, text, message):
+    path = tmp_path / "search_residuals.csv"
+    path.write_text(text)
+    with pytest.raises(plots.PlotError, match=message):
+        plots.read_search_residuals(path)

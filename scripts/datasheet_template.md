@@ -117,9 +117,65 @@ Noise is an estimate from ngspice's `.noise`, with the bridge arms and the
 vref source resistance left noiseless. The coarse range is the worse one at
 every corner, and both rows include each corner at -40 C and 85 C.
 
+Supply rejection is the DAC's own figure, with the bridge on a source of its
+own. In AB-1 the bridge runs from the same supply, and its offset follows vdd
+while the correction follows vref. At 10 mV of bridge offset a supply change
+of 18 mV therefore moves the residual by one coarse LSB (100 uV), whatever
+the DAC's own rejection. AB-1 should rerun the offset search after a supply
+change of that size.
+
+Pulling vref to 0 V stops every current of the DAC: the OTA and the mirror
+take their bias from vref, so the reference current, the gate line and the
+cells all turn off, and what is left is leakage. The power-down rows pull
+vref to 0 V for 50 us in transient and then return it to 1.2 V.
+
 ### Model
 
 %%model%%
+
+## Offset search
+
+AB-1 finds the code at start-up with `cz_search`, synthesisable logic in its
+own digital domain that reads the ADC's reading of the PGA output. It runs a
+successive approximation in the coarse range and keeps a trial bit while the
+reading stays below mid-scale plus half a step, so that it rounds instead of
+truncating. It then reads the code next to its result and keeps whichever
+lies nearer mid-scale. If that coarse code (97 to 158) leaves the offset
+within the fine range's reach with a coarse step to spare, the same search
+runs in the fine range. `done` then rises, and the code and range are held
+until the next `start`.
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | 1 MHz, the waits are counted in its cycles |
+| rst_n | input | asynchronous reset, low active; code 128, coarse, done low |
+| start | input | high for one cycle or more; the search starts over while it is high |
+| sample[11:0] | input | the ADC's reading of the PGA output, mid-scale 2048 |
+| sample_valid | input | high in a cycle whose reading is new |
+| code[7:0], range | output | to the DAC's code and range pins |
+| done | output | high once the code is held |
+
+The first reading after a code change is taken 6 cycles later (the 5 us
+settling row plus one ADC conversion), at the first clock edge with
+`sample_valid` high. A range change, and a start from the fine range, waits
+21 cycles, from the 20 us limit of the range-change row. Each range takes
+nine readings, eight trials and the code beside the result, so a coarse
+search needs about 54 cycles and a search that goes on to fine about 124,
+with a reading every other cycle as in the benches.
+
+%%search%%
+
+The transistor rows run the whole DAC with the search's routed gates in
+Icarus inside ngspice (d_cosim), AB-1's PGA and ADC as bench sources, and
+the bridge offset as an unbalanced lower arm. The residual is in LSB of the
+range held, with the step taken from the held code's own voltage. The model
+rows run the search's RTL on the Verilog-A model's transfer over 22 mismatch
+draws a corner, among them the worst-DNL draw of the yield run, at offsets
+just either side of every decision the search takes.
+
+![Offset search on transistors](datasheet_search.png)
+
+![Residual after the search on the model](datasheet_search_residuals.png)
 
 ## Full scale against vref
 
