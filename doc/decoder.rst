@@ -167,9 +167,10 @@ the violations of the detailed routing report, the antenna violations of
 script stops if any port has no constrained path, so that no slack comes from
 fewer paths than the decoder has.
 
-At commit 2eb8c9d, ``signoff sim signoff/catchzero.toml flow --corner tt``
-printed 0 violations, 57.02 ns of setup slack at ss -40 C and 0.408 ns of hold
-slack at ff -40 C. The decoder's longest path is therefore about 3 ns, 0.06% of
-the settling time. At 1.60 V the slow cells are slower cold than hot
-(57.02 ns against 57.53 ns of setup slack at 100 C), so the flow repairs against
-the cold corner.
+In the ``.ci/run`` at commit a61aab8 the ``flow`` bench printed 0 violations,
+57.58 ns of setup slack at ss -40 C and 0.100 ns of hold slack at ff -40 C, on
+the netlist with input buffers that the macro uses. The decoder's longest path
+is therefore about 3 ns, 0.06% of the settling time. At 1.60 V the slow cells
+are slower cold than hot (57.58 ns against 57.96 ns of setup slack at 100 C),
+so the flow repairs against the cold corner. The offset search goes through
+the same flow with its own clock (``doc/search.rst``).

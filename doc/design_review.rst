@@ -263,9 +263,10 @@ Review of the plan after the brief
 
 The third review read the plan's steps after the brief: the transfer by
 superposition, the CPU budget, the drawn blocks and their assembly, the offset
-search and the supply rejection. Findings on parts that
-are not built yet name their key in ``signoff/pending``, and ``make results``
-stops if that key is not on the list.
+search and the supply rejection. Findings 25, 29 and 30 are covered by the
+search's logic, model and transistor benches and by the supply rejection bench.
+A finding on a part that is not built yet names its key in
+``signoff/pending``, and ``make results`` stops if that key is not on the list.
 
 .. generated: third table begin
 Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit a61aab85888c, signoff 1.6c.
@@ -423,9 +424,9 @@ Review after cz_vi and cz_steer were drawn
 The fourth review ran the landed project with three leaves drawn at held-back
 cases and crossings, and read the plan's sections on the unit's size and the
 correction's temperature drift. Findings 34, 36 and 37 concern the offset
-search, which is not built yet, so they name the search's benches that will
-cover them and the key ``offset_search`` in ``signoff/pending``. Like the
-others, the table is written by ``make results`` from a whole sign-off run.
+search, and its flow bench and the search check in the model bench cover them.
+Like the others, the table is written by ``make results`` from a whole
+sign-off run.
 
 .. generated: fourth table begin
 Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit a61aab85888c, signoff 1.6c.

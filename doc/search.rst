@@ -1,6 +1,151 @@
 Offset search
 =============
 
+AB-1 has to find the DAC's code at start-up from its own ADC, which reads the
+PGA output with the bridge at rest. ``cz_search`` (``rtl/cz_search.sv``) does
+that in AB-1's digital domain. It is a successive approximation over the code,
+first in the coarse range and then, where the offset is small enough, in the
+fine range, and it ends with ``done`` and the code held.
+
+The ADC's mid-scale, 2048, is where the PGA output sits with the offset
+cancelled. An ADC count is 1.2 V / 4096 / 40 = 7.324 uV at the bridge, so a
+coarse step (about 100 uV) is some 14 counts and a fine step (25 uV) about 3.4.
+The DAC's voltage rises with the code, so a reading above mid-scale means the
+code is too high.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``clk``
+     - input
+     - AB-1's 1 MHz clock
+   * - ``rst_n``
+     - input
+     - asynchronous reset, active low; code 128, coarse range, ``done`` low
+   * - ``start``
+     - input
+     - starts a search; while it is high the search stays at its first step
+   * - ``sample[11:0]``
+     - input
+     - the ADC's reading of the PGA output
+   * - ``sample_valid``
+     - input
+     - high in a cycle whose reading is new
+   * - ``code[7:0]``, ``range``
+     - output
+     - to the DAC's pins
+   * - ``done``
+     - output
+     - high from the end of a search until the next start
+
+Operation
+---------
+
+Each range runs eight trials from the top bit down. A trial sets the bit under
+trial, waits, reads the ADC and keeps the bit if the reading lies below
+mid-scale plus half a step of the present range (``HALF_COARSE`` 7 counts,
+``HALF_FINE`` 2 counts). Comparing with mid-scale alone would truncate and
+leave up to a whole step, so we round instead. The half step is a fixed count,
+though, and a step's size moves by about 20% over the corners, so the search
+then reads the code next to its result and keeps whichever of the two lies
+nearer mid-scale. The last trial has already read one of them, so this takes a
+single extra reading. With every bit kept there is no code above 255 and
+nothing is compared. The residual is then at most half the actual step plus
+half a count.
+
+If the coarse code lies from 97 to 158 (``FINE_LOW``, ``FINE_HIGH``), the fine
+range's half span of 31.9 coarse steps still reaches the offset with a coarse
+step to spare, and the search starts over in the fine range at code 128.
+Otherwise it stops in the coarse range. An offset beyond the coarse range ends
+at code 0 or 255.
+
+Timing
+------
+
+The waits are parameters in clock cycles. A reading is taken at the first
+clock edge with ``sample_valid`` high once the wait has passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Cycles
+     - Sized from
+   * - ``WAIT_COARSE``
+     - 6
+     - the 5 us settling limit, plus 1 us because the ADC's reading is up to
+       one conversion older than its ``sample_valid``
+   * - ``WAIT_FINE``
+     - 6
+     - as coarse; the fine range settles to half an LSB in about 0.16 us at
+       the slowest corner, but a large fine step leaves a tail of about
+       0.5 LSB at 0.45 us
+   * - ``WAIT_RANGE``
+     - 21
+     - the 20 us limit of the range-change settling row (19.4 us at ff_hot),
+       plus 1 us; a start from the fine range is a range change too
+
+Each range takes nine readings. With a new reading every other cycle, as in
+the transistor benches, a search that stays in the coarse range takes 54
+cycles (54 us at 1 MHz) and one that goes on into the fine range 124 cycles.
+
+.. code-block:: text
+
+   start  _/‾\____________________________________________________________
+   code   128 |6| t2 |6| t3 ... t8 |6| c+1 |6|  128 |21| t2 |6| ... f |
+   range  coarse ........................... | fine ....................
+   done   ________________________________________________________/‾‾‾‾‾
+
+On transistors
+--------------
+
+The ``search_fine`` and ``search_coarse`` benches run the whole DAC on
+transistors at every corner, with the drawn blocks extracted, and the search's
+routed gates with AB-1's clock, reset, start and ADC strobe in Icarus inside
+ngspice (``d_cosim``, ``benches/search_bench.v``). The bridge offset is an
+unbalanced lower arm on the ``outp`` side, +2.2 mV, which ends in the fine
+range, and -10 mV, which stays coarse. AB-1's PGA and ADC are bench sources
+that quantise the bridge voltage to 7.324 uV counts. The code and range reach
+the DAC's pins through 1 kOhm with 2 ns edges. The residual is the bridge
+voltage 3 us to 5 us after ``done`` in LSB of the range held, with the step
+taken from the held code's own voltage, V(code) / (code - 127.5).
+
+From ``signoff sim signoff/catchzero.toml search_fine --corner CORNER`` (and
+``search_coarse``) at commit 302d473:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +2.2 mV: code, range
+     - residual (fine LSB)
+     - -10 mV: code
+     - residual (coarse LSB)
+   * - tt
+     - 37, fine
+     - 0.379
+     - 231
+     - 0.150
+   * - ss_cold
+     - 53, fine
+     - 0.333
+     - 213
+     - 0.028
+   * - ff_hot
+     - 21, fine
+     - 0.240
+     - 250
+     - 0.059
+
+Both searches took 124 and 54 cycles at every corner run. A run of the fine
+bench takes about 30 s of ngspice time and one of the coarse bench about 18 s.
+
 Logic checks
 ------------
 
@@ -83,12 +228,11 @@ search at +2.2 mV, which ends in the fine range, and one at -10 mV, which
 ends in the coarse range. It prints ``unknowns``, every output bit of either
 view that is X or Z at any check from the reset on.
 
-Until the routed netlist was committed we ran the bench with a netlist that
-Yosys synthesised from the RTL onto the kit's cells in its place. It printed
-``failures = 0`` and ``unknowns = 0``, with 20 of 20 outputs unknown at
+On the committed routed netlist (commit 302d473) ``logic/run.sh cz_search``
+printed ``failures = 0`` and ``unknowns = 0``, with 20 of 20 outputs unknown at
 power-up, and a largest residual in the sweep of 0.56 fine steps at
--3.002 mV. ``logic/run.sh cz_search`` took 14 s of processor time, most of it
-in the testbench's 385,000 cycles.
+-3.002 mV. It took 16 s of processor time, most of it in the testbench's
+385,000 cycles.
 
 The planted fault ``search_truncates`` keeps a trial bit when the sample lies
 below 2048 alone, without the half step, so the trials truncate as in finding
@@ -125,8 +269,8 @@ the decoder's.
 as the decoder and counts the same violations. It stops if an input or output
 other than ``clk`` has no constrained path or if a register has no clock. The
 setup figure includes recovery and the hold figure includes removal. From
-``signoff sim signoff/catchzero.toml search_flow --corner tt`` at commit
-b957065:
+``make search-netlist`` (``flow/run.sh cz_search``) at commit 302d473, which
+wrote the committed netlist:
 
 .. list-table::
    :header-rows: 1
@@ -135,17 +279,17 @@ b957065:
      - Setup slack (ns)
      - Hold slack (ns)
    * - ss, -40 C, 1.60 V
-     - 787.12
-     - 0.437
+     - 787.87
+     - 0.463
    * - ss, 100 C, 1.60 V
-     - 788.86
-     - 0.581
+     - 789.61
+     - 0.615
    * - ff, -40 C, 1.95 V
-     - 796.70
-     - 0.235
+     - 796.79
+     - 0.254
    * - ff, 100 C, 1.95 V
-     - 796.69
-     - 0.238
+     - 796.79
+     - 0.254
 
 The routing had 0 violations. The worst setup path runs from ``sample`` into
 ``result`` and takes about 12 ns at the slow cold corner, so the clock could be
@@ -158,22 +302,20 @@ from ``sample[8]`` into ``last[8]`` at the fast cold corner.
    * - Figure
      - Value
    * - Cells, fill and tap cells aside
-     - 436
+     - 477
    * - Registers (dfrtp_1 and one dfstp_1 for ``code[7]``)
      - 46
-   * - Port buffers, clock tree and repair buffers among them
-     - 25, 8, 14
    * - Die
-     - 97.5 um by 97.5 um, 9513 um²
+     - 102.3 um by 102.3 um, 10,464 um²
    * - Cell area, fill and tap cells included
-     - 8763 um²
+     - 9774 um²
    * - Flow and measurement on one core
      - about 140 s of processor time
 
 ``make search-netlist`` runs the flow and writes its final ``6_final.v`` to
 ``netlist/cz_search.v`` under a generated header. The logic bench simulates
 that file in Icarus with the kit's cell models, and the transistor search
-bench runs it in ngspice through d_cosim. It holds only the 436 logic cells,
+bench runs it in ngspice through d_cosim. It holds only the 477 logic cells,
 because the flow writes its final Verilog without the fill and tap cells of
 the DEF (the sky130hd platform places no decap cells). The kit's Verilog
 models do define the fill, tap and decap cells, so a netlist that held them

@@ -103,7 +103,7 @@ def test_third_table_is_written_from_a_run(tmp_path):
     assert re.search(r"^   \* - 23$", third, re.M) and re.search(r"^   \* - 32$", third, re.M)
     assert "the fault is caught" in third
     assert "used 97.3 core-minutes in 58.1 wall minutes" in third
-    assert "pending as ``offset_search``" in third
+    assert "and the truncating search is caught" in " ".join(third.split())
     assert "{" not in third
     readme = (checkout / "README.md").read_text()
     assert "`.ci/run` took 58.1 minutes and used 97.3 core-minutes on a clean clone." in readme
@@ -115,7 +115,7 @@ def test_fourth_table_is_written_from_a_run(tmp_path):
     review = (checkout / "doc" / "design_review.rst").read_text()
     fourth = review.split("generated: fourth table begin")[1].split("generated: fourth table end")[0]
     assert re.search(r"^   \* - 33$", fourth, re.M) and re.search(r"^   \* - 41$", fourth, re.M)
-    assert "pending as ``offset_search``" in fourth
+    assert "On the model the search leaves 0.01 to 0.015 LSB" in " ".join(fourth.split())
     assert "The lock check is pass for the whole DAC" in fourth
     assert "{" not in fourth
 
@@ -151,7 +151,7 @@ def test_results_refuse_a_tree_with_uncommitted_changes(tmp_path, capsys):
     ("superposition_check", "no value of row superposition_check"),
     ("vi_ratio", "no value of row vi_ratio"),
     ("catchzero.thermometer_gate_takes_lower_bit", "no fault thermometer_gate_takes_lower_bit"),
-    ("supply_rejection", "supply_rejection is not in signoff/pending"),
+    ("catchzero.search_truncates", "no fault search_truncates"),
 ])
 def test_third_table_fails_on_what_the_run_did_not_make(tmp_path, capsys, missing, message):
     checkout = make_checkout(tmp_path, drop=(missing,))
@@ -159,6 +159,14 @@ def test_third_table_fails_on_what_the_run_did_not_make(tmp_path, capsys, missin
     assert run_results(checkout) == 1
     assert message in capsys.readouterr().err
     assert (checkout / "doc" / "design_review.rst").read_text() == before
+
+
+def test_pending_key_must_be_in_the_pending_list():
+    run = results.Run.__new__(results.Run)
+    run.pending = {"range_change_lsb"}
+    assert results.fill("{pending:range_change_lsb}", run) == "range_change_lsb"
+    with pytest.raises(results.ResultsError, match="offset_search is not in signoff/pending"):
+        results.fill("{pending:offset_search}", run)
 
 
 def test_ci_figures_from_either_closing_line(tmp_path):

@@ -247,6 +247,19 @@ The benches feed vref through 1 kOhm, which stands for the reference's output,
 and the DAC's load of about 3.6 uA drops some 0.3% there, which the
 results include.
 
+## Offset search
+
+AB-1 finds the code at start-up with `cz_search` (`rtl/cz_search.sv`), logic
+on AB-1's 1 MHz clock that reads the ADC's reading of the PGA output. It
+searches the coarse range one bit a trial, rounding rather than truncating,
+compares its result with the code above, and goes on into the fine range when
+the offset lies within the fine range's reach. It waits the 5 us settling
+limit after each code and the 20 us range-change limit after a range change,
+so a coarse search takes about 54 cycles and one that ends in fine about 124.
+`doc/search.rst` describes it, and its rows run on its RTL and gates in Icarus,
+through the OpenROAD flow, on the model over mismatch draws and on the whole
+DAC on transistors.
+
 ## Sources
 
 | Path | Contents |
@@ -255,17 +268,19 @@ results include.
 | `xschem/` | leaf cells, with cz_ota and cz_vi kept as schematics and cz_mirror, cz_array and cz_steer typed out by `scripts/gen_array.py` |
 | `scripts/route_caps.py` | route capacitance of the extracted macro against the top level's estimates, for the datasheet |
 | `rtl/cz_decoder.sv` | decoder, synthesised, placed and routed on sky130_fd_sc_hd by the OpenROAD flow (`flow/`) |
-| `netlist/` | the decoder's routed gates as Verilog and as a SPICE subcircuit of the kit's cells, generated and committed, which the benches simulate |
-| `scripts/decoder_spice.py` | writes `netlist/` from the flow's routed netlist (`make decoder-netlist`) |
-| `logic/` | the decoder's self-checking testbench and reset test in Icarus, on the RTL and the gates (`logic` bench) |
-| `flow/` | the decoder through the stock OpenROAD flow on sky130hd, with its SDC and slack measurement (`flow` bench) |
+| `rtl/cz_search.sv` | the offset search that AB-1 runs at start-up, placed and routed by the same flow (`doc/search.rst`) |
+| `netlist/` | the decoder's routed gates as Verilog and as a SPICE subcircuit of the kit's cells, which the benches simulate, and the search's routed gates as Verilog (`netlist/cz_search.v`), all generated and committed |
+| `scripts/decoder_spice.py`, `scripts/search_netlist.py` | write `netlist/` from the flow's routed netlists (`make decoder-netlist`, `make search-netlist`) |
+| `logic/` | the self-checking testbenches and reset tests of the decoder and the offset search in Icarus, on the RTL and the gates (`logic` and `search_logic` benches) |
+| `flow/` | the decoder and the offset search through the stock OpenROAD flow on sky130hd, with their SDC and slack measurement (`flow` and `search_flow` benches) |
+| `benches/search_bench.v` | AB-1's clock, reset, start and ADC strobe around the search's gates, run in Icarus inside ngspice (d_cosim) by the `search_fine` and `search_coarse` benches |
 | `scripts/probe_loops.py` | the top level with both loops opened, for the `loop` bench |
 | `layout/` | the Magic scripts of the drawn blocks and their placement tables (`make layout`) |
 | `crossings/`, `scripts/crossings.py` | the crossing corners and the script that runs them (`make crossings`) |
 | `scripts/results.py`, `doc/findings.toml` | the results tables below and in the design review (`make results`) |
 | `model/catchzero.va` | Verilog-A model of the whole DAC, compiled by OpenVAF (`make model`) |
-| `model/bench.py` | the model's characteriser from block simulations, and the `model` bench |
-| `scripts/yield.py` | offset-correction yield over 10,000 model draws a corner (`make yield`), written to `doc/yield.*` |
+| `model/bench.py` | the model's characteriser from block simulations, and the `model` bench, which also runs the search's RTL on the model's transfer (`model/search_check.py`, `model/search_check.sv`) |
+| `scripts/yield.py`, `model/mismatch.py` | offset-correction yield over 10,000 model draws a corner (`make yield`), written to `doc/yield.*`, with each corner's spreads and worst-DNL draw in `doc/yield_draws.csv`, which the `model` bench reads |
 | `scripts/datasheet.py`, `scripts/datasheet_template.md`, `scripts/plots.py` | the datasheet and its plots from the last sign-off run (`make datasheet`) |
 | `benches/` | ngspice testbenches, one a figure group |
 | `measure/transfer.py` | every code formed from the basis codes, and DNL, INL, full scale and range ratio from them |
@@ -274,15 +289,17 @@ results include.
 | `measure/wrdata.py` | the shared reader of ngspice's wrdata files, and end-point DNL and INL |
 | `signoff/` | sign-off configurations (`catchzero.toml`, `catchzero_macro.toml` for the assembled macro, and `cz_array.toml`, `cz_vi.toml`, `cz_steer.toml`, `cz_ota.toml` and `cz_mirror.toml` for the drawn blocks alone), the locked limits and the pending list |
 | `scripts/run_times.py` | core-minutes of each bench and fault of a sign-off run, from its run folders |
-| `doc/` | datasheet, design review, design notes, the decoder, the model, the yield, the crossings and the drawn blocks' layouts |
+| `doc/` | datasheet, design review, design notes, the decoder, the offset search, the model, the yield, the crossings and the drawn blocks' layouts |
 
 ## Running it
 
 The project needs the `signoff` command, installed on the design machine with
 xschem, Yosys, ngspice, Magic, netgen, OpenVAF, Icarus Verilog, OpenROAD and
 the SKY130 PDK under `$PDK_ROOT`, and Python with NumPy and matplotlib.
-The `flow` bench and `make decoder-netlist` run the OpenROAD flow, so
-`$FLOW_HOME` must point at the flow's `flow` folder. `signoff run`
+The `flow` and `search_flow` benches and `make decoder-netlist` and
+`make search-netlist` run the OpenROAD flow, so `$FLOW_HOME` must point at the
+flow's `flow` folder. The search benches load the search's gates into ngspice
+through d_cosim, which needs ngspice's Icarus Verilog library (`ivlng`). `signoff run`
 judges every row of the specification at its corners and mismatch samples,
 and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
 is on the pending list (`signoff/pending`).
@@ -303,6 +320,10 @@ so they come after it:
 
     make yield
     make datasheet
+
+`make yield` also writes `doc/yield_draws.csv`, the spreads and worst-DNL
+draw that the `model` bench's search check reads, so it must be run again
+and committed whenever the field's mismatch changes.
 
 Each of them, like `make results` and `make crossings`, names the run by its
 commit and command alone, and stops with a message if tracked files other
