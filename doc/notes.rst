@@ -1128,6 +1128,21 @@ between iterations keeps the solution from converging. The bits are now
 0.1 uV high, within vntol, and the iterations fell to 3.9 a point and the run
 to about 18 s of ngspice time.
 
+Icarus 13 can return 1 from ``$isunknown`` on a concatenation such as
+``{code, range}`` whose bits are all known, while it is right on a variable
+or a function argument. The reset test therefore passes each output to a
+function first.
+
+The model check's first testbench did not compile, because ``table`` is a
+Verilog keyword. Its array of levels is now named ``levels``.
+
+On made-up tables whose coarse steps wander by 40% (a coarse INL of about
+3 LSB), offsets near 3.4 mV ended at fine code 0 or 255 with up to 12.6 fine
+LSB of residual, because the window of coarse codes 97 to 158 leaves only
+about 1.4 coarse steps to spare. The model's draws stay far from such an INL,
+and every draw of the check ended within 1 LSB, but a coarse INL of a step
+or more near codes 97 and 158 would use up that margin.
+
 ngspice's ``tf`` analysis refuses to run when a ``save`` line limits the
 saved vectors ("no data saved for transfer function analysis"), so the
 supply rejection deck saves everything; it holds only an operating point and
