@@ -60,11 +60,11 @@ foreach rangebit 0 1
 
   * V-to-I loop
   alter vprobe_vi acmag=1
-  ac dec 20 0.01 1g
+  ac dec 10 0.01 1g
   set vplot = $curplot
   alter vprobe_vi acmag=0
   alter iprobe_vi acmag=1
-  ac dec 20 0.01 1g
+  ac dec 10 0.01 1g
   alter iprobe_vi acmag=0
   let tv = -{$vplot}.v(gate_ota)/{$vplot}.v(gate)
   let ti = -i(vprobe_vi)/(i(vprobe_vi)+1)
@@ -100,11 +100,11 @@ foreach rangebit 0 1
 
   * mirror active input
   alter vprobe_mirror acmag=1
-  ac dec 20 0.01 1g
+  ac dec 10 0.01 1g
   set vplot = $curplot
   alter vprobe_mirror acmag=0
   alter iprobe_mirror acmag=1
-  ac dec 20 0.01 1g
+  ac dec 10 0.01 1g
   alter iprobe_mirror acmag=0
   let tv = -{$vplot}.v(in)/{$vplot}.v(inbuf)
   let ti = -i(vprobe_mirror)/(i(vprobe_mirror)+1)

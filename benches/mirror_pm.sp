@@ -59,11 +59,11 @@ foreach rangebit 0 1
   end
 
   alter vprobe acmag=1
-  ac dec 20 0.1 100meg
+  ac dec 10 0.1 100meg
   set vplot = $curplot
   alter vprobe acmag=0
   alter iprobe acmag=1
-  ac dec 20 0.1 100meg
+  ac dec 10 0.1 100meg
   alter iprobe acmag=0
   let tv = -{$vplot}.v(in)/{$vplot}.v(inbuf)
   let ti = -i(vprobe)/(i(vprobe)+1)

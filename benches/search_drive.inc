@@ -46,6 +46,14 @@ Asample [s11_a s10_a s9_a s8_a s7_a s6_a s5_a s4_a s3_a s2_a s1_a s0_a]
 Asearch [s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0]
 + [c7 c6 c5 c4 c3 c2 c1 c0 range_d done_d] search_gates
 
+* The search's outputs change only on rising clock edges (0.5 us + n us).
+* The corners of this triangle are breakpoints that end an analog step on
+* every such edge.
+* Otherwise a step could pass an edge, have Icarus run on to it, and then be
+* cut short, and d_cosim cannot run Icarus back ("time reversal").
+Vedges edges 0 PULSE(0 1 0.5u 1u 1u 0 2u)
+Redges edges 0 1meg
+
 * AB-1's output drivers, 2 ns edges through 1 kOhm into the DAC's pins
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 Adrive [c7 c6 c5 c4 c3 c2 c1 c0 range_d done_d]

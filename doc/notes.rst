@@ -1143,6 +1143,26 @@ about 1.4 coarse steps to spare. The model's draws stay far from such an INL,
 and every draw of the check ended within 1 LSB, but a coarse INL of a step
 or more near codes 97 and 158 would use up that margin.
 
+The first clean CI run with the search failed one run of ``search_fine``
+(ss_hot) on "time reversal in Icarus Shim VPI". d_cosim runs Icarus forward
+only once an analog step is accepted, and when Icarus then produces an output
+inside that step it cuts the next step back to the output's time. Here an
+analog step of 0.7 us passed a clock edge, Icarus ran on to the edge, and the
+step that followed was cut by ngspice itself to a time before it, which
+Icarus cannot run back to. A triangle source with its corners on every
+rising clock edge (``Vedges``) now ends an analog step on each edge, where the
+search's outputs change, and the same corner ran clean.
+
+In that run the planted field fault (``binary_cell_unit_short``) made the
+model bench's search check try 4.9 million cases at tt, 8 minutes of Icarus
+and a 213 MB results file. A pair of codes whose step is under an ADC count
+(the fault's missing codes) swaps the order of its two distances at every
+count, and the check tried each one. It now tries comparison thresholds only
+within 32 counts of mid-scale, or where a reading clips. Further out either
+code of the pair leaves more than two coarse steps, so the check fails there
+whichever is kept. The fault's tables now give 127,930 cases, and the
+nominal tables at tt the same 41,614 as before.
+
 ngspice's ``tf`` analysis refuses to run when a ``save`` line limits the
 saved vectors ("no data saved for transfer function analysis"), so the
 supply rejection deck saves everything; it holds only an operating point and
@@ -1163,3 +1183,10 @@ largest time step went from 20 ns to 50 ns, which halves its time (57 s to
 step, 0.976 mV, 0.990 mV and 1.004 mV at 20 ns, 50 ns and 100 ns at ff_hot,
 and the settling time 19.33 us, 19.36 us and 19.37 us, so the coarser step
 reads slightly pessimistic.
+
+That run used 130.9 core-minutes in 70.0 wall minutes, of which the fault's
+search check above was about 8. The AC sweeps of the ``mirror_pm`` and
+``loop`` benches went from 20 to 10 points a decade, which halves their
+points; the phase margins moved by 0.07 degrees at most, all downward
+(``mirror_pm_deg`` 63.37 to 63.35 degrees at ss_cold, ``loop_stability``
+72.43 to 72.40 and ``mirror_stability`` 63.30 to 63.27 degrees at ss_cold).

@@ -56,8 +56,11 @@ though, and a step's size moves by about 20% over the corners, so the search
 then reads the code next to its result and keeps whichever of the two lies
 nearer mid-scale. The last trial has already read one of them, so this takes a
 single extra reading. With every bit kept there is no code above 255 and
-nothing is compared. The residual is then at most half the actual step plus
-half a count.
+nothing is compared. The residual is then at most half a count more than
+the larger of half the actual step and the half step in counts. Where a step
+is small, as at ss_hot and ff_hot (about 11 counts coarse), the SAR can end
+on a code just under the half step above mid-scale, so the search at -10 mV
+leaves 0.55 coarse LSB at ss_hot.
 
 If the coarse code lies from 97 to 158 (``FINE_LOW``, ``FINE_HIGH``), the fine
 range's half span of 31.9 coarse steps still reaches the offset with a coarse
@@ -116,34 +119,10 @@ the DAC's pins through 1 kOhm with 2 ns edges. The residual is the bridge
 voltage 3 us to 5 us after ``done`` in LSB of the range held, with the step
 taken from the held code's own voltage, V(code) / (code - 127.5).
 
-From ``signoff sim signoff/catchzero.toml search_fine --corner CORNER`` (and
-``search_coarse``) at commit 302d473:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - +2.2 mV: code, range
-     - residual (fine LSB)
-     - -10 mV: code
-     - residual (coarse LSB)
-   * - tt
-     - 37, fine
-     - 0.379
-     - 231
-     - 0.150
-   * - ss_cold
-     - 53, fine
-     - 0.333
-     - 213
-     - 0.028
-   * - ff_hot
-     - 21, fine
-     - 0.240
-     - 250
-     - 0.059
-
-Both searches took 124 and 54 cycles at every corner run. A run of the fine
+The datasheet's section on the offset search gives both benches' figures at
+every corner from the last sign-off run, with a plot of the bridge voltage
+and the code over both searches at tt. Every run takes 124 cycles at
++2.2 mV and 54 at -10 mV, with a reading every other cycle. A run of the fine
 bench takes about 30 s of ngspice time and one of the coarse bench about 18 s.
 
 Logic checks

@@ -21,6 +21,8 @@ COUNT = 1.2 / 4096 / 40
 # cases sit this far either side of a threshold, in counts
 EDGE = 0.01
 
+# Comparisons are tried only this many counts either side of mid-scale
+BAND = 32
 GRID_MV = 16.0
 GRID_STEP_MV = 0.2
 CYCLE_LIMIT = 200
@@ -81,6 +83,10 @@ def compare_thresholds(voltages, rtl, low, high):
     The order of the two distances changes only where one of the two samples
     steps, so each rounding edge of either code is tried against the other
     code's sample at that offset, and kept where the order changes there.
+    Edges further than BAND counts from mid-scale are left out unless a reading
+    clips there. Out there either code of the pair leaves more than two coarse
+    steps, so the check fails whichever is kept, and a pair whose step is under
+    a count (a missing code) would otherwise flip at every count of the ADC.
     """
     voltages = numpy.asarray(voltages, dtype=float)
     lower, upper = voltages[:-1, None], voltages[1:, None]
@@ -98,7 +104,9 @@ def compare_thresholds(voltages, rtl, low, high):
             order_before, order_after = abs(before) < abs(held), abs(after) < abs(held)
         else:
             order_before, order_after = abs(held) < abs(before), abs(held) < abs(after)
-        changed = (order_before != order_after) & (offsets > low) & (offsets < high)
+        near = (abs(before) <= BAND) | (abs(after) <= BAND)
+        clips = (ADC_MID + steps <= 0) | (ADC_MID + steps + 1 >= ADC_TOP)
+        changed = (order_before != order_after) & (near | clips) & (offsets > low) & (offsets < high)
         found.append(offsets[changed])
     return numpy.concatenate(found)
 
@@ -115,7 +123,7 @@ def draw_offsets(coarse, fine, rtl):
     final code, stays the same, and |offset + V(code)| is convex in the offset,
     so its largest value there lies at one end. Cases just either side of every
     threshold, and of the correctable range's ends, therefore find the largest
-    residual exactly, to within EDGE.
+    residual exactly, to within EDGE, wherever it stays under BAND counts.
     """
     low, high = -GRID_MV * 1e-3, GRID_MV * 1e-3
     bottom, top = correctable(coarse)

@@ -86,6 +86,15 @@ def test_compare_thresholds_match_a_dense_scan(voltages, pair):
     assert len(near) == len(changes)
 
 
+def test_compare_thresholds_of_a_flat_pair_stay_near_mid_scale():
+    # a step of a hundredth of a count flips the order at every count, so only the band is tried
+    voltages = numpy.array([0.0, 0.01 * COUNT])
+    found = search_check.compare_thresholds(voltages, RTL, -16e-3, 16e-3)
+    inner = found[abs(found) < 2000 * COUNT]
+    assert 0 < len(inner) <= 2 * (2 * search_check.BAND + 2)
+    assert max(abs(inner)) < (search_check.BAND + 1) * COUNT
+
+
 def test_compare_thresholds_of_clipped_readings():
     # far below, both readings of a pair clip at 0 and tie; the tie ends where the upper one leaves 0
     voltages = ideal()
