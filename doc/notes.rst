@@ -1190,3 +1190,29 @@ search check above was about 8. The AC sweeps of the ``mirror_pm`` and
 points; the phase margins moved by 0.07 degrees at most, all downward
 (``mirror_pm_deg`` 63.37 to 63.35 degrees at ss_cold, ``loop_stability``
 72.43 to 72.40 and ``mirror_stability`` 63.30 to 63.27 degrees at ss_cold).
+
+CPU of .ci/run with the search
+------------------------------
+
+``.ci/run`` on a clean clone of commit bbe3c60, held to two cores
+(``taskset -c 0,1``, empty HOME, the shared lock beside the clone), passed
+and used 146.1 core-minutes in 73.9 wall minutes, 26.1 over the budget. The
+run before it, at d8bb547 with the search check's 8-minute fault run and the
+denser AC sweeps, used 130.9. Benches that neither run changed took 20% to
+30% longer than in the run at a61aab8 (107.8 core-minutes): by
+``scripts/run_times.py``, transfer 78.9 against 61.5 folder-minutes, model
+18.0 against 11.0 (about 1 of it the search check), vi_ratio 12.0 against
+10.1, and mirror_pm 7.1 against 6.0 although it now has half the AC points.
+The shell's own count of processor time rose in step (142 minutes of user
+time against 105), so the processors did less work a minute than in that
+run. The work that this change adds is about 11 folder-minutes (search_fine
+3.2, search_coarse 1.7, search_flow 2.9, the search's logic bench and fault
+0.5, supply_rejection 0.7, power_down 0.9 and the model's search check about
+1), against about 4 saved. The overrun stays on the pending list as
+``ci_time``. Not tried yet: running the small configurations after the whole
+DAC instead of beside it, so that two cores never hold three simulations.
+
+``scripts/run_times.py`` first gave the search benches 330 minutes each,
+because a run folder holds a link to the search's compiled Verilog
+(``cosimNNNN``), whose time is that of the build. It now leaves links out.
+

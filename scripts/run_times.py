@@ -11,8 +11,12 @@ class TimesError(Exception):
 
 
 def folder_seconds(folder):
-    """From the first file written in a run folder to the last one, in seconds."""
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    """From the first file written in a run folder to the last one, in seconds.
+
+    Links are left out: a run links files made before it (d_cosim's compiled
+    Verilog), whose times would stretch the run back to the build.
+    """
+    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file() and not path.is_symlink()]
     if len(times) < 2:
         raise TimesError(f"{folder}: fewer than two files, so no time")
     return max(times) - min(times)

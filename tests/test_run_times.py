@@ -31,6 +31,17 @@ def test_bench_and_fault_minutes(tmp_path):
     assert table[("fault", "broken")] == (1, pytest.approx(120.0))
 
 
+def test_linked_file_from_the_build_is_left_out(tmp_path):
+    config = tmp_path / "catchzero"
+    folder = config / "spec" / "search_fine" / "tt"
+    run_folder(folder, 1000, 1030)
+    built = tmp_path / "search_bench.vvp"
+    built.write_text("x\n")
+    os.utime(built, (10, 10))
+    (folder / "cosim123").symlink_to(built)
+    assert run_times.times(config)[("bench", "search_fine")] == (1, pytest.approx(30.0))
+
+
 def test_missing_spec_fails(tmp_path):
     with pytest.raises(run_times.TimesError, match="missing"):
         run_times.times(tmp_path / "nothing")
