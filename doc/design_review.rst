@@ -14,7 +14,7 @@ Review of the plan
 ------------------
 
 .. generated: first table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit a61aab85888c, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit bbe3c60b10cd, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        rows cost 25 runs each.
      - Each sweep and transient kept short, faults aimed at short benches.
      - The CI run time, recorded in the README.
-     - ``.ci/run`` took 55.4 minutes on a clean clone.
+     - ``.ci/run`` took 73.9 minutes on a clean clone.
    * - 10
      - low
      - A pfet_01v8 input pair at a 0.1 V common mode leaves the OTA tail about
@@ -128,7 +128,7 @@ Review after the first build
 ----------------------------
 
 .. generated: second table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit a61aab85888c, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit bbe3c60b10cd, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        field changes its load.
      - Locked row ``mirror_stability`` (60 degrees, every corner).
      - ``loop`` at every corner with the field extracted.
-     - The mirror loop's margin is 63.3 to 74.65 deg.
+     - The mirror loop's margin is 63.27 to 74.55 deg.
    * - 13
      - medium
      - A range change at code 200 threw the bridge voltage the wrong way by
@@ -170,8 +170,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        rows ``range_change`` and ``range_change_settling`` hold what the
        design reaches, and the aim of one coarse LSB stays pending.
      - ``range_change`` at every corner, both directions.
-     - The excursion is 0.8846 to 2.515 mV (aim 0.1 mV, missed and pending)
-       and settling takes 8.852 to 19.33 us.
+     - The excursion is 0.9082 to 2.517 mV (aim 0.1 mV, missed and pending)
+       and settling takes 8.851 to 19.36 us.
    * - 14
      - medium
      - The first corner pairing did not bound full scale (15.21 mV at ss with
@@ -200,7 +200,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        unary cells.
      - The placement test. Full scale at every corner with the field
        extracted.
-     - Full scale with the field extracted is 10.51 to 15.14 mV. Tests: 314
+     - Full scale with the field extracted is 10.51 to 15.14 mV. Tests: 386
        passed.
    * - 17
      - medium
@@ -210,7 +210,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        tile pairs.
      - tests/test_placement.py: every unary cell's and the reference's
        centroid within 0.01 pitch of the core centre, binary offsets printed.
-     - Tests: 314 passed.
+     - Tests: 386 passed.
    * - 18
      - low
      - Gate poly along the columns would turn ring dummies and the spare into
@@ -229,7 +229,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        short ``model_transfer`` bench (about half a minute a corner) instead
        of the model's own transistor sweep.
      - The CI time in the README. ``transfer`` prints its time steps.
-     - ``.ci/run`` took 55.4 minutes. The transfer sweep takes 3204 time steps
+     - ``.ci/run`` took 73.9 minutes. The transfer sweep takes 3204 time steps
        (coarse) at tt. The model fault is caught.
    * - 20
      - medium
@@ -269,7 +269,7 @@ A finding on a part that is not built yet names its key in
 ``signoff/pending``, and ``make results`` stops if that key is not on the list.
 
 .. generated: third table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit a61aab85888c, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit bbe3c60b10cd, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +307,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - ``.ci/run`` prints its core-minutes and wall minutes at its end.
        ``ci_cpu`` stays in signoff/pending until a clean run uses 120
        core-minutes or less.
-     - ``.ci/run`` used 107.8 core-minutes in 55.4 wall minutes on a clean
+     - ``.ci/run`` used 146.1 core-minutes in 73.9 wall minutes on a clean
        clone.
    * - 25
      - high
@@ -320,9 +320,19 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        beyond mid-scale offset by half the present range's step, about 7
        counts coarse and 2 fine, which keeps the residual below about 0.9 LSB
        at a DNL of 0.33.
-     - The search on the model over offsets on a grid finer than 0.1 fine LSB
-       and over mismatch draws that include the worst-DNL draw.
-     - Not built yet, pending as ``offset_search``.
+     - The search's RTL on the model's transfer in the ``model`` bench, at
+       offsets 0.01 ADC count either side of every decision threshold and on a
+       0.2 mV grid to plus and minus 16 mV, over 22 draws a corner with the
+       yield run's worst-DNL draw among them (rows ``search_model_residual``
+       and ``search_model_outside``). The search's own testbench
+       (``search_logic``, row ``search_bench``), which the planted truncating
+       search (fault ``search_truncates``) fails. The search's gates on
+       transistors (``search_fine_residual``, ``search_coarse_residual``).
+     - On the model the search leaves 0.6812 to 0.8598 LSB, with 0 cases
+       beyond the correctable range not ending at code 0 or 255. On
+       transistors it leaves 0.186 to 0.6095 LSB at +2.2 mV (fine) and 0.0283
+       to 0.5533 LSB at -10 mV (coarse). The testbench has 0, and the
+       truncating search is caught.
    * - 26
      - high
      - The assembly's LVS could never match. The schematic holds the project's
@@ -336,7 +346,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        aside. The benches and the logic bench read that netlist, and the
        macro's LVS (``catchzero_macro``) compares the routed decoder in the
        drawn macro with it.
-     - The macro's LVS is pass and its DRC pass. Tests: 314 passed.
+     - The macro's LVS is pass and its DRC pass. Tests: 386 passed.
    * - 27
      - medium
      - A drawn block's own row cannot see its placement, because extraction is
@@ -356,8 +366,8 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        the drawn mirror in both ranges.
      - The coarse-to-fine ratio of cz_vi is 3.989 to 4.007 and the steering
        charge is 0.9127 to 6.573 fC. The OTA's offset is 0.004326 to 0.788 mV
-       over 20 samples, and the gate-line loop keeps 63.37 to 74.69 deg in
-       cz_mirror's own deck. Tests: 314 passed.
+       over 20 samples, and the gate-line loop keeps 63.35 to 74.6 deg in
+       cz_mirror's own deck. Tests: 386 passed.
    * - 28
      - low
      - ``ota_offset_mv`` was planned at 3 mV, twice the 1.5 mV that the offset
@@ -371,17 +381,26 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - The search's wait after a range change was sized from the typical 13
        us, while the 20 us row measured 17.9 us at ff_hot.
      - The wait is sized from the row's limit.
-     - The transistor search bench at ff_hot.
-     - A range change settles in 8.852 to 19.33 us. The search is pending as
-       ``offset_search``.
+     - The search's ``WAIT_RANGE`` of 21 cycles at 1 MHz (the 20 us limit plus
+       one ADC conversion), held by its testbench (``search_bench``), and the
+       transistor search bench at +2.2 mV, which changes range, at every
+       corner with ff_hot among them (``search_fine_residual``,
+       ``search_fine_range``).
+     - A range change settles in 8.851 to 19.36 us. After the range change the
+       search leaves 0.186 to 0.6095 LSB and holds the fine range at every
+       corner (1).
    * - 30
      - low
      - The supply row is the DAC's own figure, but the bridge's offset follows
        vdd while the correction follows vref. At 10 mV of offset an 18 mV
        change of supply moves the residual by one coarse LSB.
      - A datasheet note, and AB-1 reruns the search after a supply change.
-     - The supply bench and the datasheet.
-     - Not built yet, pending as ``supply_rejection``.
+     - The ``supply_rejection`` bench (row ``supply_rejection``, 80 dB at DC,
+       and the 1 kHz figure) at every corner, and the datasheet's note on
+       supply changes in its section on noise, supply, reference and
+       stability.
+     - The DAC rejects its own supply by 95.63 to 107.5 dB at DC and 76.97 to
+       80.3 dB at 1 kHz.
    * - 31
      - low
      - Dropping a drawn block's estimated wire loads would also drop the route
@@ -429,7 +448,7 @@ Like the others, the table is written by ``make results`` from a whole
 sign-off run.
 
 .. generated: fourth table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit a61aab85888c, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit bbe3c60b10cd, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -462,11 +481,11 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        ``range_change_settling`` and ``startup_fast_ramp`` at every corner
        with the redrawn field extracted. The schematic sweep goes into the
        design notes.
-     - The mirror loop's margin is 63.3 to 74.65 deg in the whole DAC and
-       63.37 to 74.69 deg in the drawn mirror's own deck. A range change
-       throws the bridge voltage 0.8846 to 2.515 mV the wrong way and settles
-       in 8.852 to 19.33 us, and a fast supply ramp starts up in 25.23 to
-       34.42 us.
+     - The mirror loop's margin is 63.27 to 74.55 deg in the whole DAC and
+       63.35 to 74.6 deg in the drawn mirror's own deck. A range change throws
+       the bridge voltage 0.9082 to 2.517 mV the wrong way and settles in
+       8.851 to 19.36 us, and a fast supply ramp starts up in 25.23 to 34.42
+       us.
    * - 34
      - medium
      - The plan let CI grow to 150 core-minutes once the assembly and the
@@ -477,10 +496,11 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        search's RTL in Icarus against each draw's code table, at bridge
        offsets just either side of every decision threshold, which is exact
        and takes well under a core-minute.
-     - The core-minutes that ``.ci/run`` prints on a clean clone. The search's
-       model bench (``search_model``), once the search is built.
-     - ``.ci/run`` used 107.8 core-minutes on a clean clone. The search is not
-       built yet, pending as ``offset_search``.
+     - The core-minutes that ``.ci/run`` prints on a clean clone. The search
+       check inside the ``model`` bench, whose Icarus run and sweep of 22
+       draws add about 6 s to 8 s of CPU a corner.
+     - ``.ci/run`` used 146.1 core-minutes on a clean clone. On the model the
+       search leaves 0.6812 to 0.8598 LSB.
    * - 35
      - low
      - The plan sized the OTA for an offset sigma of 1 mV, while
@@ -499,9 +519,10 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - The rows are printed once from the flow's own timing at the kit's slow
        and fast Liberty corners with the 5% derate, as the decoder's flow
        does.
-     - The search's flow bench (``search_flow``) and its failure, setup and
-       hold rows, once the search is built.
-     - Not built yet, pending as ``offset_search``.
+     - The search's flow bench (``search_flow``) and its rows
+       ``search_routing``, ``search_setup`` and ``search_hold``, timed at the
+       kit's slow and fast Liberty corners with the 5% derate.
+     - The routed search has 0, setup slack 787.9 ns and hold slack 0.2539 ns.
    * - 37
      - low
      - A fixed half step is exact at one corner only. At ss_cold with low
@@ -511,9 +532,11 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - Each range's search ends by sampling its final code and the code above,
        and keeps the one nearer mid-scale. That bounds the residual by half
        the actual step plus half a count at every corner.
-     - The search's model bench (``search_model``) over mismatch draws at
-       ss_cold, with the worst-DNL draw among them, once the search is built.
-     - Not built yet, pending as ``offset_search``.
+     - The search check in the ``model`` bench over 22 draws at every corner,
+       ss_cold among them, with the yield run's worst-DNL draw applied to each
+       corner's own card (row ``search_model_residual``).
+     - On the model the search leaves 0.6812 to 0.8598 LSB, against half the
+       actual step plus half a count.
    * - 38
      - low
      - The ``vi_ratio`` bench held cz_vi's output, the mirror input, with an
@@ -541,7 +564,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        document and fails on an absolute path or on a generator's stamp of
        uncommitted changes, and checks itself on made-up documents that must
        fail and must pass.
-     - In the run, 314 passed: the four expected failures were the old yield
+     - In the run, 386 passed: the four expected failures were the old yield
        files and datasheet. ``make yield`` at commit 87cbdf8 and ``make
        datasheet`` after it rewrote them from a clean tree, and the expected
        failures left the test with them.

@@ -78,7 +78,7 @@ and maximum figures, and `doc/yield.rst` gives the model's offset-correction
 yield.
 
 <!-- generated: results begin -->
-Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit a61aab85888c, signoff 1.6c. `.ci/run` took 55.4 minutes and used 107.8 core-minutes on 2 cores on a clean clone.
+Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit bbe3c60b10cd, signoff 1.6c. `.ci/run` took 73.9 minutes and used 146.1 core-minutes on 2 cores on a clean clone.
 
 | Configuration | Row | Verdict | Worst, limit and where |
 |---|---|---|---|
@@ -95,8 +95,8 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | catchzero | settling | pass | 0.144942 us (at most 5) at tt sample 5; 20 values from 0.086358 to 0.14494 |
 | catchzero | noise | pass | 0.737245 uV rms (at most 1) at ss_hot; 5 values from 0.69983 to 0.73725 |
 | catchzero | supply_current | pass | 28.1187 uA (at most 40) at tt |
-| catchzero | loop_stability | pass | 70.814 deg (at least 60) at ff_cold; 5 values from 70.814 to 88.475 |
-| catchzero | mirror_stability | pass | 63.3005 deg (at least 60) at ss_cold; 5 values from 63.3 to 74.646 |
+| catchzero | loop_stability | pass | 70.6068 deg (at least 60) at ff_cold; 5 values from 70.607 to 88.243 |
+| catchzero | mirror_stability | pass | 63.2733 deg (at least 60) at ss_cold; 5 values from 63.273 to 74.55 |
 | catchzero | startup | pass | 30.4199 us (at most 100) at ff_hot; 5 values from 24.792 to 30.42 |
 | catchzero | model_agreement | pass | 0.0313199 LSB (at most 0.25) at ss_hot; 5 values from 0.006878 to 0.03132 |
 | catchzero | decoder_bench | pass | 0 (at most 0) at tt |
@@ -118,8 +118,8 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | catchzero | noise_hot_end | pass | 0.838599 uV rms (at most 1) at ss_cold temp=85; 3 values from 0.76663 to 0.8386 |
 | catchzero | noise_cold_end | pass | 0.657621 uV rms (at most 1) at tt temp=-40; 3 values from 0.61793 to 0.65762 |
 | catchzero | poly_noise | pass | 0.999999 (at least 0.9, at most 1.1) at tt |
-| catchzero | range_change | pass | 2.51504 mV (at most 3.5) at ss_cold; 5 values from 0.88465 to 2.515 |
-| catchzero | range_change_settling | pass | 19.3334 us (at most 20) at ff_hot; 5 values from 8.852 to 19.333 |
+| catchzero | range_change | pass | 2.51658 mV (at most 3.5) at ss_cold; 5 values from 0.9082 to 2.5166 |
+| catchzero | range_change_settling | pass | 19.3567 us (at most 20) at ff_hot; 5 values from 8.8506 to 19.357 |
 | catchzero | model_dnl_coarse | pass | 0.0263924 LSB (at most 0.5) at ss_cold; 5 values from 0.014064 to 0.026392 |
 | catchzero | model_dnl_fine | pass | 0.00964842 LSB (at most 0.5) at ff_hot; 5 values from 0.0082507 to 0.0096484 |
 | catchzero | model_inl_coarse | pass | 0.0220049 LSB (at most 1) at ss_cold; 5 values from 0.0092892 to 0.022005 |
@@ -132,14 +132,27 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | catchzero | vref_load | pass | 4.68805 uA (at most 6) at ss_cold; 5 values from 3.3935 to 4.688 |
 | catchzero | superposition_check_tt | pass | 0.0010354 LSB (at most 0.02) at tt |
 | catchzero | model_dnl_coarse_tt | pass | 0.0175085 LSB (at most 0.5) at tt |
-| catchzero | loop_stability_tt | pass | 82.1288 deg (at least 60) at tt |
+| catchzero | loop_stability_tt | pass | 82.0622 deg (at least 60) at tt |
+| catchzero | search_bench | pass | 0 (at most 0) at tt |
+| catchzero | search_reset | pass | 0 (at most 0) at tt |
+| catchzero | search_routing | pass | 0 (at most 0) at tt |
+| catchzero | search_setup | pass | 787.8742 ns (at least 0) at tt |
+| catchzero | search_hold | pass | 0.2539 ns (at least 0) at tt |
+| catchzero | search_fine_residual | pass | 0.609515 LSB (at most 1) at ss_hot; 5 values from 0.18603 to 0.60952 |
+| catchzero | search_fine_range | pass | 1 (at least 1) at tt; 5 values from 1 to 1 |
+| catchzero | search_coarse_residual | pass | 0.553337 LSB (at most 1) at ss_hot; 5 values from 0.028298 to 0.55334 |
+| catchzero | supply_rejection | pass | 95.6293 dB (at least 80) at ss_cold; 5 values from 95.629 to 107.5 |
+| catchzero | power_down_current | pass | 370.97 nA (at most 1000) at ff_hot; 5 values from 28.864 to 370.97 |
+| catchzero | power_down_recovery | pass | 21.3475 us (at most 30) at ff_hot; 5 values from 8.5012 to 21.348 |
+| catchzero | search_model_residual | pass | 0.859826 LSB (at most 1) at ss_cold; 5 values from 0.68118 to 0.85983 |
+| catchzero | search_model_outside | pass | 0 cases (at most 0) at tt; 5 values from 0 to 0 |
 | catchzero | dnl_coarse_stretch | stretch, met on the schematic | 0.199522 LSB (at most 0.25) at tt sample 13; 20 values from 0.063573 to 0.19952 |
 | catchzero | dnl_fine_stretch | stretch, met on the schematic | 0.241393 LSB (at most 0.25) at tt sample 13; 20 values from 0.089261 to 0.24139 |
 | catchzero | temperature_drift | stretch, measured on the schematic | -487.716 ppm/K (no limit) at tt |
 | catchzero_macro | macro_correction | pass | 10.512 mV (at least 10, at most 16) at ff_hot; 5 values from 10.512 to 15.141 |
 | cz_array | array_dnl | pass | 0.338501 LSB (at most 0.5) at tt sample 1; 20 values from 0.10548 to 0.3385 |
 | cz_array | array_dnl_corners | pass | 0.0233153 LSB (at most 0.5) at ss_cold; 5 values from 0.0093794 to 0.023315 |
-| cz_mirror | mirror_pm_deg | pass | 63.3705 deg (at least 60) at ss_cold; 5 values from 63.37 to 74.691 |
+| cz_mirror | mirror_pm_deg | pass | 63.3489 deg (at least 60) at ss_cold; 5 values from 63.349 to 74.601 |
 | cz_ota | ota_offset_mv | pass | 0.788041 mV (at most 1.5) at tt sample 13; 20 values from 0.0043262 to 0.78804 |
 | cz_ota | ota_offset_mv_corners | pass | 0.0148898 mV (at most 1.5) at ff_hot; 5 values from 0.0062609 to 0.01489 |
 | cz_steer | steer_charge_fc | pass | 6.57286 fC (at most 7.25) at ff_hot; 5 values from 0.91274 to 6.5729 |
@@ -155,7 +168,7 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | catchzero | reference | n/a |  |
 | catchzero | rebuilt | pass | xschem/cz_mirror.sch: pass; xschem/cz_mirror.sym: pass; xschem/cz_array.sch: pass; xschem/cz_array.sym: pass; xschem/cz_steer.sch: pass; xschem/cz_steer.sym: pass |
 | catchzero | goals | n/a |  |
-| catchzero | faults | pass | swapped_sense_taps: pass; swapped_ota_inputs: pass; binary_cell_unit_short: pass; thermometer_off_by_one: pass; thermometer_gate_takes_lower_bit: pass |
+| catchzero | faults | pass | swapped_sense_taps: pass; swapped_ota_inputs: pass; thermometer_gate_takes_lower_bit: pass; thermometer_off_by_one: pass; search_truncates: pass; binary_cell_unit_short: pass |
 | catchzero_macro | lock | pass | files: pass |
 | catchzero_macro | drc | pass | catchzero: pass |
 | catchzero_macro | lvs | pass | catchzero: pass |
