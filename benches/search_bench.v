@@ -10,7 +10,7 @@ module search_bench (
 );
 
   reg clk = 1'b0;
-  reg rst_n = 1'b0;
+  reg rst_n = 1'b1;
   reg start = 1'b0;
   reg sample_valid = 1'b0;
 
@@ -20,9 +20,12 @@ module search_bench (
   // a new ADC sample every other cycle, changing on the falling edge
   always @(negedge clk) sample_valid <= ~sample_valid;
 
-  // reset until 2 us, start over the edge at 3.5 us
+  // Reset from 0.1 us to 2 us, start over the edge at 3.5 us. d_cosim passes
+  // on no output change at time 0, so the reset comes later, or the DAC would
+  // keep code 0 through the first trial.
   initial begin
-    #2000 rst_n = 1'b1;
+    #100 rst_n = 1'b0;
+    #1900 rst_n = 1'b1;
     #1000 start = 1'b1;
     #1000 start = 1'b0;
   end

@@ -1153,6 +1153,20 @@ Icarus cannot run back to. A triangle source with its corners on every
 rising clock edge (``Vedges``) now ends an analog step on each edge, where the
 search's outputs change, and the same corner ran clean.
 
+The datasheet's plot from the run at bbe3c60 showed the DAC at code 0, not
+128, through the first coarse trial of both search benches. d_cosim passes on
+no output change at time 0, and the bench held the search in reset from time
+0, so the reset code never reached the DAC's pins, and the start did not
+change the code. The first trial at +2.2 mV then read code 0 and kept the top
+bit, the coarse search ended at 128 instead of 105, and only the fine range,
+whose reach covered the error, brought the residual to 0.38 fine LSB. At
+-10 mV the first bit is kept either way. The bench now asserts the reset at
+0.1 us, and the coarse search at +2.2 mV at tt reads 128, 64, 96, 112, 104,
+108, 106, 105 and 106 before the fine range ends at 37 (0.379 LSB). All ten
+runs at the five corners were run again with ``signoff sim`` after the
+change; their residuals are those of the run before within 0.001 LSB, except ss_hot at +2.2 mV
+(0.560 fine LSB at code 23 against 0.610).
+
 In that run the planted field fault (``binary_cell_unit_short``) made the
 model bench's search check try 4.9 million cases at tt, 8 minutes of Icarus
 and a 213 MB results file. A pair of codes whose step is under an ADC count
