@@ -119,7 +119,12 @@ is convex in the offset. Cases 0.01 count either side of every threshold then
 find the largest residual to within 0.01 count. A pair's order can only change
 where one of its two readings steps, so its thresholds are found by trying each
 rounding edge of either code against the other code's reading there, which
-also catches the ties where both readings clip. A grid of 0.2 mV from -16 mV
+also catches the ties where both readings clip. Only rounding edges within
+32 counts of mid-scale are tried, or where a reading clips. Further out
+either code of the pair leaves more than two coarse steps, so the check fails
+there whichever is kept, and a pair whose step is under a count (a missing
+code, as under the planted field fault) would otherwise swap order at every
+count of the ADC. A grid of 0.2 mV from -16 mV
 to +16 mV and the two ends of the correctable range are added, so every draw
 has cases beyond both ends. That comes to about 1,900 cases a draw.
 
