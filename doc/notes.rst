@@ -1222,7 +1222,9 @@ time against 105), so the processors did less work a minute than in that
 run. The work that this change adds is about 11 folder-minutes (search_fine
 3.2, search_coarse 1.7, search_flow 2.9, the search's logic bench and fault
 0.5, supply_rejection 0.7, power_down 0.9 and the model's search check about
-1), against about 4 saved. The overrun stays on the pending list as
+1), against about 4 saved. The run at b8760fc, after the search benches'
+reset was moved off time 0, used 137.6 core-minutes in 69.7 wall minutes.
+The overrun stays on the pending list as
 ``ci_time``. Not tried yet: running the small configurations after the whole
 DAC instead of beside it, so that two cores never hold three simulations.
 
