@@ -78,7 +78,7 @@ and maximum figures, and `doc/yield.rst` gives the model's offset-correction
 yield.
 
 <!-- generated: results begin -->
-Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit bbe3c60b10cd, signoff 1.6c. `.ci/run` took 73.9 minutes and used 146.1 core-minutes on 2 cores on a clean clone.
+Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit b8760fcc5f27, signoff 1.6c. `.ci/run` took 69.7 minutes and used 137.6 core-minutes on 2 cores on a clean clone.
 
 | Configuration | Row | Verdict | Worst, limit and where |
 |---|---|---|---|
@@ -138,9 +138,9 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | catchzero | search_routing | pass | 0 (at most 0) at tt |
 | catchzero | search_setup | pass | 787.8742 ns (at least 0) at tt |
 | catchzero | search_hold | pass | 0.2539 ns (at least 0) at tt |
-| catchzero | search_fine_residual | pass | 0.609515 LSB (at most 1) at ss_hot; 5 values from 0.18603 to 0.60952 |
+| catchzero | search_fine_residual | pass | 0.560428 LSB (at most 1) at ss_hot; 5 values from 0.18603 to 0.56043 |
 | catchzero | search_fine_range | pass | 1 (at least 1) at tt; 5 values from 1 to 1 |
-| catchzero | search_coarse_residual | pass | 0.553337 LSB (at most 1) at ss_hot; 5 values from 0.028298 to 0.55334 |
+| catchzero | search_coarse_residual | pass | 0.553339 LSB (at most 1) at ss_hot; 5 values from 0.028299 to 0.55334 |
 | catchzero | supply_rejection | pass | 95.6293 dB (at least 80) at ss_cold; 5 values from 95.629 to 107.5 |
 | catchzero | power_down_current | pass | 370.97 nA (at most 1000) at ff_hot; 5 values from 28.864 to 370.97 |
 | catchzero | power_down_recovery | pass | 21.3475 us (at most 30) at ff_hot; 5 values from 8.5012 to 21.348 |
@@ -168,7 +168,7 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | catchzero | reference | n/a |  |
 | catchzero | rebuilt | pass | xschem/cz_mirror.sch: pass; xschem/cz_mirror.sym: pass; xschem/cz_array.sch: pass; xschem/cz_array.sym: pass; xschem/cz_steer.sch: pass; xschem/cz_steer.sym: pass |
 | catchzero | goals | n/a |  |
-| catchzero | faults | pass | swapped_sense_taps: pass; swapped_ota_inputs: pass; thermometer_gate_takes_lower_bit: pass; thermometer_off_by_one: pass; search_truncates: pass; binary_cell_unit_short: pass |
+| catchzero | faults | pass | swapped_sense_taps: pass; swapped_ota_inputs: pass; binary_cell_unit_short: pass; thermometer_off_by_one: pass; thermometer_gate_takes_lower_bit: pass; search_truncates: pass |
 | catchzero_macro | lock | pass | files: pass |
 | catchzero_macro | drc | pass | catchzero: pass |
 | catchzero_macro | lvs | pass | catchzero: pass |
