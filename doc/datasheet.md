@@ -1,6 +1,6 @@
 # catchzero datasheet
 
-Written by `make datasheet` (scripts/datasheet.py and scripts/plots.py) from the sign-off run of `.ci/run` at commit a61aab85888c, signoff 1.6c.
+Written by `make datasheet` (scripts/datasheet.py and scripts/plots.py) from the sign-off run of `.ci/run` at commit b8760fcc5f27, signoff 1.6c.
 
 catchzero is an 8-bit differential current-steering DAC that cancels the
 offset of a resistive pressure bridge ahead of the gain-40 PGA of the AB-1
@@ -133,8 +133,8 @@ The field alone is biased by bench sources at each range's unit current.
 | Settling | fine, code 0 to 255 and back, to 0.5 LSB | 0.1336 | 0.1421 | 0.224 |  |  | 5 corners | extracted |
 | Major-carry glitch area | coarse, code 127 to 128 and back, worse direction | 6.814 | 21.22 | 45.14 | pV s | ≤ 60 | 5 corners | extracted |
 | Major-carry glitch peak | the same steps | 384.5 | 1975 | 3929 | uV |  | 5 corners | extracted |
-| Range-change excursion | code 200, either direction | 0.8846 | 1.237 | 2.515 | mV | ≤ 3.5 | 5 corners | extracted |
-| Range-change settling | code 200, to 0.5 LSB of the new range | 8.852 | 10.61 | 19.33 | us | ≤ 20 | 5 corners | extracted |
+| Range-change excursion | code 200, either direction | 0.9082 | 1.293 | 2.517 | mV | ≤ 3.5 | 5 corners | extracted |
+| Range-change settling | code 200, to 0.5 LSB of the new range | 8.851 | 10.61 | 19.36 | us | ≤ 20 | 5 corners | extracted |
 | Start-up, 10 us vdd ramp | from vdd at 90%, code 255, worse range | 24.79 | 26 | 30.42 | us | ≤ 100 | 5 corners | extracted |
 | Start-up, 1 us vdd ramp | from the end of the ramp, code 255, worse range | 25.23 | 29.33 | 34.42 | us | ≤ 50 | 5 corners | extracted |
 | Start-up, 1 ms vdd ramp | from the end of the ramp, code 255, worse range | 1.549 | 4.331 | 6.859 | us | ≤ 10 | 5 corners | extracted |
@@ -160,12 +160,28 @@ after a 1 us ramp while the loops start.
 | vref load | DC, vref 1.1 V to 1.3 V, codes 0 and 255 | 3.393 | 3.948 | 4.688 | uA | ≤ 6 | 5 corners | extracted |
 | Full scale over vref | coarse, code 255, over the vref pin voltage at 1.2 V | 8.782 | 10.41 | 12.66 | mV/V |  | 5 corners | extracted |
 | Full scale over vref, change | vref 1.1 V and 1.3 V against 1.2 V | 94.77 | 192.1 | 256.7 | ppm | ≤ 1000 | 5 corners | extracted |
-| Phase margin, V-to-I loop | worse range | 70.81 | 82.13 | 88.48 | deg | ≥ 60 at tt; ≥ 60 | 5 corners | extracted |
-| Phase margin, gate-line loop | worse range | 63.3 | 69.48 | 74.65 | deg | ≥ 60 | 5 corners | extracted |
+| Phase margin, V-to-I loop | worse range | 70.61 | 82.06 | 88.24 | deg | ≥ 60 at tt; ≥ 60 | 5 corners | extracted |
+| Phase margin, gate-line loop | worse range | 63.27 | 69.45 | 74.55 | deg | ≥ 60 | 5 corners | extracted |
+| Supply rejection | DC, DAC's vdd to bridge voltage, code 255, coarse | 95.63 | 101.5 | 107.5 | dB | ≥ 80 | 5 corners | extracted |
+| Supply rejection | 1 kHz, the same | 76.97 | 78.65 | 80.3 | dB |  | 5 corners | extracted |
+| Supply current, vref at 0 V | code 255, coarse, 30 us after the pull | 28.86 | 59.7 | 371 | nA | ≤ 1000 | 5 corners | extracted |
+| Recovery after vref returns | to 0.5 LSB of code 255, coarse | 8.501 | 14.44 | 21.35 | us | ≤ 30 | 5 corners | extracted |
 
 Noise is an estimate from ngspice's `.noise`, with the bridge arms and the
 vref source resistance left noiseless. The coarse range is the worse one at
 every corner, and both rows include each corner at -40 C and 85 C.
+
+Supply rejection is the DAC's own figure, with the bridge on a source of its
+own. In AB-1 the bridge runs from the same supply, and its offset follows vdd
+while the correction follows vref. At 10 mV of bridge offset a supply change
+of 18 mV therefore moves the residual by one coarse LSB (100 uV), whatever
+the DAC's own rejection. AB-1 should rerun the offset search after a supply
+change of that size.
+
+Pulling vref to 0 V stops every current of the DAC: the OTA and the mirror
+take their bias from vref, so the reference current, the gate line and the
+cells all turn off, and what is left is leakage. The power-down rows pull
+vref to 0 V for 50 us in transient and then return it to 1.2 V.
 
 ### Model
 
@@ -177,7 +193,62 @@ every corner, and both rows include each corner at -40 C and 85 C.
 | Largest \|INL\| of the Verilog-A model against the end-point line, coarse range |  | 0.009289 | 0.01335 | 0.022 | LSB | ≤ 1 | 5 corners | model |
 | Largest \|INL\| of the Verilog-A model against the end-point line, fine range |  | 0.005557 | 0.005918 | 0.007089 | LSB | ≤ 1 | 5 corners | model |
 | Coarse span over fine span of the Verilog-A model |  | 3.999 | 4 | 4 |  | 3.96 to 4.04 | 5 corners | model |
+| Largest \|offset + V(code)\| after the offset search's RTL on the model's transfer, in LSB of the range it chose, over bridge offsets inside the correctable range either side of every decision threshold, 22 draws including the yield run's worst-DNL draw, every corner |  | 0.6812 | 0.7477 | 0.8598 | LSB | ≤ 1 | 5 corners | model |
+| Searches on the model that did not end with done at coarse code 0 or 255 beyond the correctable range, or without done anywhere, over the same cases |  | 0 | 0 | 0 | cases | ≤ 0 | 5 corners | model |
 | Largest difference between the Verilog-A model and the transistors over every code of both ranges |  | 0.006878 | 0.02297 | 0.03132 | LSB | ≤ 0.25 | 5 corners | model |
+
+## Offset search
+
+AB-1 finds the code at start-up with `cz_search`, synthesisable logic in its
+own digital domain that reads the ADC's reading of the PGA output. It runs a
+successive approximation in the coarse range and keeps a trial bit while the
+reading stays below mid-scale plus half a step, so that it rounds instead of
+truncating. It then reads the code next to its result and keeps whichever
+lies nearer mid-scale. If that coarse code (97 to 158) leaves the offset
+within the fine range's reach with a coarse step to spare, the same search
+runs in the fine range. `done` then rises, and the code and range are held
+until the next `start`.
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | 1 MHz, the waits are counted in its cycles |
+| rst_n | input | asynchronous reset, low active; code 128, coarse, done low |
+| start | input | high for one cycle or more; the search starts over while it is high |
+| sample[11:0] | input | the ADC's reading of the PGA output, mid-scale 2048 |
+| sample_valid | input | high in a cycle whose reading is new |
+| code[7:0], range | output | to the DAC's code and range pins |
+| done | output | high once the code is held |
+
+The first reading after a code change is taken 6 cycles later (the 5 us
+settling row plus one ADC conversion), at the first clock edge with
+`sample_valid` high. A range change, and a start from the fine range, waits
+21 cycles, from the 20 us limit of the range-change row. Each range takes
+nine readings, eight trials and the code beside the result, so a coarse
+search needs about 54 cycles and a search that goes on to fine about 124,
+with a reading every other cycle as in the benches.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Runs | From |
+|---|---|---|---|---|---|---|---|---|
+| Residual | +2.2 mV of bridge offset, ends in fine | 0.186 | 0.3789 | 0.5604 | LSB | ≤ 1 | 5 corners | extracted |
+| Clock cycles to done | +2.2 mV, coarse then fine | 124 | 124 | 124 | cycles |  | 5 corners | extracted |
+| Residual | -10 mV of bridge offset, coarse | 0.0283 | 0.1504 | 0.5533 | LSB | ≤ 1 | 5 corners | extracted |
+| Clock cycles to done | -10 mV, coarse only | 54 | 54 | 54 | cycles |  | 5 corners | extracted |
+| Largest residual | either side of every decision threshold, 22 draws a corner | 0.6812 | 0.7477 | 0.8598 | LSB | ≤ 1 | 5 corners | model |
+| Cases beyond the range not ending at code 0 or 255 | 0.2 mV grid to +-16 mV | 0 | 0 | 0 | cases | ≤ 0 | 5 corners | model |
+| Setup slack | 1 MHz clock, slow and fast Liberty, 5% derate | 787.9 | 787.9 | 787.9 | ns | ≥ 0 at tt | tt only | schematic |
+| Hold slack | the same | 0.2539 | 0.2539 | 0.2539 | ns | ≥ 0 at tt | tt only | schematic |
+
+The transistor rows run the whole DAC with the search's routed gates in
+Icarus inside ngspice (d_cosim), AB-1's PGA and ADC as bench sources, and
+the bridge offset as an unbalanced lower arm. The residual is in LSB of the
+range held, with the step taken from the held code's own voltage. The model
+rows run the search's RTL on the Verilog-A model's transfer over 22 mismatch
+draws a corner, among them the worst-DNL draw of the yield run, at offsets
+just either side of every decision the search takes.
+
+![Offset search on transistors](datasheet_search.png)
+
+![Residual after the search on the model](datasheet_search_residuals.png)
 
 ## Full scale against vref
 
@@ -209,7 +280,7 @@ from the settled bridge voltages as (V(255) - V(0)) / (255 x 2 x 2.5 kOhm).
 | 60 C | 19.2 nA | 4.799 nA | 12.24 mV |
 | 85 C | 18.91 nA | 4.729 nA | 12.06 mV |
 
-The least-squares slope over the six points, divided by the fit's value at its centre (22.5 C), is -487.7 ppm/K in the coarse range and -488.1 ppm/K in the fine range. From -40 C to 85 C the correction at code 255 changes by -0.7584 mV, which is -7.764 coarse LSB of 97.69 uV (the transfer bench's coarse step at tt, 27 C). These figures come from the `temperature` bench of the sign-off run of `.ci/run` at commit a61aab85888c.
+The least-squares slope over the six points, divided by the fit's value at its centre (22.5 C), is -487.7 ppm/K in the coarse range and -488.1 ppm/K in the fine range. From -40 C to 85 C the correction at code 255 changes by -0.7584 mV, which is -7.764 coarse LSB of 97.69 uV (the transfer bench's coarse step at tt, 27 C). These figures come from the `temperature` bench of the sign-off run of `.ci/run` at commit b8760fcc5f27.
 
 ![Unit current against temperature](datasheet_temperature.png)
 
@@ -233,7 +304,7 @@ and the histogram gives each draw's largest DNL of the worse range.
 | ff_cold | 10000 | 100 % | 0 | 0 | 0 | 0 | 0.1966 LSB | 0.4979 LSB |
 | ff_hot | 10000 | 100 % | 0 | 0 | 0 | 0 | 0.1415 LSB | 0.3753 LSB |
 
-The yield files say: written by scripts/yield.py (make yield), do not edit. commit 4cc6a31198e1. command: python3 scripts/yield.py --values build/signoff/catchzero/spec/values.csv.
+The yield files say: written by scripts/yield.py (make yield), do not edit. commit bccdbe60195a. command: python3 scripts/yield.py --values build/signoff/catchzero/spec/values.csv.
 
 ![Largest DNL of each draw](datasheet_yield_dnl.png)
 
@@ -268,7 +339,7 @@ layout is also checked by a centroid test on the block's placement table.
 | catchzero_macro | `macro_correction` | correctable bridge offset, coarse range, the whole macro extracted in transient, every corner | pass | 10.512 mV (at least 10, at most 16) at ff_hot; 5 values from 10.512 to 15.141 |
 | cz_array | `array_dnl` | largest \|DNL\| over the 256 codes of the drawn field alone, worse range, from each cell's current at that range's unit bias, extracted | pass | 0.338501 LSB (at most 0.5) at tt sample 1; 20 values from 0.10548 to 0.3385 |
 | cz_array | `array_dnl_corners` | largest \|DNL\| over the 256 codes of the field alone, worse range, nominal devices at every corner | pass | 0.0233153 LSB (at most 0.5) at ss_cold; 5 values from 0.0093794 to 0.023315 |
-| cz_mirror | `mirror_pm_deg` | phase margin of the gate-line loop, opened between in and inbuf, worse range at code 255, with the drawn mirror, the extracted field and the extracted V-to-I converter | pass | 63.3705 deg (at least 60) at ss_cold; 5 values from 63.37 to 74.691 |
+| cz_mirror | `mirror_pm_deg` | phase margin of the gate-line loop, opened between in and inbuf, worse range at code 255, with the drawn mirror, the extracted field and the extracted V-to-I converter | pass | 63.3489 deg (at least 60) at ss_cold; 5 values from 63.349 to 74.601 |
 | cz_ota | `ota_offset_mv` | input offset of the drawn block alone, extracted, inputs at 0.1 V and output held at the follower's gate voltage, over 20 mismatch samples | pass | 0.788041 mV (at most 1.5) at tt sample 13; 20 values from 0.0043262 to 0.78804 |
 | cz_ota | `ota_offset_mv_corners` | input offset of the drawn block alone, extracted, inputs at 0.1 V and output held at the follower's gate voltage, nominal devices at every corner | pass | 0.0148898 mV (at most 1.5) at ff_hot; 5 values from 0.0062609 to 0.01489 |
 | cz_steer | `steer_charge_fc` | differential charge that unary pair 7 injects into outp and outn at a gate edge, less the steered step, worse edge, extracted | pass | 6.57286 fC (at most 7.25) at ff_hot; 5 values from 0.91274 to 6.5729 |
