@@ -121,7 +121,7 @@ where one of its two readings steps, so its thresholds are found by trying each
 rounding edge of either code against the other code's reading there, which
 also catches the ties where both readings clip. Only rounding edges within
 32 counts of mid-scale are tried, or where a reading clips. Further out
-either code of the pair leaves more than two coarse steps, so the check fails
+either code of the pair leaves more than 1.9 coarse steps (32 counts against at most 16.3 a step), so the check fails
 there whichever is kept, and a pair whose step is under a count (a missing
 code, as under the planted field fault) would otherwise swap order at every
 count of the ADC. A grid of 0.2 mV from -16 mV

@@ -1173,7 +1173,7 @@ and a 213 MB results file. A pair of codes whose step is under an ADC count
 (the fault's missing codes) swaps the order of its two distances at every
 count, and the check tried each one. It now tries comparison thresholds only
 within 32 counts of mid-scale, or where a reading clips. Further out either
-code of the pair leaves more than two coarse steps, so the check fails there
+code of the pair leaves more than 1.9 coarse steps (32 counts against at most 16.3 a step), so the check fails there
 whichever is kept. The fault's tables now give 127,930 cases, and the
 nominal tables at tt the same 41,614 as before.
 

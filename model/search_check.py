@@ -84,7 +84,7 @@ def compare_thresholds(voltages, rtl, low, high):
     steps, so each rounding edge of either code is tried against the other
     code's sample at that offset, and kept where the order changes there.
     Edges further than BAND counts from mid-scale are left out unless a reading
-    clips there. Out there either code of the pair leaves more than two coarse
+    clips there. Out there either code of the pair leaves more than 1.9 coarse
     steps, so the check fails whichever is kept, and a pair whose step is under
     a count (a missing code) would otherwise flip at every count of the ADC.
     """
