@@ -38,7 +38,8 @@ save outp outn vidd#branch
 tran 0.2u 150u 0 0.5u
 let vdiff = v(outp) - v(outn)
 
-* supply current with vref at 0 V, after 30 us to let the lines discharge
+* supply current with vref at 0 V: the mean from 30 us to 50 us after the pull, while
+* the lines still discharge
 meas tran idd_on avg i(Vidd) from=5u to=10u
 meas tran idd_off avg i(Vidd) from=40u to=60u
 meas tran v_on avg vdiff from=5u to=10u

@@ -85,7 +85,7 @@ SECTIONS = {
         Entry("Phase margin, gate-line loop", "worse range", "loop.mirror_pm_deg"),
         Entry("Supply rejection", "DC, DAC's vdd to bridge voltage, code 255, coarse", "supply_rejection.rejection_dc_db"),
         Entry("Supply rejection", "1 kHz, the same", "supply_rejection.rejection_1khz_db", "dB"),
-        Entry("Supply current, vref at 0 V", "code 255, coarse, 30 us after the pull", "power_down.idd_off_na"),
+        Entry("Supply current, vref at 0 V", "code 255, coarse, mean from 30 us to 50 us after the pull", "power_down.idd_off_na"),
         Entry("Recovery after vref returns", "to 0.5 LSB of code 255, coarse", "power_down.recovery_us"),
     ],
     "search": [
@@ -473,6 +473,27 @@ class Sheet:
                          f"{number(max(load.values()))} uA |")
         return "\n".join(lines)
 
+    def vref_window(self):
+        """Where full scale at the outer vref levels leaves the window of the full-scale row."""
+        rows = self.rows_of("transfer.fs_pos_mv")
+        if not rows:
+            raise DatasheetError("no row judges transfer.fs_pos_mv, so the full-scale window is unknown")
+        low, high = max(row["min"] for _, row in rows), min(row["max"] for _, row in rows)
+        lowest, highest = self.values("reference.fs_1100_mv"), self.values("reference.fs_1300_mv")
+        below = min(lowest, key=lowest.get)
+        above = max(highest, key=highest.get)
+        parts = []
+        if lowest[below] < low:
+            parts.append(f"at 1.1 V the correctable offset falls to {number(lowest[below])} mV at {below}")
+        if highest[above] > high:
+            parts.append(f"at 1.3 V full scale reaches {number(highest[above])} mV at {above}")
+        window = f"the {number(low)} mV to {number(high)} mV window"
+        if parts:
+            outside = ", and ".join(parts) + f", outside {window}."
+        else:
+            outside = f"at 1.1 V and 1.3 V full scale stays within {window} on the vref bench."
+        return "The transfer rows hold with vref at 1.2 V. " + outside[:1].upper() + outside[1:]
+
     def temperature_series(self):
         """Unit currents of both ranges and the coarse correction at code 255, each by temperature."""
         def lookup(name):
@@ -737,6 +758,7 @@ def write(sheet, template, yield_data, figures, output):
         "search": sheet.characteristics(SECTIONS["search"]),
         "model": sheet.characteristics(sheet.model_entries()),
         "vref": sheet.vref_table(),
+        "vref_window": sheet.vref_window(),
         "temperature": sheet.temperature_text(),
         "yield": yield_table(table),
         "yield_run": "The yield files say: " + " ".join(comment.rstrip(".") + "." for comment in comments),

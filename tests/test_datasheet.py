@@ -313,6 +313,23 @@ def test_temperature_drift_without_its_figures_fails(tmp_path):
         datasheet.write_plots(sheet, yield_data(), tmp_path)
 
 
+def test_vref_window_names_the_outer_levels_outside_the_full_scale_rows(tmp_path):
+    sheet = sheet_of(make_build(tmp_path))
+    assert sheet.vref_window() == (
+        "The transfer rows hold with vref at 1.2 V. At 1.1 V the correctable offset falls to 9.625 mV at "
+        "ff_hot, and at 1.3 V full scale reaches 16.25 mV at ss_cold, outside the 10 mV to 16 mV window.")
+
+
+def test_vref_window_names_only_the_level_outside(tmp_path):
+    sheet = sheet_of(make_build(tmp_path))
+    sheet.run.figures[("reference", "fs_1100_mv")] = corner_values(11.7, 13.8, 10.1)
+    assert sheet.vref_window() == ("The transfer rows hold with vref at 1.2 V. At 1.3 V full scale reaches "
+                                   "16.25 mV at ss_cold, outside the 10 mV to 16 mV window.")
+    sheet.run.figures[("reference", "fs_1300_mv")] = corner_values(13.0, 15.9, 11.0)
+    assert sheet.vref_window().endswith("At 1.1 V and 1.3 V full scale stays within the 10 mV to 16 mV "
+                                        "window on the vref bench.")
+
+
 def test_limits_join_rows_and_mark_pending(tmp_path):
     sheet = sheet_of(make_build(tmp_path))
     assert sheet.limit_text("correct.range_mv") == "12.2 to 13.3 at tt; ≥ 10"
@@ -374,6 +391,8 @@ def test_whole_datasheet_from_a_made_up_run(tmp_path):
     assert "| 85 C | 19.38 nA | 4.844 nA | 12.35 mV |" in text
     assert "![Offset search on transistors](datasheet_search.png)" in text
     assert "| Clock cycles to done | +2.2 mV, coarse then fine |" in text
+    assert "| Supply current, vref at 0 V | code 255, coarse, mean from 30 us to 50 us after the pull |" in text
+    assert "| Code and range levels | vss | | vdd | |\n\nThe transfer rows hold with vref at 1.2 V. At 1.1 V" in text
     assert "%%" not in text
     for name in names:
         assert (output.parent / name).stat().st_size > 1000

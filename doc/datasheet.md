@@ -81,6 +81,8 @@ for the reference's output, and every figure includes the drop there.
 | Load on each output, PGA input | | 5 | | pF |
 | Code and range levels | vss | | vdd | |
 
+The transfer rows hold with vref at 1.2 V. At 1.1 V the correctable offset falls to 9.638 mV at ff_hot, and at 1.3 V full scale reaches 16.4 mV at ss_cold, outside the 10 mV to 16 mV window.
+
 The figures below come from five corners, which pair each process corner
 with low resistance when cold and high resistance when hot:
 
@@ -164,7 +166,7 @@ after a 1 us ramp while the loops start.
 | Phase margin, gate-line loop | worse range | 63.27 | 69.45 | 74.55 | deg | ≥ 60 | 5 corners | extracted |
 | Supply rejection | DC, DAC's vdd to bridge voltage, code 255, coarse | 95.63 | 101.5 | 107.5 | dB | ≥ 80 | 5 corners | extracted |
 | Supply rejection | 1 kHz, the same | 76.97 | 78.65 | 80.3 | dB |  | 5 corners | extracted |
-| Supply current, vref at 0 V | code 255, coarse, 30 us after the pull | 28.86 | 59.7 | 371 | nA | ≤ 1000 | 5 corners | extracted |
+| Supply current, vref at 0 V | code 255, coarse, mean from 30 us to 50 us after the pull | 28.86 | 59.7 | 371 | nA | ≤ 1000 | 5 corners | extracted |
 | Recovery after vref returns | to 0.5 LSB of code 255, coarse | 8.501 | 14.44 | 21.35 | us | ≤ 30 | 5 corners | extracted |
 
 Noise is an estimate from ngspice's `.noise`, with the bridge arms and the
@@ -260,6 +262,9 @@ source, over the five corners:
 | 1.1 V | 9.638 mV | 11.42 mV | 13.88 mV | 8.784 mV/V | 10.41 mV/V | 12.66 mV/V | 3.74 uA |
 | 1.2 V | 10.51 mV | 12.46 mV | 15.14 mV | 8.782 mV/V | 10.41 mV/V | 12.66 mV/V | 4.212 uA |
 | 1.3 V | 11.39 mV | 13.49 mV | 16.4 mV | 8.782 mV/V | 10.41 mV/V | 12.66 mV/V | 4.688 uA |
+
+The transfer rows hold with vref at 1.2 V; the note under Operating conditions
+gives where full scale stands at 1.1 V and 1.3 V against their window.
 
 ## Temperature drift
 

@@ -71,6 +71,8 @@ for the reference's output, and every figure includes the drop there.
 | Load on each output, PGA input | | 5 | | pF |
 | Code and range levels | vss | | vdd | |
 
+%%vref_window%%
+
 The figures below come from five corners, which pair each process corner
 with low resistance when cold and high resistance when hot:
 
@@ -183,6 +185,9 @@ Full scale (coarse, code 255) and the vref load at three levels of the vref
 source, over the five corners:
 
 %%vref%%
+
+The transfer rows hold with vref at 1.2 V; the note under Operating conditions
+gives where full scale stands at 1.1 V and 1.3 V against their window.
 
 ## Temperature drift
 
