@@ -14,7 +14,7 @@ Review of the plan
 ------------------
 
 .. generated: first table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit b8760fcc5f27, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 45bedd2cc0dd, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        rows cost 25 runs each.
      - Each sweep and transient kept short, faults aimed at short benches.
      - The CI run time, recorded in the README.
-     - ``.ci/run`` took 69.7 minutes on a clean clone.
+     - ``.ci/run`` took 95.1 minutes on a clean clone.
    * - 10
      - low
      - A pfet_01v8 input pair at a 0.1 V common mode leaves the OTA tail about
@@ -128,7 +128,7 @@ Review after the first build
 ----------------------------
 
 .. generated: second table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit b8760fcc5f27, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 45bedd2cc0dd, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        unary cells.
      - The placement test. Full scale at every corner with the field
        extracted.
-     - Full scale with the field extracted is 10.51 to 15.14 mV. Tests: 387
+     - Full scale with the field extracted is 10.51 to 15.14 mV. Tests: 389
        passed.
    * - 17
      - medium
@@ -210,7 +210,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        tile pairs.
      - tests/test_placement.py: every unary cell's and the reference's
        centroid within 0.01 pitch of the core centre, binary offsets printed.
-     - Tests: 387 passed.
+     - Tests: 389 passed.
    * - 18
      - low
      - Gate poly along the columns would turn ring dummies and the spare into
@@ -229,7 +229,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        short ``model_transfer`` bench (about half a minute a corner) instead
        of the model's own transistor sweep.
      - The CI time in the README. ``transfer`` prints its time steps.
-     - ``.ci/run`` took 69.7 minutes. The transfer sweep takes 3204 time steps
+     - ``.ci/run`` took 95.1 minutes. The transfer sweep takes 3204 time steps
        (coarse) at tt. The model fault is caught.
    * - 20
      - medium
@@ -269,7 +269,7 @@ A finding on a part that is not built yet names its key in
 ``signoff/pending``, and ``make results`` stops if that key is not on the list.
 
 .. generated: third table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit b8760fcc5f27, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 45bedd2cc0dd, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +307,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - ``.ci/run`` prints its core-minutes and wall minutes at its end.
        ``ci_cpu`` stays in signoff/pending until a clean run uses 120
        core-minutes or less.
-     - ``.ci/run`` used 137.6 core-minutes in 69.7 wall minutes on a clean
+     - ``.ci/run`` used 188.0 core-minutes in 95.1 wall minutes on a clean
        clone.
    * - 25
      - high
@@ -346,7 +346,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        aside. The benches and the logic bench read that netlist, and the
        macro's LVS (``catchzero_macro``) compares the routed decoder in the
        drawn macro with it.
-     - The macro's LVS is pass and its DRC pass. Tests: 387 passed.
+     - The macro's LVS is pass and its DRC pass. Tests: 389 passed.
    * - 27
      - medium
      - A drawn block's own row cannot see its placement, because extraction is
@@ -367,7 +367,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - The coarse-to-fine ratio of cz_vi is 3.989 to 4.007 and the steering
        charge is 0.9127 to 6.573 fC. The OTA's offset is 0.004326 to 0.788 mV
        over 20 samples, and the gate-line loop keeps 63.35 to 74.6 deg in
-       cz_mirror's own deck. Tests: 387 passed.
+       cz_mirror's own deck. Tests: 389 passed.
    * - 28
      - low
      - ``ota_offset_mv`` was planned at 3 mV, twice the 1.5 mV that the offset
@@ -448,7 +448,7 @@ Like the others, the table is written by ``make results`` from a whole
 sign-off run.
 
 .. generated: fourth table begin
-Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit b8760fcc5f27, signoff 1.6c.
+Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at commit 45bedd2cc0dd, signoff 1.6c.
 
 .. list-table::
    :header-rows: 1
@@ -499,7 +499,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
      - The core-minutes that ``.ci/run`` prints on a clean clone. The search
        check inside the ``model`` bench, whose Icarus run and sweep of 22
        draws add about 6 s to 8 s of CPU a corner.
-     - ``.ci/run`` used 137.6 core-minutes on a clean clone. On the model the
+     - ``.ci/run`` used 188.0 core-minutes on a clean clone. On the model the
        search leaves 0.6812 to 0.8598 LSB.
    * - 35
      - low
@@ -564,7 +564,7 @@ Written by ``make results`` (scripts/results.py) from the run of ``.ci/run`` at 
        document and fails on an absolute path or on a generator's stamp of
        uncommitted changes, and checks itself on made-up documents that must
        fail and must pass.
-     - In the run, 387 passed: the four expected failures were the old yield
+     - In the run, 389 passed: the four expected failures were the old yield
        files and datasheet. ``make yield`` at commit 87cbdf8 and ``make
        datasheet`` after it rewrote them from a clean tree, and the expected
        failures left the test with them.

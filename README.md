@@ -78,7 +78,7 @@ and maximum figures, and `doc/yield.rst` gives the model's offset-correction
 yield.
 
 <!-- generated: results begin -->
-Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit b8760fcc5f27, signoff 1.6c. `.ci/run` took 69.7 minutes and used 137.6 core-minutes on 2 cores on a clean clone.
+Written by `make results` (scripts/results.py) from the run of `.ci/run` at commit 45bedd2cc0dd, signoff 1.6c. `.ci/run` took 95.1 minutes and used 188.0 core-minutes on 2 cores on a clean clone.
 
 | Configuration | Row | Verdict | Worst, limit and where |
 |---|---|---|---|
@@ -168,7 +168,7 @@ Written by `make results` (scripts/results.py) from the run of `.ci/run` at comm
 | catchzero | reference | n/a |  |
 | catchzero | rebuilt | pass | xschem/cz_mirror.sch: pass; xschem/cz_mirror.sym: pass; xschem/cz_array.sch: pass; xschem/cz_array.sym: pass; xschem/cz_steer.sch: pass; xschem/cz_steer.sym: pass |
 | catchzero | goals | n/a |  |
-| catchzero | faults | pass | swapped_sense_taps: pass; swapped_ota_inputs: pass; binary_cell_unit_short: pass; thermometer_off_by_one: pass; thermometer_gate_takes_lower_bit: pass; search_truncates: pass |
+| catchzero | faults | pass | swapped_sense_taps: pass; swapped_ota_inputs: pass; thermometer_gate_takes_lower_bit: pass; thermometer_off_by_one: pass; binary_cell_unit_short: pass; search_truncates: pass |
 | catchzero_macro | lock | pass | files: pass |
 | catchzero_macro | drc | pass | catchzero: pass |
 | catchzero_macro | lvs | pass | catchzero: pass |
