@@ -1,6 +1,6 @@
 # catchzero datasheet
 
-Written by `make datasheet` (scripts/datasheet.py and scripts/plots.py) from the sign-off run of `.ci/run` at commit b8760fcc5f27, signoff 1.6c.
+Written by `make datasheet` (scripts/datasheet.py and scripts/plots.py) from the sign-off run of `.ci/run` at commit 45bedd2cc0dd, signoff 1.6c.
 
 catchzero is an 8-bit differential current-steering DAC that cancels the
 offset of a resistive pressure bridge ahead of the gain-40 PGA of the AB-1
@@ -285,7 +285,7 @@ from the settled bridge voltages as (V(255) - V(0)) / (255 x 2 x 2.5 kOhm).
 | 60 C | 19.2 nA | 4.799 nA | 12.24 mV |
 | 85 C | 18.91 nA | 4.729 nA | 12.06 mV |
 
-The least-squares slope over the six points, divided by the fit's value at its centre (22.5 C), is -487.7 ppm/K in the coarse range and -488.1 ppm/K in the fine range. From -40 C to 85 C the correction at code 255 changes by -0.7584 mV, which is -7.764 coarse LSB of 97.69 uV (the transfer bench's coarse step at tt, 27 C). These figures come from the `temperature` bench of the sign-off run of `.ci/run` at commit b8760fcc5f27.
+The least-squares slope over the six points, divided by the fit's value at its centre (22.5 C), is -487.7 ppm/K in the coarse range and -488.1 ppm/K in the fine range. From -40 C to 85 C the correction at code 255 changes by -0.7584 mV, which is -7.764 coarse LSB of 97.69 uV (the transfer bench's coarse step at tt, 27 C). These figures come from the `temperature` bench of the sign-off run of `.ci/run` at commit 45bedd2cc0dd.
 
 ![Unit current against temperature](datasheet_temperature.png)
 
