@@ -1230,11 +1230,9 @@ DAC instead of beside it, so that two cores never hold three simulations.
 
 The run at 45bedd2, whose change touched only documents and a bench comment
 and which gave every figure of the run at b8760fc again, used 188.0
-core-minutes in 95.1 wall minutes on the same two cores of another host; its
-transfer bench took 102.5 folder-minutes (``scripts/run_times.py``) against
-78.9 at bbe3c60. The count moves with the host by a third or more, so the
-budget needs the configurations' order changed or the benches cut, not a
-kinder machine.
+core-minutes in 95.1 wall minutes on two cores; its transfer bench took
+102.5 folder-minutes (``scripts/run_times.py``) against 78.9 at bbe3c60, so
+the same work ran about a third longer on this host.
 
 ``scripts/run_times.py`` first gave the search benches 330 minutes each,
 because a run folder holds a link to the search's compiled Verilog

@@ -186,8 +186,8 @@ source, over the five corners:
 
 %%vref%%
 
-The transfer rows hold with vref at 1.2 V; the note under Operating conditions
-gives where full scale stands at 1.1 V and 1.3 V against their window.
+The note under Operating conditions compares these figures with the window of
+the full-scale rows.
 
 ## Temperature drift
 
