@@ -263,8 +263,8 @@ source, over the five corners:
 | 1.2 V | 10.51 mV | 12.46 mV | 15.14 mV | 8.782 mV/V | 10.41 mV/V | 12.66 mV/V | 4.212 uA |
 | 1.3 V | 11.39 mV | 13.49 mV | 16.4 mV | 8.782 mV/V | 10.41 mV/V | 12.66 mV/V | 4.688 uA |
 
-The transfer rows hold with vref at 1.2 V; the note under Operating conditions
-gives where full scale stands at 1.1 V and 1.3 V against their window.
+The note under Operating conditions compares these figures with the window of
+the full-scale rows.
 
 ## Temperature drift
 
